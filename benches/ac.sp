@@ -1,0 +1,70 @@
+* Abesin ac bench: small-signal bandwidth at zero input (Abesin architecture,
+* "Benches and figures", bench ac; specification, section 5).
+* The macro at Iin = 0, TRIM = 100000b, the corner's stored scale code, comparator idle.
+* Two responses to the ac input current, each normalised to its low-frequency value
+* by measure/abesin_measure.py bw, which prints the lower -3 dB point as bw_mhz:
+*   iout: the output current at the pins, (I(OUTP) - I(OUTN)) / 2, the whole path;
+*   core: V(B1) - V(B2), the difference of the core's wells, which sets I1 / I2: the
+*         core path alone. The copies I5', I6' skip the core's loops, so a slow core
+*         shows in this response while the whole path can still look wide.
+.include spice/abesin.spice
+.include spice/abesin_load.spice
+.include benches/abesin_bench.spice
+.include signoff/scale_code.spice
+
+* supplies: the macro's own (measured), and separate ones for the load and the drivers
+VDD vdd 0 {vdd}
+VDNW vdnw 0 {vdd}
+VDDL vddl 0 {vdd}
+VDDD vddd 0 {vdd}
+* IB: 2 uA with 100 MOhm // 0.2 pF of source impedance
+IB 0 ib 2u
+RIB ib 0 100meg
+CIB ib 0 0.2p
+* IIN: zero input, ac 1 A, through the same source impedance and an ammeter
+IIN 0 iin_s dc 0 ac 1
+RIIN iin_s 0 100meg
+CIIN iin_s 0 0.2p
+VMI iin_s iin 0
+* the next stage, with ammeters at the pins
+XL vddl 0 outp_l outn_l abesin_load
+VMP outp_l outp 0
+VMN outn_l outn 0
+* the stored scale code through kit inverter pairs
+VS3 s3a 0 {vdd*sb3}
+VS2 s2a 0 {vdd*sb2}
+VS1 s1a 0 {vdd*sb1}
+VS0 s0a 0 {vdd*sb0}
+XD1 vddd 0 s3a s3 abesin_drive
+XD2 vddd 0 s2a s2 abesin_drive
+XD3 vddd 0 s1a s1 abesin_drive
+XD4 vddd 0 s0a s0 abesin_drive
+* digital levels: TRIM = 100000b, CLK and CMP_EN low
+VT5 t5a 0 {vdd}
+VT4 t4a 0 0
+VT3 t3a 0 0
+VT2 t2a 0 0
+VT1 t1a 0 0
+VT0 t0a 0 0
+VCK cka 0 0
+VEN ena 0 0
+XD5 vddd 0 t5a t5 abesin_drive
+XD6 vddd 0 t4a t4 abesin_drive
+XD7 vddd 0 t3a t3 abesin_drive
+XD8 vddd 0 t2a t2 abesin_drive
+XD9 vddd 0 t1a t1 abesin_drive
+XD10 vddd 0 t0a t0 abesin_drive
+XD11 vddd 0 cka ck abesin_drive
+XD12 vddd 0 ena en abesin_drive
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+CCMP cmp 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 1g
+let iout = (i(VMP) - i(VMN))/2
+let core = v(xdut.b1) - v(xdut.b2)
+wrdata ac.txt iout core
+.endc
+.end

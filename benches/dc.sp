@@ -1,0 +1,117 @@
+* Abesin dc bench: Iin over +-Ib/2 at the largest scale code and both DAC end codes
+* (Abesin architecture, "Benches and figures", bench dc).
+* Prints vbs_max_mv (largest body-source forward bias of the six core devices),
+* dnw_leak_pct (stray current into the deep n-well, % of Ib: I(VDNW) plus the
+* vertical n+ / p-well / deep n-well NPN that the MOS models lack, estimated with
+* the kit's npn_05v5 (1 um x 1 um emitter) at each measured n+ to well bias and
+* scaled by that n+ area), vds_min_ut (least VDS of M1/M2 in kT/q), and for the
+* design review: vsd_casc_min_mv (least VSD of the PMOS cascodes over D5/D6) and
+* dac_step_pct (change of I(OUTP) - I(OUTN) at Iin = 0 per DAC code, % of Ib).
+.include spice/abesin.spice
+.include spice/abesin_load.spice
+.include benches/abesin_bench.spice
+
+VDD vdd 0 {vdd}
+VDNW vdnw_s 0 {vdd}
+VMDN vdnw_s vdnw 0
+* IB and IIN: current sources with 100 MOhm // 0.2 pF of source impedance
+IB 0 ib 2u
+RIB ib 0 100meg
+CIB ib 0 0.2p
+IIN 0 iin 0
+RIIN iin 0 100meg
+CIIN iin 0 0.2p
+* the next stage, with ammeters at the pins
+XL vdd 0 outp_l outn_l abesin_load
+VMP outp_l outp 0
+VMN outn_l outn 0
+* digital levels through kit inverter pairs
+VS3 s3a 0 {vdd}
+VS2 s2a 0 {vdd}
+VS1 s1a 0 {vdd}
+VS0 s0a 0 {vdd}
+VT5 t5a 0 0
+VT4 t4a 0 0
+VT3 t3a 0 0
+VT2 t2a 0 0
+VT1 t1a 0 0
+VT0 t0a 0 0
+VCK cka 0 0
+VEN ena 0 0
+XD1 vdd 0 s3a s3 abesin_drive
+XD2 vdd 0 s2a s2 abesin_drive
+XD3 vdd 0 s1a s1 abesin_drive
+XD4 vdd 0 s0a s0 abesin_drive
+XD5 vdd 0 t5a t5 abesin_drive
+XD6 vdd 0 t4a t4 abesin_drive
+XD7 vdd 0 t3a t3 abesin_drive
+XD8 vdd 0 t2a t2 abesin_drive
+XD9 vdd 0 t1a t1 abesin_drive
+XD10 vdd 0 t0a t0 abesin_drive
+XD11 vdd 0 cka ck abesin_drive
+XD12 vdd 0 ena en abesin_drive
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+CCMP cmp 0 5f
+
+* NPN estimate: one kit npn_05v5 per n+ region of the wells, its base-emitter held at
+* that region's forward bias by a bench-side copy (E source), collector at VDD.
+EA1 qa1 0 xdut.b1 xdut.vs0 1
+EA2 qa2 0 xdut.b1 xdut.s 1
+EA3 qa3 0 xdut.b1 xdut.n1 1
+EA4 qa4 0 xdut.b2 xdut.vs0 1
+EA5 qa5 0 xdut.b2 xdut.s 1
+EA6 qa6 0 xdut.b2 xdut.n2 1
+EA7 qa7 0 xdut.br xdut.vs0 1
+VC1 qc1 0 {vdd}
+VC2 qc2 0 {vdd}
+VC3 qc3 0 {vdd}
+VC4 qc4 0 {vdd}
+VC5 qc5 0 {vdd}
+VC6 qc6 0 {vdd}
+VC7 qc7 0 {vdd}
+XQ1 qc1 qa1 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+XQ2 qc2 qa2 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+XQ3 qc3 qa3 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+XQ4 qc4 qa4 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+XQ5 qc5 qa5 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+XQ6 qc6 qa6 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+* n+ areas (um2) from the core's schematic: M5 + M3 sources on VS0 23.2; M1 source on S 11.6;
+* M1 drain on N1 11.6; likewise in B2; the replica's source 2.9
+.param a_vs0=23.2 a_s=11.6 a_n=11.6 a_r=2.9
+BT tk 0 V=temper
+
+.control
+* sweep 1: TRIM = 000000; sweep 2: TRIM = 111111; SCALE = 1111 in both
+dc IIN -1u 1u 0.05u
+alter VT5 dc = {vdd}
+alter VT4 dc = {vdd}
+alter VT3 dc = {vdd}
+alter VT2 dc = {vdd}
+alter VT1 dc = {vdd}
+alter VT0 dc = {vdd}
+dc IIN -1u 1u 0.05u
+let ut = 8.617333e-5*(dc1.v(tk)[0] + 273.15)
+let vbs1 = max(max(dc1.v(xdut.b1) - dc1.v(xdut.vs0), dc1.v(xdut.b1) - dc1.v(xdut.s)), max(dc1.v(xdut.b2) - dc1.v(xdut.vs0), dc1.v(xdut.b2) - dc1.v(xdut.s)))
+let vbs2 = max(max(dc2.v(xdut.b1) - dc2.v(xdut.vs0), dc2.v(xdut.b1) - dc2.v(xdut.s)), max(dc2.v(xdut.b2) - dc2.v(xdut.vs0), dc2.v(xdut.b2) - dc2.v(xdut.s)))
+let vbs_max_mv = max(vecmax(vbs1), vecmax(vbs2))*1000
+let vds1 = min(dc1.v(xdut.n1) - dc1.v(xdut.s), dc1.v(xdut.n2) - dc1.v(xdut.s))
+let vds2 = min(dc2.v(xdut.n1) - dc2.v(xdut.s), dc2.v(xdut.n2) - dc2.v(xdut.s))
+let vds_min_ut = min(vecmin(vds1), vecmin(vds2))/ut
+* the NPN estimate: collector currents times the n+ areas in um2 (23.2 on VS0, 11.6 on S, 11.6 on N1/N2, 2.9 replica)
+let npn1 = dc1.i(VC1)*23.2 + dc1.i(VC2)*11.6 + dc1.i(VC3)*11.6 + dc1.i(VC4)*23.2 + dc1.i(VC5)*11.6 + dc1.i(VC6)*11.6 + dc1.i(VC7)*2.9
+let npn2 = dc2.i(VC1)*23.2 + dc2.i(VC2)*11.6 + dc2.i(VC3)*11.6 + dc2.i(VC4)*23.2 + dc2.i(VC5)*11.6 + dc2.i(VC6)*11.6 + dc2.i(VC7)*2.9
+let leak1 = abs(npn1) + abs(dc1.i(VMDN))
+let leak2 = abs(npn2) + abs(dc2.i(VMDN))
+let dnw_leak_pct = max(vecmax(leak1), vecmax(leak2))/2u*100
+let npn_only_pct = max(vecmax(abs(npn1)), vecmax(abs(npn2)))/2u*100
+let vsd1 = min(dc1.v(xdut.xmir.x5) - dc1.v(xdut.d5), dc1.v(xdut.xmir.x6) - dc1.v(xdut.d6))
+let vsd2 = min(dc2.v(xdut.xmir.x5) - dc2.v(xdut.d5), dc2.v(xdut.xmir.x6) - dc2.v(xdut.d6))
+let vsd_casc_min_mv = min(vecmin(vsd1), vecmin(vsd2))*1000
+* Iin = 0 is point 20 of 41
+let d0 = dc1.i(VMP)[20] - dc1.i(VMN)[20]
+let d63 = dc2.i(VMP)[20] - dc2.i(VMN)[20]
+let dac_step_pct = (d63 - d0)/63/2u*100
+print vbs_max_mv vds_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv dac_step_pct
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Abesin measurement scripts: figures from ngspice wrdata files."""
