@@ -37,7 +37,7 @@ XCN3 NC2 ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2
 XCP1 CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NAND3 pull-up: starts the reset on the falling CLK edge
 XCP2 CKB TKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NAND3 pull-up
 XCP3 CKB ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NAND3 pull-up: holds reset while disabled
-XCIN CKI CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives tail gate and four reset gates (about 20 fF)
+XCIN CKI CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the tail gate, five reset gates and a NOR input (about 20 fF)
 XCIP CKI CKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x n width for a mid-rail threshold
 
 * --- input transmission gates (conduct only while enabled and in reset) and gate holds
@@ -54,7 +54,7 @@ XM1 DP GP T VSS sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 as=2.32 ad=2.32 ps=16.58 pd
 XM2 DN GN T VSS sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ input pair, as XM1
 XM3 LP LN DP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ latch nfet: a 4 mV VT step here moves the flip point 0.54 mV, so W*L = 4 um^2
 XM4 LN LP DN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ latch nfet, as XM3
-XM5 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ latch pfet
+XM5 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ latch pfet: 1 mV of VT mismatch here moves the flip point about 0.07 mV (fit, 24 seeds)
 XM6 LN LP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ latch pfet, as XM5
 XR1 LP CKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset of LP to VDD while CKI is low
 XR2 LN CKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset of LN, as XR1

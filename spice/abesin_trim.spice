@@ -20,7 +20,7 @@
 * SCALE bit is high.
 *
 * DAC: 6 binary-weighted bits of 20 nA units, each unit its own instance
-* (W/L = 0.5/12.5, 1/25 of the bias diode XNDB's 2/2 at 0.5 uA, so the line is
+* (W/L = 0.5/12.5 on the line of the bias diode XNDB, 3.3/2 at 0.5 uA, so the line is
 * driven from an Ib-level diode, not a 20 nA one). Bit i (2^i units) sinks from D6
 * when TRIM[i] is high and from D5 when low: one code moves 20 nA from one side to
 * the other, x by 1%. A half unit (10 nA, two units in series) sinks from D5 while CMP_EN
@@ -69,7 +69,7 @@ XPFC6C D6 PC YPFC6 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.3
 XPFC2 YPFC2 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ into N2 (copy I6')
 XPFC2C N2 PC YPFC2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- DAC bias: Ib/4 diode, 25:1 W/L to the units ----
-XNDB DACB DACB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ DAC bias diode, 0.5 uA
+XNDB DACB DACB VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ DAC bias diode, 0.5 uA: W = 3.3 u sets the unit to 20 nA (at W = 2 u the units ran 33 nA: long units conduct more than the W/L ratio says)
 * ---- DAC switch drive: kit-device inverters make the complements ----
 XIP_TRIM5 TRIM5_B TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
 XIN_TRIM5 TRIM5_B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,218 @@
+* Abesin loop bench: phase margin of every local feedback loop (Abesin architecture,
+* "Benches and figures", bench loop; specification, section 7).
+* The macro with the corner's stored scale code, comparator idle, at five points:
+*   x0: Iin = 0, TRIM = 100000b      xp: Iin = +Ib/2 (x about +0.5), TRIM = 100000b
+*   xn: Iin = -Ib/2, TRIM = 100000b  t0: Iin = 0, TRIM = 000000b   t63: Iin = 0, TRIM = 111111b
+* The loops (each closes inside one block, so none crosses a port where a probe
+* could sit in series):
+*   bulk1, bulk2  bulk drivers: D5 -> XF1 -> well B1 -> back gate of M5 -> D5 (core),
+*                 and D6 -> XF2 -> B2 -> M6 -> D6
+*   casc1, casc2  regulated cascodes: N1 -> XMA1 -> R1 -> XMC1 -> N1 (output stage),
+*                 and the N2 side
+*   pref          PMOS reference: PB -> XPREF -> PX -> XPREFC -> PB (mirrors, the
+*                 cascoded diode of the wide-swing reference)
+* VS0, VG, PC, IB and the trim's diodes are diodes, not loops.
+*
+* Method: Bode's return ratio of one transconductance in each loop, k = gmbs of M5
+* (M6) for the bulk loops, gm of XMA1 (XMA2) for the cascodes, gm of XPREF for the
+* reference. A bench-side G source across that device's drain and source, controlled
+* by a copy of its controlling voltage, cancels k (its gain is set to -k from the
+* operating point); a bench-side ac current source i_t in its place drives the loop,
+* and T = -k v_c / i_t, v_c the controlling voltage (T(0) > 0 for negative feedback).
+* The loop stays closed at dc: the G sources see their control through a 1 F / 1 MOhm
+* high pass, so they carry no current at the operating point, and i_t is ac only.
+* On a loop with a break point this gives the margin of Tian's method within one
+* degree (a level-1 two-pole loop, 80 and 114 degrees, run beside this bench).
+* Needs the schematic's device names (@m...[gm]): an extracted core renumbers them.
+* Written: loop.txt, one complex column LOOP_POINT for each of the 25 loop gains.
+.include spice/abesin.spice
+.include spice/abesin_load.spice
+.include benches/abesin_bench.spice
+.include signoff/scale_code.spice
+
+* supplies: the macro's own, and separate ones for the load and the drivers
+VDD vdd 0 {vdd}
+VDNW vdnw 0 {vdd}
+VDDL vddl 0 {vdd}
+VDDD vddd 0 {vdd}
+* IB: 2 uA with 100 MOhm // 0.2 pF of source impedance
+IB 0 ib 2u
+RIB ib 0 100meg
+CIB ib 0 0.2p
+* IIN: through the same source impedance and an ammeter
+IIN 0 iin_s dc 0
+RIIN iin_s 0 100meg
+CIIN iin_s 0 0.2p
+VMI iin_s iin 0
+* the next stage, with ammeters at the pins
+XL vddl 0 outp_l outn_l abesin_load
+VMP outp_l outp 0
+VMN outn_l outn 0
+* the stored scale code through kit inverter pairs
+VS3 s3a 0 {vdd*sb3}
+VS2 s2a 0 {vdd*sb2}
+VS1 s1a 0 {vdd*sb1}
+VS0 s0a 0 {vdd*sb0}
+XD1 vddd 0 s3a s3 abesin_drive
+XD2 vddd 0 s2a s2 abesin_drive
+XD3 vddd 0 s1a s1 abesin_drive
+XD4 vddd 0 s0a s0 abesin_drive
+* digital levels: TRIM = 100000b to start (the control section sets the others), CLK and CMP_EN low
+VT5 t5a 0 {vdd}
+VT4 t4a 0 0
+VT3 t3a 0 0
+VT2 t2a 0 0
+VT1 t1a 0 0
+VT0 t0a 0 0
+VCK cka 0 0
+VEN ena 0 0
+XD5 vddd 0 t5a t5 abesin_drive
+XD6 vddd 0 t4a t4 abesin_drive
+XD7 vddd 0 t3a t3 abesin_drive
+XD8 vddd 0 t2a t2 abesin_drive
+XD9 vddd 0 t1a t1 abesin_drive
+XD10 vddd 0 t0a t0 abesin_drive
+XD11 vddd 0 cka ck abesin_drive
+XD12 vddd 0 ena en abesin_drive
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+CCMP cmp 0 5f
+
+* ---- return-ratio probes: E copies the controlling voltage v_c, C/R pass its ac part
+* to the cancelling G (gain set in the control section), I is the test current i_t
+* bulk1: k = gmbs of M5, v_c = V(B1) - V(VS0), drain D5, source VS0
+Ebulk1 cbulk1 0 xdut.b1 xdut.vs0 1
+Cbulk1 cbulk1 hbulk1 1
+Rbulk1 hbulk1 0 1meg
+Gbulk1 xdut.d5 xdut.vs0 hbulk1 0 0
+Ibulk1 xdut.d5 xdut.vs0 dc 0 ac 0
+* bulk2: k = gmbs of M6, v_c = V(B2) - V(VS0), drain D6, source VS0
+Ebulk2 cbulk2 0 xdut.b2 xdut.vs0 1
+Cbulk2 cbulk2 hbulk2 1
+Rbulk2 hbulk2 0 1meg
+Gbulk2 xdut.d6 xdut.vs0 hbulk2 0 0
+Ibulk2 xdut.d6 xdut.vs0 dc 0 ac 0
+* casc1: k = gm of XMA1, v_c = V(N1) - V(VSS), drain R1, source VSS
+Ecasc1 ccasc1 0 xdut.n1 0 1
+Ccasc1 ccasc1 hcasc1 1
+Rcasc1 hcasc1 0 1meg
+Gcasc1 xdut.xout.r1 0 hcasc1 0 0
+Icasc1 xdut.xout.r1 0 dc 0 ac 0
+* casc2: k = gm of XMA2, v_c = V(N2) - V(VSS), drain R2, source VSS
+Ecasc2 ccasc2 0 xdut.n2 0 1
+Ccasc2 ccasc2 hcasc2 1
+Rcasc2 hcasc2 0 1meg
+Gcasc2 xdut.xout.r2 0 hcasc2 0 0
+Icasc2 xdut.xout.r2 0 dc 0 ac 0
+* pref: the three PMOS whose gates sit on PB and whose currents come back to PB:
+* XPREF (drain PX), and the replica's feeds XPG (-> XPGC -> VG, the gate of the sink's
+* cascode XNPC) and XPR (-> XPRC -> BR, the replica's well); v_c = V(PB) - V(VDD)
+Epref cpref 0 xdut.pb vdd 1
+Cpref cpref hpref 1
+Rpref hpref 0 1meg
+Gpref xdut.xmir.px vdd hpref 0 0
+Ipref xdut.xmir.px vdd dc 0 ac 0
+Gprefg xdut.xmir.xg vdd hpref 0 0
+Iprefg xdut.xmir.xg vdd dc 0 ac 0
+Gprefr xdut.xmir.xr vdd hpref 0 0
+Iprefr xdut.xmir.xr vdd dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vdd_v = v(vdd)
+set vddv = "$&vdd_v"
+* the five points: Iin (A) and TRIM code, kept in the const plot
+setplot const
+let iin_pt = vector(5)*0
+let iin_pt[1] = 1e-6
+let iin_pt[2] = -1e-6
+compose trim_pt values 32 32 32 0 63
+let n = 0
+let first = 1
+let dead = 0
+let m = 0
+set cols = ( )
+foreach pt x0 xp xn t0 t63
+  setplot const
+  let ii = iin_pt[n]
+  set iiv = "$&ii"
+  alter IIN dc = $iiv
+  let code = trim_pt[n]
+  let lv = $vddv*floor(code/32)
+  set lv = "$&lv"
+  alter VT5 dc = $lv
+  let lv = $vddv*(floor(code/16) - 2*floor(code/32))
+  set lv = "$&lv"
+  alter VT4 dc = $lv
+  let lv = $vddv*(floor(code/8) - 2*floor(code/16))
+  set lv = "$&lv"
+  alter VT3 dc = $lv
+  let lv = $vddv*(floor(code/4) - 2*floor(code/8))
+  set lv = "$&lv"
+  alter VT2 dc = $lv
+  let lv = $vddv*(floor(code/2) - 2*floor(code/4))
+  set lv = "$&lv"
+  alter VT1 dc = $lv
+  let lv = $vddv*(code - 2*floor(code/2))
+  set lv = "$&lv"
+  alter VT0 dc = $lv
+  let n = n + 1
+  * the operating point of this point, and k of each device there
+  op
+  let k_bulk1 = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[gmbs]
+  let k_bulk2 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[gmbs]
+  let k_casc1 = @m.xdut.xout.xma1.msky130_fd_pr__nfet_01v8[gm]
+  let k_casc2 = @m.xdut.xout.xma2.msky130_fd_pr__nfet_01v8[gm]
+  let k_pref = @m.xdut.xmir.xpref.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let k_prefg = @m.xdut.xmir.xpg.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let k_prefr = @m.xdut.xmir.xpr.msky130_fd_pr__pfet_01v8_lvt[gm]
+  set opplot = $curplot
+  let const.m = 0
+  foreach lp bulk1 bulk2 casc1 casc2 pref
+    * cancel k, inject k x (1 V of test voltage): T = -v_c / 1 V
+    let kk = {$opplot}.k_$lp
+    set kv = "$&kk"
+    alter G$lp gain = -$kv
+    alter I$lp acmag = $kv
+    let kk = {$opplot}.k_prefg*(const.m eq 4)
+    set kv = "$&kk"
+    alter Gprefg gain = -$kv
+    alter Iprefg acmag = $kv
+    let kk = {$opplot}.k_prefr*(const.m eq 4)
+    set kv = "$&kk"
+    alter Gprefr gain = -$kv
+    alter Iprefr acmag = $kv
+    ac dec 20 10 10g
+    let tl = -v(c$lp)
+    set here = $curplot
+    if const.first
+      set base = $here
+      let const.first = 0
+    end
+    setplot $base
+    let {$lp}_$pt = {$here}.tl
+    * a loop whose gain never reaches 1 (an output cascode cut off) has no margin to
+    * measure: it is named here and left out of loop.txt
+    let tmax = vecmax(abs({$lp}_$pt))
+    if tmax gt 1
+      set cols = ( $cols {$lp}_$pt )
+    else
+      echo "below unity: {$lp}_$pt"
+      let const.dead = const.dead + 1
+    end
+    alter G$lp gain = 0
+    alter I$lp acmag = 0
+    alter Gprefg gain = 0
+    alter Iprefg acmag = 0
+    alter Gprefr gain = 0
+    alter Iprefr acmag = 0
+    let const.m = const.m + 1
+  end
+end
+setplot $base
+wrdata loop.txt $cols
+let loops_below_unity = const.dead
+print loops_below_unity
+.endc
+.end
