@@ -26,14 +26,18 @@ check: test
 sine trim cmp dc ac noise loop startup: rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
-# The recorded scale-code sweep at typical: writes runs/scale_sweep_tt.txt.
+# The recorded scale-code sweep at each corner: writes runs/scale_sweep_CORNER.txt.
+# The chosen codes stand in signoff/scale_code.spice.
+SWEEP_CORNERS ?= tt ss_cold ff_hot
 scale-sweep: rtl
 	mkdir -p runs
-	{ echo "# make scale-sweep: sine bench at tt, Iin = +-Ib/2, 200 kHz, one run per SCALE code"; \
-	  echo "# (signoff sim $(CONFIG) sine --corner tt --samples 0 --at scale_force=0..15), $$(date -u +%F)"; \
-	  $(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 \
-	    --at scale_force=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 | grep '^sine'; } > runs/scale_sweep_tt.txt
-	cat runs/scale_sweep_tt.txt
+	for corner in $(SWEEP_CORNERS); do \
+	  { echo "# make scale-sweep: sine bench at $$corner, Iin = +-Ib/2, 200 kHz, one run per SCALE code"; \
+	    echo "# (signoff sim $(CONFIG) sine --corner $$corner --samples 0 --at scale_force=0..15), $$(date -u +%F)"; \
+	    $(SIGNOFF) sim $(CONFIG) sine --corner $$corner --samples 0 \
+	      --at scale_force=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 | grep '^sine'; } > runs/scale_sweep_$$corner.txt; \
+	  cat runs/scale_sweep_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@
 * dnw_leak_pct (stray current into the deep n-well, % of Ib: I(VDNW) plus the
 * vertical n+ / p-well / deep n-well NPN that the MOS models lack, estimated with
 * the kit's npn_05v5 (1 um x 1 um emitter) at each measured n+ to well bias and
-* scaled by that n+ area), vds_min_ut (least VDS of M1/M2 in kT/q), and for the
+* scaled by that n+ area), vds_min_ut (least VDS of M1/M2 in kT/q over the input range
+* at the operating code 100000b; vds_endcode_min_ut at the end codes), and for the
 * design review: vsd_casc_min_mv (least VSD of the PMOS cascodes over D5/D6) and
 * dac_step_pct (change of I(OUTP) - I(OUTN) at Iin = 0 per DAC code, % of Ib).
 .include spice/abesin.spice
@@ -82,7 +83,7 @@ XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 BT tk 0 V=temper
 
 .control
-* sweep 1: TRIM = 000000; sweep 2: TRIM = 111111; SCALE = 1111 in both
+* sweep 1: TRIM = 000000; sweep 2: TRIM = 111111; sweep 3: TRIM = 100000; SCALE = 1111 in all
 dc IIN -1u 1u 0.05u
 alter VT5 dc = {vdd}
 alter VT4 dc = {vdd}
@@ -91,13 +92,23 @@ alter VT2 dc = {vdd}
 alter VT1 dc = {vdd}
 alter VT0 dc = {vdd}
 dc IIN -1u 1u 0.05u
+alter VT4 dc = 0
+alter VT3 dc = 0
+alter VT2 dc = 0
+alter VT1 dc = 0
+alter VT0 dc = 0
+dc IIN -1u 1u 0.05u
 let ut = 8.617333e-5*(dc1.v(tk)[0] + 273.15)
 let vbs1 = max(max(dc1.v(xdut.b1) - dc1.v(xdut.vs0), dc1.v(xdut.b1) - dc1.v(xdut.s)), max(dc1.v(xdut.b2) - dc1.v(xdut.vs0), dc1.v(xdut.b2) - dc1.v(xdut.s)))
 let vbs2 = max(max(dc2.v(xdut.b1) - dc2.v(xdut.vs0), dc2.v(xdut.b1) - dc2.v(xdut.s)), max(dc2.v(xdut.b2) - dc2.v(xdut.vs0), dc2.v(xdut.b2) - dc2.v(xdut.s)))
 let vbs_max_mv = max(vecmax(vbs1), vecmax(vbs2))*1000
 let vds1 = min(dc1.v(xdut.n1) - dc1.v(xdut.s), dc1.v(xdut.n2) - dc1.v(xdut.s))
 let vds2 = min(dc2.v(xdut.n1) - dc2.v(xdut.s), dc2.v(xdut.n2) - dc2.v(xdut.s))
-let vds_min_ut = min(vecmin(vds1), vecmin(vds2))/ut
+let vds3 = min(dc3.v(xdut.n1) - dc3.v(xdut.s), dc3.v(xdut.n2) - dc3.v(xdut.s))
+* headroom over the input range at the operating code; at the DAC's end codes the core is
+* driven to |x| near 0.9 by code and input together, which no trimmed part sees: printed apart
+let vds_min_ut = vecmin(vds3)/ut
+let vds_endcode_min_ut = min(vecmin(vds1), vecmin(vds2))/ut
 * the NPN estimate: collector currents times the n+ areas in um2 (23.2 on VS0, 11.6 on S, 11.6 on N1/N2, 2.9 replica)
 let npn1 = dc1.i(VC1)*23.2 + dc1.i(VC2)*11.6 + dc1.i(VC3)*11.6 + dc1.i(VC4)*23.2 + dc1.i(VC5)*11.6 + dc1.i(VC6)*11.6 + dc1.i(VC7)*2.9
 let npn2 = dc2.i(VC1)*23.2 + dc2.i(VC2)*11.6 + dc2.i(VC3)*11.6 + dc2.i(VC4)*23.2 + dc2.i(VC5)*11.6 + dc2.i(VC6)*11.6 + dc2.i(VC7)*2.9
@@ -112,6 +123,6 @@ let vsd_casc_min_mv = min(vecmin(vsd1), vecmin(vsd2))*1000
 let d0 = dc1.i(VMP)[20] - dc1.i(VMN)[20]
 let d63 = dc2.i(VMP)[20] - dc2.i(VMN)[20]
 let dac_step_pct = (d63 - d0)/63/2u*100
-print vbs_max_mv vds_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv dac_step_pct
+print vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv dac_step_pct
 .endc
 .end

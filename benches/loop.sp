@@ -3,8 +3,8 @@
 * The macro with the corner's stored scale code, comparator idle, at five points:
 *   x0: Iin = 0, TRIM = 100000b      xp: Iin = +Ib/2 (x about +0.5), TRIM = 100000b
 *   xn: Iin = -Ib/2, TRIM = 100000b  t0: Iin = 0, TRIM = 000000b   t63: Iin = 0, TRIM = 111111b
-* The loops (each closes inside one block, so none crosses a port where a probe
-* could sit in series):
+* The loops; each closes inside one block, so none crosses a port where a probe could
+* sit in series:
 *   bulk1, bulk2  bulk drivers: D5 -> XF1 -> well B1 -> back gate of M5 -> D5 (core),
 *                 and D6 -> XF2 -> B2 -> M6 -> D6
 *   casc1, casc2  regulated cascodes: N1 -> XMA1 -> R1 -> XMC1 -> N1 (output stage),
@@ -13,18 +13,23 @@
 *                 cascoded diode of the wide-swing reference)
 * VS0, VG, PC, IB and the trim's diodes are diodes, not loops.
 *
-* Method: Bode's return ratio of one transconductance in each loop, k = gmbs of M5
-* (M6) for the bulk loops, gm of XMA1 (XMA2) for the cascodes, gm of XPREF for the
-* reference. A bench-side G source across that device's drain and source, controlled
-* by a copy of its controlling voltage, cancels k (its gain is set to -k from the
-* operating point); a bench-side ac current source i_t in its place drives the loop,
-* and T = -k v_c / i_t, v_c the controlling voltage (T(0) > 0 for negative feedback).
-* The loop stays closed at dc: the G sources see their control through a 1 F / 1 MOhm
-* high pass, so they carry no current at the operating point, and i_t is ac only.
-* On a loop with a break point this gives the margin of Tian's method within one
-* degree (a level-1 two-pole loop, 80 and 114 degrees, run beside this bench).
+* Method: Bode's return ratio of one transconductance k in each loop: gmbs of M5 (M6)
+* for the bulk loops, gm of XMA1 (XMA2) for the cascodes, gm of XPREF for the
+* reference, read at the operating point of each point. A bench-side G source across
+* the device's drain and source, controlled by a copy of its controlling voltage v_c,
+* cancels k; a bench-side ac current source of k x 1 V in the same place drives the
+* loop, and T = -v_c / 1 V (T(0) > 0 for negative feedback). The loop stays closed at
+* dc: each G source sees its control through a 1 F / 1 MOhm high pass, so it carries
+* no current at the operating point, and the test source is ac only. Checked against
+* Tian's method on a two-pole loop with a break point (level-1 devices): margins of
+* 80 and 114 degrees, within one degree.
+* An output cascode whose side would carry a negative current (t0, t63: the DAC's
+* 31.5 codes move the output by more than Idc) is cut off, its |T| stays below 1 and it
+* has no margin: the deck names it, prints the count as loops_below_unity and leaves
+* it out of loop.txt.
 * Needs the schematic's device names (@m...[gm]): an extracted core renumbers them.
-* Written: loop.txt, one complex column LOOP_POINT for each of the 25 loop gains.
+* Written: loop.txt (bulk and cascode loops, 10 Hz to 10 GHz) and loop_pref.txt
+* (reference, 100 kHz to 10 GHz), one complex column LOOP_POINT per loop gain.
 .include spice/abesin.spice
 .include spice/abesin_load.spice
 .include benches/abesin_bench.spice
@@ -78,7 +83,7 @@ XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 CCMP cmp 0 5f
 
 * ---- return-ratio probes: E copies the controlling voltage v_c, C/R pass its ac part
-* to the cancelling G (gain set in the control section), I is the test current i_t
+* to the cancelling G, I injects k x 1 V (both set in the control section)
 * bulk1: k = gmbs of M5, v_c = V(B1) - V(VS0), drain D5, source VS0
 Ebulk1 cbulk1 0 xdut.b1 xdut.vs0 1
 Cbulk1 cbulk1 hbulk1 1
@@ -103,18 +108,12 @@ Ccasc2 ccasc2 hcasc2 1
 Rcasc2 hcasc2 0 1meg
 Gcasc2 xdut.xout.r2 0 hcasc2 0 0
 Icasc2 xdut.xout.r2 0 dc 0 ac 0
-* pref: the three PMOS whose gates sit on PB and whose currents come back to PB:
-* XPREF (drain PX), and the replica's feeds XPG (-> XPGC -> VG, the gate of the sink's
-* cascode XNPC) and XPR (-> XPRC -> BR, the replica's well); v_c = V(PB) - V(VDD)
+* pref: k = gm of XPREF, v_c = V(PB) - V(VDD), drain PX, source VDD
 Epref cpref 0 xdut.pb vdd 1
 Cpref cpref hpref 1
 Rpref hpref 0 1meg
 Gpref xdut.xmir.px vdd hpref 0 0
 Ipref xdut.xmir.px vdd dc 0 ac 0
-Gprefg xdut.xmir.xg vdd hpref 0 0
-Iprefg xdut.xmir.xg vdd dc 0 ac 0
-Gprefr xdut.xmir.xr vdd hpref 0 0
-Iprefr xdut.xmir.xr vdd dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -122,7 +121,7 @@ set wr_vecnames
 op
 let vdd_v = v(vdd)
 set vddv = "$&vdd_v"
-* the five points: Iin (A) and TRIM code, kept in the const plot
+* the five points: Iin (A) and TRIM code, kept in the const plot with the counters
 setplot const
 let iin_pt = vector(5)*0
 let iin_pt[1] = 1e-6
@@ -130,8 +129,8 @@ let iin_pt[2] = -1e-6
 compose trim_pt values 32 32 32 0 63
 let n = 0
 let first = 1
+let firstp = 1
 let dead = 0
-let m = 0
 set cols = ( )
 foreach pt x0 xp xn t0 t63
   setplot const
@@ -158,31 +157,21 @@ foreach pt x0 xp xn t0 t63
   set lv = "$&lv"
   alter VT0 dc = $lv
   let n = n + 1
-  * the operating point of this point, and k of each device there
+  * the operating point of this point, and k of each loop there
   op
   let k_bulk1 = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[gmbs]
   let k_bulk2 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[gmbs]
   let k_casc1 = @m.xdut.xout.xma1.msky130_fd_pr__nfet_01v8[gm]
   let k_casc2 = @m.xdut.xout.xma2.msky130_fd_pr__nfet_01v8[gm]
   let k_pref = @m.xdut.xmir.xpref.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let k_prefg = @m.xdut.xmir.xpg.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let k_prefr = @m.xdut.xmir.xpr.msky130_fd_pr__pfet_01v8_lvt[gm]
   set opplot = $curplot
-  let const.m = 0
-  foreach lp bulk1 bulk2 casc1 casc2 pref
+  * bulk drivers and cascodes: 10 Hz to 10 GHz, into loop.txt
+  foreach lp bulk1 bulk2 casc1 casc2
     * cancel k, inject k x (1 V of test voltage): T = -v_c / 1 V
     let kk = {$opplot}.k_$lp
     set kv = "$&kk"
     alter G$lp gain = -$kv
     alter I$lp acmag = $kv
-    let kk = {$opplot}.k_prefg*(const.m eq 4)
-    set kv = "$&kk"
-    alter Gprefg gain = -$kv
-    alter Iprefg acmag = $kv
-    let kk = {$opplot}.k_prefr*(const.m eq 4)
-    set kv = "$&kk"
-    alter Gprefr gain = -$kv
-    alter Iprefr acmag = $kv
     ac dec 20 10 10g
     let tl = -v(c$lp)
     set here = $curplot
@@ -192,8 +181,9 @@ foreach pt x0 xp xn t0 t63
     end
     setplot $base
     let {$lp}_$pt = {$here}.tl
-    * a loop whose gain never reaches 1 (an output cascode cut off) has no margin to
-    * measure: it is named here and left out of loop.txt
+    * a loop whose gain never reaches 1 (an output cascode cut off at a DAC end code,
+    * where the output current of that side would be negative) has no margin to
+    * measure: it is named here, counted, and left out of loop.txt
     let tmax = vecmax(abs({$lp}_$pt))
     if tmax gt 1
       set cols = ( $cols {$lp}_$pt )
@@ -203,15 +193,33 @@ foreach pt x0 xp xn t0 t63
     end
     alter G$lp gain = 0
     alter I$lp acmag = 0
-    alter Gprefg gain = 0
-    alter Iprefg acmag = 0
-    alter Gprefr gain = 0
-    alter Iprefr acmag = 0
-    let const.m = const.m + 1
   end
+  * the reference, a cascoded diode: the network with k cancelled still returns about
+  * 1/200 of k's path at PB (side paths PB -> mirror sources -> VS0 -> VG -> XNPC -> PB,
+  * and the cancellation's residual), and the diode's |T| below its pole near 10 kHz is
+  * far above 200, so the measured T turns over there (-210 at 10 Hz at tt). From
+  * 100 kHz (|T| = 25) that share moves the phase of T by less than 7 degrees, and by
+  * less than 0.3 degree where |T| = 1: its sweep starts at 100 kHz, into loop_pref.txt
+  let kk = {$opplot}.k_pref
+  set kv = "$&kk"
+  alter Gpref gain = -$kv
+  alter Ipref acmag = $kv
+  ac dec 20 100k 10g
+  let tl = -v(cpref)
+  set here = $curplot
+  if const.firstp
+    set basep = $here
+    let const.firstp = 0
+  end
+  setplot $basep
+  let pref_$pt = {$here}.tl
+  alter Gpref gain = 0
+  alter Ipref acmag = 0
 end
 setplot $base
 wrdata loop.txt $cols
+setplot $basep
+wrdata loop_pref.txt pref_x0 pref_xp pref_xn pref_t0 pref_t63
 let loops_below_unity = const.dead
 print loops_below_unity
 .endc

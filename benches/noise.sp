@@ -1,39 +1,36 @@
 * Abesin noise bench: output current noise from .noise (Abesin architecture,
 * "Benches and figures", bench noise; specification, section 5).
 * The macro at TRIM = 100000b and the corner's stored scale code, comparator idle
-* (CLK and CMP_EN low). ngspice has no periodic noise analysis: the figures come
-* from .noise at three fixed inputs, Iin = 0, +Ib/2 and -Ib/2, and the worst of the
-* three counts.
+* (CLK and CMP_EN low). ngspice has no periodic noise analysis: the figures come from
+* .noise at three fixed inputs, x0: Iin = 0, xp: +Ib/2, xn: -Ib/2, and the worst of
+* the three counts (snr_db, in_100k_pa, noise_rms_na; each point's figure beside them).
 *
-* Output: Iout = (I(OUTP) - I(OUTN)) / 2, the pin currents read by the ammeters
-* VMP, VMN and turned into a voltage (1 V per A) by the bench-side HIO. This reads
-* the pin currents themselves at every frequency and corner: v(outp, outn) / R_L
-* would carry the load's corner (+-12.5%), its temperature coefficient and its
-* body capacitance into the figure.
+* Output: Iout = (I(OUTP) - I(OUTN)) / 2, the pin currents in the ammeters VMP, VMN,
+* turned into a voltage of 1 V per A by the bench-side HIO. This reads the pin
+* currents at every frequency and corner; v(outp, outn) / R_L would carry the load's
+* corner (+-12.5%), its temperature coefficient and its body capacitance into them.
 *
-* Load noise: the kit's res_high_po is noiseless (isnoisy = 0). Each load's
-* 4kT/R_L, a current beside its pin current, reaches Iout with a factor 1/4, so
-* the post command adds 4kT/(4 R_L) per load (measure/abesin_measure.py noise
-* --add-r 4R_L --temp $SIGNOFF_TEMP), with R_L = V/I of each load at the operating
-* point of this corner.
+* Load noise: the kit's res_high_po is noiseless (isnoisy = 0). Each load's 4kT/R_L,
+* a current beside its pin current, reaches Iout with a factor 1/4, so the post
+* command adds 4kT/(4 R_L) for each load (measure/abesin_measure.py noise --add-r
+* 4R_L --temp $SIGNOFF_TEMP), with R_L = V/I of that load at this corner's operating
+* point (printed as rlp_kohm, rln_kohm).
 *
-* Signal for snr_db: the fundamental of Iout under the full triangle (+-Ib/2),
-* from a .dc sweep of Iin at this corner: a triangle spends equal time at every
-* level, so its fundamental is a1 = integral over u = -1..1 of Iout(u Ib/2)
-* sin(pi u / 2) du (trapezoids, 20 steps: 0.01% from the
-* exact integral on the ideal y(x)); the rms is a1 / sqrt(2). A nominal
-* peak of 0.3 Ib gives 424 nA rms.
+* Signal for snr_db: the fundamental of Iout under the full triangle (+-Ib/2), from a
+* .dc sweep of Iin at this corner. A triangle spends equal time at every level, so
+* its fundamental is a1 = integral over u = -1..1 of Iout(u Ib/2) sin(pi u / 2) du
+* (trapezoids, 20 steps: 0.01% from the exact integral on the ideal y(x)); the signal
+* is a1 / sqrt(2), printed as sig_rms_na (a sine of 0.3 Ib peak gives 424 nA).
 *
-* Written for the post command: noise_0.txt, noise_p.txt, noise_n.txt (the spectra
-* at Iin = 0, +Ib/2, -Ib/2; in_out in A/rtHz) and noise_par.txt (signal rms, A;
-* 4 R_L of the OUTP and of the OUTN load, Ohm). The deck prints sig_rms_na,
-* rlp_kohm, rln_kohm.
+* Written for the post command: noise_x0.txt, noise_xp.txt, noise_xn.txt (column
+* in_out, A/rtHz) and noise_par.txt (the signal, A rms; 4 R_L of the OUTP and of the
+* OUTN load, Ohm).
 .include spice/abesin.spice
 .include spice/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
-* KLU breaks .noise in ngspice 45: this deck uses the Sparse solver
+* ngspice 45 runs no .noise with KLU ("not (yet) supported"): the Sparse solver
 .options sparse
 
 * supplies: the macro's own, and separate ones for the load and the drivers
@@ -113,16 +110,16 @@ alter IIN dc = 0
 noise v(nio) IIN dec 20 1k 10meg
 setplot previous
 let in_out = onoise_spectrum
-wrdata noise_0.txt in_out
+wrdata noise_x0.txt in_out
 alter IIN dc = 1u
 noise v(nio) IIN dec 20 1k 10meg
 setplot previous
 let in_out = onoise_spectrum
-wrdata noise_p.txt in_out
+wrdata noise_xp.txt in_out
 alter IIN dc = -1u
 noise v(nio) IIN dec 20 1k 10meg
 setplot previous
 let in_out = onoise_spectrum
-wrdata noise_n.txt in_out
+wrdata noise_xn.txt in_out
 .endc
 .end

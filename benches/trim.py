@@ -142,7 +142,10 @@ def read_steps(folder):
             words = line.split()
             if len(words) != 3:
                 fail(f"{path}: unparsed line {line!r}")
-            rows.append(tuple(map(float, words)))
+            try:
+                rows.append(tuple(map(float, words)))
+            except ValueError:
+                fail(f"{path}: unparsed line {line!r}")
     if not rows:
         fail(f"{path} is empty")
     return rows

@@ -13,10 +13,12 @@
 * sets VG, so that the wells sit near 0.15 V of forward bias at x = 0 over process
 * and temperature.
 *
-* Device sizes: W/L = 40/1 keeps each device in weak to moderate inversion up to
+* Device sizes: W/L = 16/1 keeps each device in weak to moderate inversion up to
 * the 3.5 uA that M1/M2 carry at x = +-0.47 (W = 20 u, L = 1 u reaches 2 uA at the
-* weak-inversion edge: 94 mV/decade below 1 uA, 30 mV per doubling from 1 to
-* 2 uA, in a tt .dc run); W L = 40 um2 a device for matching.
+* weak-inversion edge: 94 mV/decade below 1 uA, 30 mV per doubling from 1 to 2 uA,
+* in a tt .dc run). L = 1 u: at 0.5 u drain-induced barrier lowering took the loop's
+* exponent to 1.9. W = 16 u: at 40 u the gate and well capacitance slowed the core
+* path to 3.6 MHz against the copies, which skip it (see docs/design-notes.md).
 *
 * Wire loads: the project's rule is 5 fF from every internal net to VSS (CW...),
 * an estimate until the core is drawn and extracted. Junction areas: as = ad =
@@ -45,13 +47,13 @@ XMR VG VG VS0 BR sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 XRR BR VS0 VSS sky130_fd_pr__res_high_po w=0.35 l=321
 
 * ---- bulk drivers: lvt source followers keep D5, D6 near 1 V (headroom for the PMOS
-* cascodes at 1.62 V); their 1.5 uA bias keeps the well pole (about 0.4 pF) above
-* the loop's crossover; a 0.5 pF MIM on D5/D6 makes the drain node the dominant pole.
+* cascodes at 1.62 V); their 2 uA bias keeps the well pole above the loop's
+* crossover; a 50 fF MIM (2 fF/um2, 5 um x 5 um) on D5/D6 makes the drain node the dominant pole.
 XF1 VDD D5 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ follower D5 -> B1
 XF2 VDD D6 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ follower D6 -> B2
 XFB1 B1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ follower bias sink (strong inversion, long for output resistance)
 XFB2 B2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCC1 D5 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                  $ loop compensation, about 0.5 pF
+XCC1 D5 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                  $ loop compensation, about 50 fF
 XCC2 D6 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ---- well junctions (the MOS models carry none): p-well to deep n-well, deep n-well to substrate.
@@ -60,7 +62,7 @@ XCC2 D6 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * is drawn as the drain junction of a kit nfet held off (gate, drain and source on the n side):
 * an n+/p junction of the kit's model, ad scaled by 0.36 so that its capacitance at 1.3 V of
 * reverse bias equals that of the pw2dn model at the well's area (133 fF for 400 um2, 84 um, tt).
-* well B1 / B2: three 40/1 devices with contacts and guard, about 26 um x 16 um each
+* well B1 / B2: three devices with contacts and guard, sized for the first cut's 40/1 devices (26 um x 16 um)
 XJW1 VDNW VDNW VDNW B1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=150 as=0 pd=84 ps=0   $ p-well B1 to deep n-well, 416 um2
 XJW2 VDNW VDNW VDNW B2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=150 as=0 pd=84 ps=0   $ p-well B2 to deep n-well
 XJWR VDNW VDNW VDNW BR sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=43 as=0 pd=44 ps=0    $ replica well BR, 120 um2

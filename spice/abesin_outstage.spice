@@ -22,6 +22,10 @@ XMC2 OUTN R2 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XMA2 R2 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPL2 XL2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPL2C R2 PC XL2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loop compensation: R1/R2 is the dominant pole; without it the N pole (1/gm of XMC against
+* about 70 fF) sat near crossover (24 deg of margin, 39% overshoot on a 20 nA step at tt)
+XCR1 R1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7     $ about 100 fF
+XCR2 R2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 CW1 R1 VSS 5f
 CW2 R2 VSS 5f
 CW3 N1 VSS 5f

@@ -1,0 +1,16 @@
+#!/bin/bash
+# Abesin logic bench (Abesin architecture, bench "logic"): the self-checking bench
+# tb/abesin_search_tb.sv and the reset test tb/abesin_search_reset_tb.sv, in Icarus.
+# Prints failures = N and reset_unknowns = N as each bench counts them; exits non-zero
+# when a bench does not build, does not run, or prints no count.
+set -euo pipefail
+out=${SIGNOFF_DIR:-build/logic}
+mkdir -p "$out"
+iverilog -g2012 -o "$out/tb.vvp" rtl/abesin_search.sv tb/abesin_search_tb.sv
+iverilog -g2012 -o "$out/reset.vvp" rtl/abesin_search.sv tb/abesin_search_reset_tb.sv
+vvp -n "$out/tb.vvp" > "$out/tb.log"
+vvp -n "$out/reset.vvp" > "$out/reset.log"
+f=$(grep -E '^failures = [0-9]+$' "$out/tb.log" | tail -1) || { echo "logic: the bench printed no failures count" >&2; exit 1; }
+r=$(grep -E '^reset_unknowns = [0-9]+$' "$out/reset.log" | tail -1) || { echo "logic: the reset test printed no count" >&2; exit 1; }
+echo "$f"
+echo "$r"

@@ -1,0 +1,92 @@
+# Abesin design notes
+
+Each design failure met while building the macro, with its cause and its fix. Figures
+are from `signoff sim signoff/abesin.toml BENCH --corner tt` runs on the schematic,
+unless a note says otherwise.
+
+## Circuit
+
+1. **The PMOS mirrors had no headroom.** pfet_01v8 at W/L = 4/4 needed VSG = 1.26 V
+   for 2 uA (a .dc run), so the reference sat at 0.54 V and every cascoded source
+   left its saturation. Cause: the kit's standard pfet has a high threshold at long L.
+   Fix: every analog PMOS is pfet_01v8_lvt (VSG = 0.75 V at the same size and current).
+2. **The operating point put the wells 0.65 V forward, or hung.** With the kit's
+   parasitic diode models (pw2dn, ps2dn, and pw2nd tried too) on a well, ngspice
+   reported a singular matrix at the well node and settled on a false point (the
+   replica's well at 1.12 V for 0.16 V expected), or ran on without end. Cause: these
+   models carry a series resistance of about 1e-9 Ohm (rs = 981e-12 scaled by area),
+   which makes the matrix singular on a node fed by a current. Fix: each junction
+   (p-well to deep n-well, deep n-well to substrate) is drawn as the drain junction of
+   a kit nfet held off, with ad chosen to give the pw2dn model's capacitance (132 fF
+   against 131 fF for a 416 um2 well at 1.3 V, an .ac run).
+3. **The tail ran 8% above two PMOS units; Idc ran 12% low.** Cause: narrow-width
+   effect: a W = 4 u device is not two W = 2 u ones, nor is W = 1 u half of one. Fix:
+   every branch that must match another is made of unit instances (the tail of two
+   NMOS units, Idc of two units in series).
+4. **The core's I5 + I6 did not track the tail.** The DAC's common mode was netted into
+   the PMOS sources by a W ratio, but the long DAC units ran 33 nA, not 20 nA, so the
+   return was wrong by 0.6 uA a side. Fix: the common mode is returned by 64 units of
+   the DAC's own kind folded into D5 and D6; the DAC bias diode widened to W = 3.3 u
+   sets the unit to 20 nA. A 2.5% residue between the PMOS Ib and the NMOS tail
+   (different VDS) is removed by a cascode on the reference's NMOS (XNPC).
+5. **The sine came out squashed (THD -24 dBc, peak 0.23).** Cause: the copies' gain ran
+   5 to 13% away from the core's, because the scaled branches that feed D5, D6 and the
+   fold diodes sat at 1.15 to 1.2 V while those feeding N1, N2 sat at 0.6 V, and a
+   0.6 V change of VDS moves an L = 2 u branch by 7%. Fix: the branches into D5, D6 and
+   the fold diodes are cascoded from a line (NCAS) that is a diode stack of an
+   input-diode replica under a cascode replica, and the fold outputs are cascoded on
+   PC, so that every branch of a core/copy pair sees the same VDS.
+6. **The translinear exponent was 1.9, not 2.** With the six core devices at
+   W/L = 20/0.5, (I1 - I2)/(I1 + I2) ran 5% below 2x/(1 + x^2) near x = 0. Cause: drain
+   induced barrier lowering at L = 0.5 u, with M5/M6 at VDS = 0.7 V and M1/M2 at 0.17 V.
+   Fix: L = 1 u (W = 16 u): 2.5% low at x = 0, 1% at the ends.
+7. **The core lagged the copies (THD about -29 dBc with a clean static curve).** The
+   copies skip the core's loops, so a core delay adds a square-wave error. With the
+   core devices at 40/1 and 0.5 pF on D5/D6, the core path (V(B1) - V(B2)) had 3.6 MHz
+   while the pin current showed 12 MHz. Fix: smaller core devices (16/1) and 50 fF of
+   compensation: 6.7 MHz on the core path, THD -32.6 dBc at the stored code. The
+   static curve of the same circuit gives -34 dBc; the rest is the remaining delay.
+   The ac bench now prints the core path beside the whole path and takes the lower.
+8. **M1/M2 had 3.7 UT of drain-source voltage.** Cause: the regulation amplifier XMA
+   (W/L = 4/1) held N1 at 0.555 V with S at 0.458 V. Fix: XMA at 2/2 (N1 about 0.61 V)
+   and VS0 from two lvt diodes (S about 0.44 V).
+
+## Benches and tools
+
+9. **Every .dc point went through gmin stepping.** In the whole macro each point of a
+   .dc sweep of Iin needed ngspice's gmin stepping (82 of 82 points in the dc bench),
+   about 2.3 s a point: the trim bench's sweeps took 3 minutes each. Fix in the trim
+   bench: the offsets come from slow transient ramps of Iin (8 us for +-8% of Ib, far
+   slower than the 0.1 us path delay) and the 64 codes from one transient stepping the
+   code every 0.5 us: 56 s a sample in place of 8 minutes. Not found: the node whose
+   Newton iteration fails; itl2 = 500 and rshunt = 1e12 did not remove it.
+10. **A deck parameter called ln broke the .lib.** ngspice reads `ln` as its function.
+11. **A PWL with r = and parameter times was refused** ("unknown parameter (r)"): the
+    triangle is written out point by point.
+12. **d_cosim traps** (from the search logic's block bench): an adc bridge with two
+    thresholds gives X between them, which Icarus takes as two clock edges (one
+    threshold at vdd/2); a reset held low from t = 0 never acts (ivlng starts every
+    input at 0), so reset falls at 20 ns; sim_args is lowered in case, and a missing
+    .vvp only prints an error while ngspice exits 0 (the trim bench links the file and
+    checks its figures); one Icarus instance and one transient per ngspice process.
+13. **The logic bench counted 15,454 false failures.** Cause: in Icarus 13,
+    `$isunknown` on a concatenation returned 1 with every bit known. Fix: one 8-bit
+    vector tested with a reduction XOR.
+
+## Comparator (block bench benches/blocks/cmp_block.sp)
+
+14. **Kickback of -0.5 to +1.2 V into the 500 kOhm inputs**, with gates connected to
+    INP/INN the whole time enabled. Fix: the input gates conduct only while CLK is low;
+    they open on the rising edge before the tail turns on, and close after reset starts.
+15. **A 160 mV kick when the gates closed.** Cause: the tail node crept back slowly
+    after reset. Fix: a reset pfet on the tail node (XR5).
+16. **The flip point moved 3.1 mV with the last decision.** Cause: a NAND SR latch on
+    the latch nodes loads them unequally by its stored state. Fix: loads independent of
+    the state, then a NOR latch.
+17. **CMP glitched on near-ties.** Cause: both latch nodes dip to about the nfet
+    threshold before one recovers. Fix: set only when one node is low and the other
+    already high, reset likewise.
+18. **Idle current 0.27 uA at ff, 85 C.** Cause: off pfets at L = 0.15 u leak about
+    57 nA per um there. Fix: every pfet at L >= 0.25 u (0.4 nA idle).
+19. **Decisions dithered by +-0.5 mV at reltol 1e-3 and 1e-4** in the block bench (a
+    simulation error): that bench runs at reltol = 1e-5.
