@@ -12,8 +12,9 @@
 *    of the pin currents at the last decision with CMP = 1 and the first with CMP = 0.
 * Figures: os_pct = (Iin_flip - Iin_zero)/Ib*100 (the comparator's offset referred to
 * the input, against the true zero of the output current); for information: iin_zero_na,
-* iout_first_na and iout_last_na (Iout at the first and last decisions of the ramp),
-* clean (1 if CMP was 1 at every decision before the flip and 0 at every one after).
+* vin_first_mv and vin_last_mv (V(OUTP) - V(OUTN), the comparator's input, just before
+* the first and the last decisions of the ramp), clean (1 if CMP was 1 at every decision
+* before the flip and 0 at every one after).
 .include spice/abesin.spice
 .include spice/abesin_load.spice
 .include benches/abesin_bench.spice
@@ -94,9 +95,8 @@ set iz_pin_s = $&iz_pin
 * ---- 2. the clocked ramp around it
 alterparam izero = $&iz_src
 reset
-save v(cmp) i(VMI) i(VMP) i(VMN)
+save v(cmp) v(outp) v(outn) i(VMI)
 tran 5n 63.2u 0 10n
-let iout = (i(VMP) - i(VMN))/2
 let vhalf = vsup/2
 * decision k of the ramp at t = tr0 + 0.5 us + k us, k = 0 .. 59
 let t_first = tr0 + 0.5u
@@ -117,13 +117,14 @@ let t_from2 = t_first + 0.2u
 meas tran cmp_low_before min v(cmp) from=$&t_from2 to=$&t_off
 meas tran cmp_high_after max v(cmp) from=$&t_after to=63.2u
 let clean = (cmp_low_before gt vhalf) * (cmp_high_after lt vhalf)
-* Iout 50 ns before the first and the last decisions (clear of the clock's kickback)
-let t_i1 = t_first - 50n
-let t_i2 = t_last - 50n
-meas tran iout_first find iout at=$&t_i1
-meas tran iout_last find iout at=$&t_i2
-let iout_first_na = iout_first*1e9
-let iout_last_na = iout_last*1e9
-print os_pct iout_first_na iout_last_na clean
+* the comparator's input 50 ns before the first and the last decisions of the ramp
+let t_v1 = t_first - 50n
+let t_v2 = t_last - 50n
+let vin = v(outp) - v(outn)
+meas tran vin_first find vin at=$&t_v1
+meas tran vin_last find vin at=$&t_v2
+let vin_first_mv = vin_first*1000
+let vin_last_mv = vin_last*1000
+print os_pct vin_first_mv vin_last_mv clean
 .endc
 .end

@@ -14,8 +14,9 @@
 *   benches/dc.sp; while VDNW ramps it holds the charging current of the well junctions),
 *   dnw_after_pct (the same from 10.1 us on), iout_end_na (final Iout), idd_end_ua (final
 *   VDD + VDNW current of the macro alone), iout_dev_na and dacb_dev_mv (largest distance
-*   of Iout and of the DAC's bias line DACB from their final values from 11.5 us on, when
-*   an offset search started at the end of the ramp makes its first decision).
+*   of Iout and of the DAC's bias line DACB from their final values from 11.5 us on: the
+*   first decision of an offset search whose start rises at 10.3 us, with the 1 MHz CLK
+*   of benches/sine.sp).
 .include spice/abesin.spice
 .include spice/abesin_load.spice
 .include benches/abesin_bench.spice
@@ -120,8 +121,7 @@ let iout_end_na = iout_end*1e9
 meas tran idd_end avg i(VDD) from=37u to=40u
 meas tran idn_end avg i(VMDN) from=37u to=40u
 let idd_end_ua = -(idd_end + idn_end)*1e6
-* from the first decision of a search started at the end of the ramp (start 10.3 us,
-* first CLK rise 11.5 us)
+* from 11.5 us on: the first decision of a search whose start rises at 10.3 us
 meas tran dacb_end avg v(xdut.dacb) from=37u to=40u
 let dacb_dev = abs(v(xdut.dacb) - dacb_end)
 meas tran dacb_dev_max max dacb_dev from=11.5u to=40u

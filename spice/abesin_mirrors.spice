@@ -27,7 +27,7 @@
 * ---- NMOS reference and the PMOS reference it feeds ----
 XNREF IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ IB diode, 2 uA: Vov 0.17 V
 XNP NPX IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 2 uA into the PMOS reference
-XNPC PB VG NPX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ cascode from VG: XNP sits near 0.4 V like the tail at S, so I5 + I6 tracks the tail (2.5% apart without it)
+XNPC PB IB NPX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ cascode from the IB line (0.73 V): XNP sits near 0.4 V like the tail at S, so I5 + I6 tracks the tail (2.5% apart without it); its gate hangs on IB, present from power-up, not on VG, which PB itself feeds (a stable off state)
 XNC PC IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ 2 uA into the cascode-bias diode
 XPREF PX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ PMOS reference, unit 4/4 at Ib
 XPREFC PB PC PX VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ its cascode: PB is taken below it (wide-swing)
