@@ -29,7 +29,33 @@ comparator and a SystemVerilog successive-approximation search null its offset; 
 
 Ib = 2 uA, 200 kHz triangle of +-Ib/2 (Abesin specification, section 5). All figures
 are from transistor schematics (estimated wire loads, junction areas), not from an
-extracted layout, which does not exist yet. RESULTS_TABLE
+extracted layout, which does not exist yet.
+
+Figures from `signoff run signoff/abesin.toml` (2026-12-23), worst over tt, ss_cold and
+ff_hot; rows with samples are fixed-seed mismatch runs. The whole table, as that run
+wrote it: runs/signoff_table.md.
+
+| Row (Abesin specification, section 5 and the locked limits) | Limit | Worst | Where | Met |
+|---|---|---|---|---|
+| THD, harmonics 2 to 7, whole macro at typical | <= -30 dBc | -32.2 dBc | tt | yes |
+| THD at every corner (stored scale code) | <= -30 dBc | -31.4 dBc | ff_hot | yes |
+| THD with mismatch, 4 samples a corner | <= -30 dBc | -24.6 dBc | ss_cold sample 4 | no (pending) |
+| Peak output over Ib (signed) | 0.24 to 0.36 | 0.267 | ff_hot | yes |
+| Output SNR 10 kHz to 1 MHz (.noise, loads' 4kT/R added) | >= 36 dB | 40.9 dB | ff_hot | yes |
+| Spot noise at 100 kHz (stretch) | <= 2.5 pA/rtHz | 4.4 pA/rtHz | ss_cold | stretch missed |
+| Input offset after the search, 8 samples a corner | +-2 % of Ib | -1.10 % | ff_hot sample 8 | yes |
+| Search clocks / distance from the exhaustive best | <= 12 / <= 1 code | 7 / 1 | tt | yes |
+| Bandwidth at zero input (lower of pin and core path) | >= 2 MHz | 5.8 MHz | ff_hot | yes |
+| Supply current, comparator idle | <= 40 uA | 34.6 uA | tt | yes |
+| Body-source forward bias, dc / start-up | <= 300 mV | 248 / 146 mV | ff_hot / ss_cold | yes |
+| Deep n-well stray current (npn_05v5 estimate + I(VDNW)) | <= 1 % of Ib | 0.08 % | ff_hot | yes |
+| Output-pair headroom | >= 4 UT | 4.97 UT | ff_hot | yes |
+| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5 % of Ib | -0.29 % | ff_hot | yes |
+| Least phase margin of the local loops | >= 45 deg | 47.2 deg | ss_cold | yes |
+| Start-up settling after the supply ramp | <= 20 us | 0 us | all | yes |
+| Logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | Icarus | yes |
+| Model THD against transistors; OpenROAD flow | | not built | | pending |
+
 
 ## Commands
 

@@ -51,6 +51,18 @@ unless a note says otherwise.
    (W/L = 4/1) held N1 at 0.555 V with S at 0.458 V. Fix: XMA at 2/2 (N1 about 0.61 V)
    and VS0 from two lvt diodes (S about 0.44 V).
 
+9a. **The regulated cascodes rang (24 deg of phase margin).** Cause: R1/R2 (about
+   15 fF) was the dominant node, but the N pole (1/gm of the cascode against about
+   70 fF) sat near crossover: 39% overshoot on a 20 nA step into N1 at tt. Fix: a
+   100 fF MIM on R1 and on R2: 61.6 to 68.8 deg over the corners (loop bench).
+9b. **The macro did not start.** With the reference's cascode XNPC gated from VG, and VG
+   fed from PB through the replica's source, the bias had a stable state with no
+   current: at tt it drew 4.4 uA at the end of the 10 us ramp and started on leakage
+   after 300 to 400 us (3 ms at ss_cold). Fix: XNPC is an lvt device gated from the IB
+   line, which is there from power-up: settle_us 0 and vbs_peak 131 to 146 mV over the
+   corners (startup bench). The sine, trim and ac benches had not shown it: their
+   operating point starts from the full supply.
+
 ## Benches and tools
 
 9. **Every .dc point went through gmin stepping.** In the whole macro each point of a
@@ -90,3 +102,12 @@ unless a note says otherwise.
     57 nA per um there. Fix: every pfet at L >= 0.25 u (0.4 nA idle).
 19. **Decisions dithered by +-0.5 mV at reltol 1e-3 and 1e-4** in the block bench (a
     simulation error): that bench runs at reltol = 1e-5.
+20. **No loop of the macro crosses a block port**, so a series probe (Tian or
+    Middlebrook) cannot be put in without editing a product file. The loop bench uses
+    Bode's return ratio instead: a bench-side source cancels the loop's transconductor
+    (M5's back gate, XMA's gate, XPREF) at ac and injects in its place; on a test loop it
+    agreed with Tian's method within 0.7 deg. It reads device names, so on an extracted
+    core it will need the schematic.
+21. **The settle measurement refuses a signal already in its band.** The startup bench
+    measures from t = 0 and subtracts the 10 us ramp, giving 0 when the output is
+    settled at the end of the ramp.

@@ -12,22 +12,22 @@ runs/signoff_table.md (written by that run, 2026-12-23).
 | Finding | What was run | Figure | Met |
 |---|---|---|---|
 | R1 Output copies without the input signal | The trim block feeds the copies I5', I6' from the same folds and scaled branches as the core (+-k Iin), the DAC into D5/D6 only. Sine bench, sign-off run; dc bench prints dac_step_pct (I(OUTP) - I(OUTN) at Iin = 0 per DAC code) | sine.peak_ratio 0.26 to 0.28 at the three corners; dac_step_pct 3.1 to 3.9% of Ib per code at the output, twice the code's 1.5 to 2% at the input | yes |
-| R2 DAC code seen twice; SAR truncates | A half unit (10 nA) steered to D5 while CMP_EN is high and to D6 otherwise (see also case 1). Trim bench, 8 samples at each corner, sign-off run | trim.os_after_pct and trim.code_error: see runs/signoff_table.md (rows offset_trimmed, search_error) | see table |
+| R2 DAC code seen twice; SAR truncates | A half unit (10 nA) steered to D5 while CMP_EN is high and to D6 otherwise (see also case 1). Trim bench, 8 samples at each corner, sign-off run | os_after worst -1.10 % of Ib (ff_hot sample 8), code_error at most 1 | yes |
 | R3 Offset measured by the comparator itself | Trim bench: os_before and os_after are the Iin zero of I(OUTP) - I(OUTN) on slow ramps at fixed codes, never the comparator's flip; the flip serves cmp.os_pct only | by construction of benches/trim.py; the known-offset case (an offset added at the comparator side) is not built yet and stands in signoff/pending | partly |
-| R4 Comparator offset over budget at ff_hot | R_L = 500 kOhm, w = 0.69 um; comparator pair 8/3 um. cmp bench, 12 samples at each corner (3 sigma); block bench at tt, 36 seeds | block bench: mean 0.09 mV, sigma 1.29 mV (3.95 mV mean + 3 sigma) against the 5 mV budget; cmp.os_pct: runs/signoff_table.md (row cmp_offset) | see table |
+| R4 Comparator offset over budget at ff_hot | R_L = 500 kOhm, w = 0.69 um; comparator pair 8/3 um. cmp bench, 12 samples at each corner (3 sigma); block bench at tt, 36 seeds | block bench: 3.95 mV mean + 3 sigma against the 5 mV budget; cmp.os_pct -0.29 % of Ib worst (ff_hot) | yes |
 | R5 Search and comparator timing | The search moves TRIM and CMP_EN on CLK falling edges only; the comparator decides on CLK rising. Logic bench (665 searches, every output checked for a change while CLK is high); trim bench | logic.failures 0; trim.search_clocks 7 at every sample | yes |
 | R6 Deep n-well stray current not in the models | dc and startup benches add an estimate with the kit's npn_05v5 (1 um2 emitter) at each measured n+ to well bias, scaled by n+ area, to I(VDNW) | dc.dnw_leak_pct 0.016 to 0.080% of Ib (ff_hot worst), sign-off run | yes |
 | R7 Bandwidth chain | ac bench: Iin to the pin current, and the core path alone (V(B1) - V(B2)); bw_mhz is the lower | ac.bw_mhz 5.8 (ff_hot) to 7.6 MHz (ss_cold); the pin path 14.7 to 18.5 MHz | yes |
-| R8 DAC bias line too slow | The DAC units hang on an Ib/4-level diode (W/L 3.3/2), not a 20 nA one. Startup bench: the DAC bias line's deviation during a search started 0.3 us after the ramp | startup.dacb_dev_mv: runs/signoff_table.md | see table |
-| R9 CI time | Offsets from unclocked slow ramps, the only clocked transients the search (12 us) and the triangle (38 us); CI log prints the time of `make check` | about 13 minutes for the spec check in the first whole run (22:14 to 22:29) | yes |
+| R8 DAC bias line too slow | The DAC units hang on an Ib/4-level diode (W/L 3.3/2), not a 20 nA one. Startup bench: the DAC bias line's deviation during a search started 0.3 us after the ramp | startup.dacb_dev_mv 0.004 mV at the first decision (11.5 us) at every corner | yes |
+| R9 CI time | Offsets from unclocked slow ramps, the only clocked transients the search (12 us) and the triangle (38 us); CI log prints the time of `make check` | 818 s for the spec check in the sign-off run | yes |
 
 ## Lesser findings
 
 | Finding | What was run | Figure | Met |
 |---|---|---|---|
-| L1 Loop margin only at zero input | loop bench: every bulk loop, regulated cascode and the PMOS reference at Iin = 0, +-Ib/2 and the DAC end codes (return ratio at the loop's transconductor) | loop.pm_min_deg 61.6 deg (ff_hot) to 68.8 deg; a cascode cut off at an end code has no crossover and is counted apart | yes |
+| L1 Loop margin only at zero input | loop bench: every bulk loop, regulated cascode and the PMOS reference at Iin = 0, +-Ib/2 and the DAC end codes (return ratio at the loop's transconductor) | loop.pm_min_deg 47.2 deg at ss_cold in the sign-off run (61.6 to 68.8 deg before the reference cascode moved to the IB line); a cascode cut off at an end code has no crossover and is counted apart | yes |
 | L2 Headroom over D5/D6 at ss_cold | dc bench prints vsd_casc_min_mv (least VSD of the PMOS cascodes over D5/D6, end codes included) | 7.7 mV at ss_cold, at the DAC's end codes with the largest scale code and Iin at +-Ib/2; not a locked row | no (listed) |
-| L3 Body bias during power-up | startup bench: vbs_peak_mv over the ramp | runs/signoff_table.md (row body_bias_startup) | see table |
+| L3 Body bias during power-up | startup bench: vbs_peak_mv over the ramp | startup.vbs_peak_mv 131 to 146 mV | yes |
 | L4 Search sign and input recovery | trim bench samples of both offset signs (os_before from -11.4 to +8.6% in the first whole run); the negative-overdrive case is not built yet | code_error <= 1 at every sample | partly |
 | L5 Supply current | sine bench, VDD + VDNW of the macro alone | sine.idd_ua 35.4 uA at tt | yes |
 | L6 Bench source impedance | every bench: 100 MOhm // 0.2 pF on IB and IIN | - | yes |
