@@ -183,24 +183,6 @@ def run(deck, name, folder):
     return log
 
 
-def zero_of(folder, n):
-    """Iin where I(OUTP) - I(OUTN) crosses zero, by linear interpolation; one crossing only."""
-    path = os.path.join(folder, f"dc_{n}.txt")
-    rows = []
-    with open(path) as handle:
-        next(handle)
-        for line in handle:
-            words = line.split()
-            if len(words) != 2:
-                fail(f"{path}: unparsed line {line!r}")
-            rows.append((float(words[0]), float(words[1])))
-    signs = [i for i in range(1, len(rows)) if (rows[i - 1][1] < 0) != (rows[i][1] < 0)]
-    if len(signs) != 1:
-        fail(f"{path}: {len(signs)} zero crossings of I(OUTP) - I(OUTN), need one")
-    (x0, y0), (x1, y1) = rows[signs[0] - 1], rows[signs[0]]
-    return x0 - y0 * (x1 - x0) / (y1 - y0)
-
-
 def main():
     try:
         header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
