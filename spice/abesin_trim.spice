@@ -71,20 +71,20 @@ XPFC2C N2 PC YPFC2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.3
 * ---- DAC bias: Ib/4 diode, 25:1 W/L to the units ----
 XNDB DACB DACB VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ DAC bias diode, 0.5 uA: W = 3.3 u sets the unit to 20 nA (at W = 2 u the units ran 33 nA: long units conduct more than the W/L ratio says)
 * ---- DAC switch drive: kit-device inverters make the complements ----
-XIP_TRIM5 TRIM5_B TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_TRIM5 TRIM5_B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_TRIM4 TRIM4_B TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_TRIM4 TRIM4_B TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_TRIM3 TRIM3_B TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_TRIM3 TRIM3_B TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_TRIM2 TRIM2_B TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_TRIM2 TRIM2_B TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_TRIM1 TRIM1_B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_TRIM1 TRIM1_B TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_TRIM0 TRIM0_B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_TRIM0 TRIM0_B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_CMP_EN CMP_EN_B CMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter
-XIN_CMP_EN CMP_EN_B CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP_TRIM5 TRIM5_B TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_TRIM5 TRIM5_B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
+XIP_TRIM4 TRIM4_B TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_TRIM4 TRIM4_B TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
+XIP_TRIM3 TRIM3_B TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_TRIM3 TRIM3_B TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
+XIP_TRIM2 TRIM2_B TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_TRIM2 TRIM2_B TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
+XIP_TRIM1 TRIM1_B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_TRIM1 TRIM1_B TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
+XIP_TRIM0 TRIM0_B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_TRIM0 TRIM0_B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
+XIP_CMP_EN CMP_EN_B CMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ inverter, twice the nfet width for a mid-rail threshold
+XIN_CMP_EN CMP_EN_B CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter, minimum size: a static select line
 * bit 5: 32 units of 20 nA
 XU5_0 K5 DACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XU5_1 K5 DACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
