@@ -116,8 +116,8 @@ let leak1 = abs(npn1) + abs(dc1.i(VMDN))
 let leak2 = abs(npn2) + abs(dc2.i(VMDN))
 let dnw_leak_pct = max(vecmax(leak1), vecmax(leak2))/2u*100
 let npn_only_pct = max(vecmax(abs(npn1)), vecmax(abs(npn2)))/2u*100
-let vsd1 = min(dc1.v(xdut.xmir.x5) - dc1.v(xdut.d5), dc1.v(xdut.xmir.x6) - dc1.v(xdut.d6))
-let vsd2 = min(dc2.v(xdut.xmir.x5) - dc2.v(xdut.d5), dc2.v(xdut.xmir.x6) - dc2.v(xdut.d6))
+let vsd1 = min(dc1.v(xdut.xcore.x5) - dc1.v(xdut.d5), dc1.v(xdut.xcore.x6) - dc1.v(xdut.d6))
+let vsd2 = min(dc2.v(xdut.xcore.x5) - dc2.v(xdut.d5), dc2.v(xdut.xcore.x6) - dc2.v(xdut.d6))
 let vsd_casc_min_mv = min(vecmin(vsd1), vecmin(vsd2))*1000
 * Iin = 0 is point 20 of 41
 let d0 = dc1.i(VMP)[20] - dc1.i(VMN)[20]

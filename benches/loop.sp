@@ -112,8 +112,8 @@ Icasc2 xdut.xout.r2 0 dc 0 ac 0
 Epref cpref 0 xdut.pb vdd 1
 Cpref cpref hpref 1
 Rpref hpref 0 1meg
-Gpref xdut.xmir.px vdd hpref 0 0
-Ipref xdut.xmir.px vdd dc 0 ac 0
+Gpref xdut.xbias.px vdd hpref 0 0
+Ipref xdut.xbias.px vdd dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -163,7 +163,7 @@ foreach pt x0 xp xn t0 t63
   let k_bulk2 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[gmbs]
   let k_casc1 = @m.xdut.xout.xma1.msky130_fd_pr__nfet_01v8[gm]
   let k_casc2 = @m.xdut.xout.xma2.msky130_fd_pr__nfet_01v8[gm]
-  let k_pref = @m.xdut.xmir.xpref.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let k_pref = @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_lvt[gm]
   set opplot = $curplot
   * bulk drivers and cascodes: 10 Hz to 10 GHz, into loop.txt
   foreach lp bulk1 bulk2 casc1 casc2

@@ -266,6 +266,10 @@ def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
                            "undefined")
     out = {"thd_dbc": 10 * math.log10(ph / p1),
            "fund_amp": 2 * abs(spec[periods]) / m}
+    # each harmonic on its own, floored at -200 dBc (a synthetic zero)
+    for h in HARMONICS:
+        ratio = abs(spec[h * periods]) ** 2 / p1
+        out["h%d_dbc" % h] = 10 * math.log10(max(ratio, 1e-20))
 
     if x is not None:
         if ib is None:

@@ -120,6 +120,10 @@ def test_thd_known_harmonics(start, periods):
     assert fig["thd_dbc"] == pytest.approx(THD_SYN, abs=0.1)
     assert fig["fund_amp"] == pytest.approx(syn.AMP, rel=1e-3)
     assert fig["peak_ratio"] == pytest.approx(PEAK_SYN, rel=1e-5)
+    assert fig["h3_dbc"] == pytest.approx(20 * math.log10(syn.H3), abs=0.05)
+    assert fig["h5_dbc"] == pytest.approx(20 * math.log10(syn.H5), abs=0.05)
+    for h in (2, 4, 6, 7):
+        assert fig["h%d_dbc" % h] < -100
 
 
 def test_thd_inverted_and_shifted():

@@ -1,0 +1,68 @@
+* Abesin core bench: abesin_core alone on bench-side ideal currents
+* I5 = Ib (1 + x), I6 = Ib (1 - x) into D5, D6; Ib into G3, G4; the tail 2 Ib at S;
+* N1, N2 held at the output stage's level. The copies are ideal (Ib x), so
+* ycore = (I1 - I2)/2 - Ib x is the core's own sine, apart from the periphery.
+
+.param ib = 2u
+.param xpk = 0.472
+.param vn = 0.61
+.param vs0 = 0.44
+
+* supplies and the low-impedance nodes the rest of the macro holds
+VDD vdd 0 {vdd}
+VDNW vdnw 0 {vdd}
+VVS0 vs0 0 {vs0}
+VN1 n1 0 {vn}
+VN2 n2 0 {vn}
+
+* follower bias line: a kit diode at Ib, as the IB pin's
+IBN vdd nb {ib}
+XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ideal branch currents
+IG vdd vg {ib/4}
+IR vdd br {ib/4}
+I3 vdd g3 {ib}
+I4 vdd g4 {ib}
+ITAIL s 0 {2*ib}
+B5 vdd d5 I = {ib} * (1 + v(x))
+B6 vdd d6 I = {ib} * (1 - v(x))
+
+* x: dc level, a slow and a 200 kHz triangle
+VX x 0 dc 0 ac 1 PWL(0 0 2.5u {xpk} 7.5u {-xpk} 10u 0)
+
+XCORE vdd 0 vdnw vs0 vg br b1 b2 d5 d6 g3 g4 s n1 n2 nb abesin_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc VX -0.5 0.5 0.01
+let ycore = (i(VN2) - i(VN1))/2 - 2e-6*v(x)
+let yideal = 2e-6*(v(x) - v(x)^3)/(1 + v(x)^2)
+let err = ycore - yideal
+meas dc static_err_max max err
+meas dc static_err_min min err
+let static_err_pct = 100*max(abs(static_err_max), abs(static_err_min))/2e-6
+print static_err_pct
+
+ac dec 40 1k 1g
+let core = (i(VN2) - i(VN1))/2 / 2e-6
+wrdata core_ac.txt core
+meas ac ph200 find vp(core) at=200e3
+meas ac mag0 find vm(core) at=1e3
+let core_delay_ns = -ph200/(2*pi*200e3)*1e9
+print core_delay_ns
+
+alter @VX[pwl] = [ 0 0 12.5u 0.472 37.5u -0.472 62.5u 0.472 87.5u -0.472 112.5u 0.472 125u 0 ]
+tran 50n 112.5u 0 100n
+let ycore = (i(VN2) - i(VN1))/2 - 2e-6*v(x)
+let iin = v(x)
+wrdata core_static.txt ycore iin
+
+alter @VX[pwl] = [ 0 0 1.25u 0.472 3.75u -0.472 6.25u 0.472 8.75u -0.472 11.25u 0.472 13.75u -0.472 16.25u 0.472 18.75u -0.472 21.25u 0.472 23.75u -0.472 25u 0 ]
+tran 5n 25u 0 10n
+let ycore = (i(VN2) - i(VN1))/2 - 2e-6*v(x)
+let iin = v(x)
+wrdata core_sine.txt ycore iin
+.endc
+.end
