@@ -1,37 +1,30 @@
 * Abesin core bench: abesin_core alone on bench-side ideal currents
-* I5 = Ib (1 + x), I6 = Ib (1 - x) into D5, D6; Ib into G3, G4; the tail 2 Ib at S;
-* N1, N2 held at the output stage's level. The copies are ideal (Ib x), so
+* +-Ib x into D5, D6 on top of the leaf's own branch sources; N1, N2 held at the
+* output stage's level. The copies are ideal (Ib x), so
 * ycore = (I1 - I2)/2 - Ib x is the core's own sine, apart from the periphery.
 
 .param ib = 2u
 .param xpk = 0.472
 .param vn = 0.61
-.param vs0 = 0.44
 
-* supplies and the low-impedance nodes the rest of the macro holds
+* supplies, the bias block and the low-impedance nodes the rest of the macro holds
 VDD vdd 0 {vdd}
 VDNW vdnw 0 {vdd}
-VVS0 vs0 0 {vs0}
+IB 0 ib {ib}
+XBIAS vdd 0 ib pb pc pl vs0 vg br iin rf dacb abesin_bias
+VIIN iin 0 0.6
+VRF rf 0 0.6
+VDACB dacb 0 0.6
 VN1 n1 0 {vn}
 VN2 n2 0 {vn}
+XWELL vdnw 0 b1 b2 br abesin_wells
 
-* follower bias line: a kit diode at Ib, as the IB pin's
-IBN vdd nb {ib}
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ideal branch currents
-IG vdd vg {ib/4}
-IR vdd br {ib/4}
-I3 vdd g3 {ib}
-I4 vdd g4 {ib}
-ITAIL s 0 {2*ib}
-B5 vdd d5 I = {ib} * (1 + v(x))
-B6 vdd d6 I = {ib} * (1 - v(x))
-
-* x: dc level, a slow and a 200 kHz triangle
+* x: ideal +-Ib x into D5, D6, on top of the core's own branch sources
+B5 vdd d5 I = {ib} * v(x)
+B6 vdd d6 I = -{ib} * v(x)
 VX x 0 dc 0 ac 1 PWL(0 0 2.5u {xpk} 7.5u {-xpk} 10u 0)
 
-XCORE vdd 0 vdnw vs0 vg br b1 b2 d5 d6 g3 g4 s n1 n2 nb abesin_core
+XCORE vdd 0 vdnw pb pc pl ib vs0 vg br b1 b2 d5 d6 g3 g4 s n1 n2 abesin_core
 
 .control
 set wr_singlescale
@@ -44,6 +37,10 @@ meas dc static_err_max max err
 meas dc static_err_min min err
 let static_err_pct = 100*max(abs(static_err_max), abs(static_err_min))/2e-6
 print static_err_pct
+let vbs = max(max(v(b1) - v(vs0), v(b2) - v(vs0)), max(v(b1) - v(s), v(b2) - v(s)))
+meas dc vbs_max max vbs
+let vbs_max_mv = 1000*vbs_max
+print vbs_max_mv
 
 ac dec 40 1k 1g
 let core = (i(VN2) - i(VN1))/2 / 2e-6
