@@ -31,43 +31,51 @@
 * Junction areas: as = ad = 0.29 um x W, ps = pd = 2 (W + 0.29 um). Wire loads: 5 fF a net.
 .subckt abesin_trim VDD VSS IIN RF DACB PB PC D5 D6 N1 N2 SCALE3 SCALE2 SCALE1 SCALE0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP_EN
 
-* ---- input and reference diodes ----
-XNIN IIN IIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ input diode, Ib_in + Iin
-XNRF RF RF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ reference diode, Ib_in
-* ---- scaled branches ----
+* INPUT AND REFERENCE DIODES, CASCODED
+XNIN YIN IIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ Ib_in + Iin; L = 4 u halves gm/I at the DC point against L = 2 u
+XNINC IIN NCAS YIN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ its VDS equals the branches' at every current
+XNRF YRF RF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNRFC RF NCAS YRF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SCALED BRANCHES
 XBRA VSS IIN DA SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
 XBRB VSS IIN DB SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
-XBRC VSS IIN N2 SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
+XBRC VSS IIN DCC SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
 XBRD VSS RF DD SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
 XBRE VSS RF DE SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
-XBRF VSS RF N1 SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
-* ---- core and copy see the same drain voltages: the sinks into D5/D6 (about 1.15 V)
-* and into the fold diodes (1.2 V)
-* are cascoded so that their mirror devices sit where those sinking from N1/N2 and the
-* fold diodes do (about 0.6 V); at L = 2 u a 0.6 V difference of VDS moved a branch by
-* 7%, and the copies' gain ran 5 to 13% away from the core's: the sine was squashed.
-* The cascode line NCAS is a diode stack of the two kinds it must add up: an input-diode
-* replica (XNCB, same current density as XNIN at Ib_in) under an lvt replica of the
-* cascodes (XNCA), fed Ib/4 from the mirrors' PB line.
-XPNC NCAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ Ib/4
-XNCA NCAS NCAS NCB VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ cascode replica, 0.3 uA/um like XCB at 1.2 uA
-XNCB NCB NCB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ input-diode replica, 0.16 uA/um like XNIN
-XCB D6 NCAS DB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode of branch B
-XCE D5 NCAS DE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode of branch E
-XCA PA NCAS DA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode of branch A (fold diode at 1.2 V)
-XCD PC2 NCAS DD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode of branch D
-* ---- PMOS folds: one diode, two matched outputs (core and copy), each output cascoded
-* on the mirrors' PC line so that D5 (1.15 V) and N1 (0.6 V) take the same current ----
-XPFA PA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ fold of k (Ib_in + Iin)
-XPFA5 YPFA5 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ into D5
+XBRF VSS RF DF SCALE3 SCALE2 SCALE1 SCALE0 abesin_trim_branch
+
+* CASCODE LINE AND BRANCH CASCODES
+XPNC NCAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ Ib/4
+XNCA NCAS NCAS NCB VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=3.98 ps=3.98   $ cascode replica at the branches' density
+XNCB NCB NCB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ lvt diode: about 0.35 V of VDS for every branch
+XCA PA NCAS DA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB D6 NCAS DB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCC N2C NCAS DCC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCD PC2 NCAS DD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCE D5 NCAS DE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCF N1C NCAS DF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS FOLDS, HIGH-SWING CASCODED
+XPFA YPFA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ k (Ib_in + Iin); L = 4 u: 2 % against 3.5 % at 2/2
+XPFAC PA PC YPFA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ the diode's VSD equals its outputs'
+XPFA5 YPFA5 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ into D5
 XPFA5C D5 PC YPFA5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFA1 YPFA1 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ into N1 (copy I5')
-XPFA1C N1 PC YPFA1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFC PC2 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ fold of k Ib_in
-XPFC6 YPFC6 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ into D6
-XPFC6C D6 PC YPFC6 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFC2 YPFC2 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ into N2 (copy I6')
-XPFC2C N2 PC YPFC2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFA1 YPFA1 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ into N1, the copy I5'
+XPFA1C N1C PC YPFA1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFD YPFD PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ k Ib_in
+XPFDC PC2 PC YPFD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFD6 YPFD6 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ into D6
+XPFD6C D6 PC YPFD6 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFD2 YPFD2 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ into N2, the copy I6'
+XPFD2C N2C PC YPFD2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* COPIES' DELAY, THE CORE'S LAG BEHIND THE COPIES
+XRD1 N1C N1 VSS sky130_fd_pr__res_high_po w=0.35 l=107     $ 100 kOhm
+XCD1 N1C VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2      $ 300 fF: 30 ns
+XRD2 N2C N2 VSS sky130_fd_pr__res_high_po w=0.35 l=107
+XCD2 N2C VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
 * ---- DAC bias: Ib/4 diode, 25:1 W/L to the units ----
 XNDB DACB DACB VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ DAC bias diode, 0.5 uA: W = 3.3 u sets the unit to 20 nA (at W = 2 u the units ran 33 nA: long units conduct more than the W/L ratio says)
 * ---- DAC switch drive: kit-device inverters make the complements ----
@@ -261,13 +269,13 @@ CW14 NCAS VSS 5f
 
 * One scaled branch: k = (32 + code) / 40 of the diode on G, sunk from OUT.
 .subckt abesin_trim_branch VSS G OUT SC3 SC2 SC1 SC0
-XM0 OUT G VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38   $ fixed 32/40
-XMB3 Y3 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ bit 3: 8/40
+XM0 OUT G VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38   $ fixed 32/40
+XMB3 Y3 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ bit 3: 8/40
 XMS3 OUT SC3 Y3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
-XMB2 Y2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ bit 2: 4/40
+XMB2 Y2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ bit 2: 4/40
 XMS2 OUT SC2 Y2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
-XMB1 Y1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 1: 2/40
+XMB1 Y1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 1: 2/40
 XMS1 OUT SC1 Y1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
-XMB0 Y0 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 0: 1/40
+XMB0 Y0 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 0: 1/40
 XMS0 OUT SC0 Y0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
 .ends abesin_trim_branch
