@@ -32,9 +32,9 @@
 .subckt abesin_trim VDD VSS IIN RF DACB PB PC D5 D6 N1 N2 SCALE3 SCALE2 SCALE1 SCALE0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP_EN
 
 * INPUT AND REFERENCE DIODES, CASCODED
-XNIN YIN IIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ Ib_in + Iin; L = 4 u halves gm/I at the DC point against L = 2 u
+XNIN YIN IIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ Ib_in + Iin; L = 4 u halves gm/I at the DC point against L = 2 u
 XNINC IIN NCAS YIN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ its VDS equals the branches' at every current
-XNRF YRF RF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNRF YRF RF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNRFC RF NCAS YRF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SCALED BRANCHES
@@ -57,24 +57,24 @@ XCE D5 NCAS DE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 XCF N1C NCAS DF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS FOLDS, HIGH-SWING CASCODED
-XPFA YPFA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ k (Ib_in + Iin); L = 4 u: 2 % against 3.5 % at 2/2
+XPFA YPFA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ k (Ib_in + Iin); L = 4 u: 2 % against 3.5 % at 2/2
 XPFAC PA PC YPFA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ the diode's VSD equals its outputs'
-XPFA5 YPFA5 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ into D5
+XPFA5 YPFA5 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ into D5
 XPFA5C D5 PC YPFA5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFA1 YPFA1 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ into N1, the copy I5'
+XPFA1 YPFA1 PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ into N1, the copy I5'
 XPFA1C N1C PC YPFA1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFD YPFD PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ k Ib_in
+XPFD YPFD PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ k Ib_in
 XPFDC PC2 PC YPFD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFD6 YPFD6 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ into D6
+XPFD6 YPFD6 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ into D6
 XPFD6C D6 PC YPFD6 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPFD2 YPFD2 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ into N2, the copy I6'
+XPFD2 YPFD2 PC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ into N2, the copy I6'
 XPFD2C N2C PC YPFD2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COPIES' DELAY, THE CORE'S LAG BEHIND THE COPIES
 XRD1 N1C N1 VSS sky130_fd_pr__res_high_po w=0.35 l=107     $ 100 kOhm
-XCD1 N1C VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2      $ 300 fF: 30 ns
+XCD1 N1C VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9      $ 300 fF: 30 ns
 XRD2 N2C N2 VSS sky130_fd_pr__res_high_po w=0.35 l=107
-XCD2 N2C VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCD2 N2C VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * ---- DAC bias: Ib/4 diode, 25:1 W/L to the units ----
 XNDB DACB DACB VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ DAC bias diode, 0.5 uA: W = 3.3 u sets the unit to 20 nA (at W = 2 u the units ran 33 nA: long units conduct more than the W/L ratio says)
@@ -269,13 +269,13 @@ CW14 NCAS VSS 5f
 
 * One scaled branch: k = (32 + code) / 40 of the diode on G, sunk from OUT.
 .subckt abesin_trim_branch VSS G OUT SC3 SC2 SC1 SC0
-XM0 OUT G VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38   $ fixed 32/40
-XMB3 Y3 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ bit 3: 8/40
+XM0 OUT G VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38   $ fixed 32/40
+XMB3 Y3 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ bit 3: 8/40
 XMS3 OUT SC3 Y3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
-XMB2 Y2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ bit 2: 4/40
+XMB2 Y2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ bit 2: 4/40
 XMS2 OUT SC2 Y2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
-XMB1 Y1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 1: 2/40
+XMB1 Y1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 1: 2/40
 XMS1 OUT SC1 Y1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
-XMB0 Y0 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 0: 1/40
+XMB0 Y0 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit 0: 1/40
 XMS0 OUT SC0 Y0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
 .ends abesin_trim_branch
