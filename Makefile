@@ -3,9 +3,11 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/abesin.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl check test sine trim cmp dc ac noise loop startup scale-sweep logic clean
+.PHONY: all rtl netlist check test sine trim cmp dc ac noise loop startup scale-sweep logic clean
 
-all: rtl
+all: rtl netlist
+
+.DELETE_ON_ERROR:
 
 # The search logic, compiled for d_cosim (Icarus) and for its own benches.
 rtl: build/rtl/abesin_search.vvp
@@ -14,22 +16,39 @@ build/rtl/abesin_search.vvp: rtl/abesin_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The leaf cells drawn in xschem, netlisted for simulation (never with lvs_netlist,
+# which drops the junction areas). xschem needs HOME/.xschem, and CI runs with an empty HOME.
+# xschem exits 0 on a missing symbol and leaves a comment in its place, so the netlist
+# is searched for that, for open pins and for unnamed nets (every net here is labelled).
+XSCHEM_CELLS := abesin_cmp abesin_outstage abesin_load
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+netlist: $(XSCHEM_CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	cd xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $*.sch </dev/null
+	grep -q '^\.subckt $* ' $@
+	! grep -E 'IS MISSING|UNCONNECTED_PIN|[[:space:]]net[0-9]+([[:space:]]|$$)' $@
+
 # The project's own tests: the measurement code and the search logic's benches.
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: build, tests, the whole sign-off, then the pending list.
-check: test
+check: test netlist
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # One bench at typical, while working (e.g. make sine).
-sine trim cmp dc ac noise loop startup: rtl
+sine trim cmp dc ac noise loop startup: rtl netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # The recorded scale-code sweep at each corner: writes runs/scale_sweep_CORNER.txt.
 # The chosen codes stand in signoff/scale_code.spice.
 SWEEP_CORNERS ?= tt ss_cold ff_hot
-scale-sweep: rtl
+scale-sweep: rtl netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do \
 	  { echo "# make scale-sweep: sine bench at $$corner, Iin = +-Ib/2, 200 kHz, one run per SCALE code"; \
