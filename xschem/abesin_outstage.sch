@@ -6,7 +6,8 @@ S {}
 E {}
 T {TWO REGULATED CASCODES, N1/N2 TO OUTP/OUTN} -620 -720 0 0 0.5 0.5 {}
 T {XMA holds N at its VGS at 0.5 uA (about 0.61 V), 8 UT above the core's S, with no source.
-Both sides share one bias (PB, PC). The cascode carries Idc + Ib y, 0.28 to 1.72 uA.} -620 -660 0 0 0.3 0.3 {}
+Both sides share one bias (PB, PC). The cascode carries Idc + Ib y, 0.28 to 1.72 uA.
+nrd and nrs stay at the kit model's default of 0.14/W, because the symbol's 0.29/W doubles its drain and source resistance.} -620 -670 0 0 0.3 0.3 {}
 T {N1 SIDE} -200 -560 0 0 0.4 0.4 {}
 T {N2 SIDE} 900 -560 0 0 0.4 0.4 {}
 T {cascode: weak inversion,
@@ -84,14 +85,14 @@ C {devices/iopin.sym} -580 -420 0 1 {name=p5 lab=N1}
 C {devices/iopin.sym} -580 -390 0 1 {name=p6 lab=N2}
 C {devices/iopin.sym} -580 -360 0 1 {name=p7 lab=OUTP}
 C {devices/iopin.sym} -580 -330 0 1 {name=p8 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 1 {name=MC1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=MA1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=PL1 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=PL1C L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 1 {name=MC2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -120 0 0 {name=MA2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -420 0 0 {name=PL2 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -320 0 0 {name=PL2C L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 1 {name=MC1 L=0.5 W=4 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=MA1 L=2 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=PL1 L=4 W=1 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=PL1C L=0.5 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 1 {name=MC2 L=0.5 W=4 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -120 0 0 {name=MA2 L=2 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -420 0 0 {name=PL2 L=4 W=1 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -320 0 0 {name=PL2C L=0.5 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CR1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -120 0 0 {name=CR2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/capa.sym} 520 -120 0 0 {name=CW1 m=1 value=5f}
