@@ -8,7 +8,7 @@
 *         core path alone. The copies I5', I6' skip the core's loops, so a slow core
 *         shows in this response while the whole path can still look wide.
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 

@@ -16,7 +16,7 @@
 * the first and the last decisions of the ramp), clean (1 if CMP was 1 at every decision
 * before the flip and 0 at every one after).
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 

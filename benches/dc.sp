@@ -9,7 +9,7 @@
 * design review: vsd_casc_min_mv (least VSD of the PMOS cascodes over D5/D6) and
 * dac_step_pct (change of I(OUTP) - I(OUTN) at Iin = 0 per DAC code, % of Ib).
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 
 VDD vdd 0 {vdd}

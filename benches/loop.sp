@@ -31,7 +31,7 @@
 * Written: loop.txt (bulk and cascode loops, 10 Hz to 10 GHz) and loop_pref.txt
 * (reference, 100 kHz to 10 GHz), one complex column LOOP_POINT per loop gain.
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 

@@ -26,7 +26,7 @@
 * in_out, A/rtHz) and noise_par.txt (the signal, A rms; 4 R_L of the OUTP and of the
 * OUTN load, Ohm).
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 

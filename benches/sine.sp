@@ -9,7 +9,7 @@
 * alone: the load, the drivers and the bench's sources have supplies of their own),
 * trim_code (the searched code).
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 

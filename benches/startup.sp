@@ -18,7 +18,7 @@
 *   first decision of an offset search whose start rises at 10.3 us, with the 1 MHz CLK
 *   of benches/sine.sp).
 .include spice/abesin.spice
-.include spice/abesin_load.spice
+.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 

@@ -35,7 +35,6 @@ def body(root):
     """The circuit both runs share: the same devices in the same order."""
     return f"""
 .include {root}/spice/abesin.spice
-.include {root}/spice/abesin_load.spice
 .include {root}/benches/abesin_bench.spice
 .include {root}/signoff/scale_code.spice
 VDD vdd 0 {{vdd}}

@@ -1,5 +1,5 @@
 * cmp_block: block bench of abesin_cmp (StrongARM comparator) on the abesin_load pair.
-* Run from the repository root:  ngspice -b benches/blocks/cmp_block.sp
+* Run from the repository root after make netlist:  ngspice -b benches/blocks/cmp_block.sp
 * Prints: os_mv (differential input V(INP)-V(INN) at which CMP first goes high on a slow
 * rising ramp), hyst_mv (flip point on the falling ramp minus os_mv), idle_ua (VDD current
 * with CMP_EN low), iact_ua (mean VDD current clocked at 1 MHz), iin_na (mean current
@@ -17,8 +17,8 @@
 .option reltol=1e-5
 * Kit inverters that give CLK and CMP_EN real edges ($PDK_ROOT is /opt/pdk here).
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../spice/abesin_load.spice
-.include ../../spice/abesin_cmp.spice
+.include ../../build/xschem/abesin_load.spice
+.include ../../build/xschem/abesin_cmp.spice
 
 * i0: load current a side (inputs at VDD - 0.5 V); vr: ramp end, +-vr differential;
 * nclk: clocks per ramp; tr0: ramp start; ten: CMP_EN rises (idle before it).

@@ -1,5 +1,5 @@
 * cmp_cin: small-signal capacitance at INP of abesin_cmp, by state.
-* Run from the repository root:  ngspice -b benches/blocks/cmp_block/cmp_cin.sp
+* Run from the repository root after make netlist:  ngspice -b benches/blocks/cmp_block/cmp_cin.sp
 *   A: CMP_EN low (idle)              - input gates open, pair gates held at VDD
 *   B: CMP_EN high, CLK low (reset)   - input gates conduct: the pair's gate is seen
 *   C: CMP_EN high, CLK high (decide) - input gates open again, pair gates sampled
@@ -9,7 +9,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vin=1.3
 .temp 27
-.include ../../../spice/abesin_cmp.spice
+.include ../../../build/xschem/abesin_cmp.spice
 
 VVDD vdd 0 {vdd}
 VLO lo 0 0

@@ -14,7 +14,7 @@ sed -e "s#^\.lib \(.*sky130.lib.spice\) tt\$#.lib \1 $sec#" \
     -e "s#^\.param vdd=.*#.param vdd=$vdd#" \
     -e "s#^\.temp .*#.temp $temp#" \
     -e "s#^\.option seed=.*#.option seed=$seed#" \
-    -e "s#\.\./\.\./spice/#$here/../../../spice/#" \
+    -e "s#\.\./\.\./build/xschem/#$here/../../../build/xschem/#" \
     "$here/../cmp_block.sp" > "$deck"
 log=${deck%.sp}.log
 ngspice -b "$deck" > "$log" 2>&1

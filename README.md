@@ -60,9 +60,9 @@ wrote it: runs/signoff_table.md.
 ## Commands
 
 The project needs the sign-off command `signoff` (installed on this machine), ngspice 45
-with d_cosim and Icarus, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
-line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`.
+with d_cosim and Icarus, xschem, and the SKY130 kit under `$PDK_ROOT`. Only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 - The main bench at typical (the whole macro: the search, then the triangle):
   `make sine`
@@ -75,8 +75,10 @@ Other targets: `make dc ac trim cmp noise loop startup` (one bench at typical),
 ## Layout of the repository
 
 - `spice/`: one hand-written subcircuit a block (abesin_core, abesin_mirrors,
-  abesin_trim, abesin_outstage, abesin_cmp), the top `abesin.spice`, and the next
-  stage's stand-in abesin_load.
+  abesin_trim) and the top `abesin.spice`.
+- `xschem/`: the schematics and symbols of abesin_cmp, abesin_outstage and the next
+  stage's stand-in abesin_load. `make netlist` writes their netlists to `build/xschem/`,
+  which the benches and the sign-off simulate.
 - `rtl/abesin_search.sv`: the search logic; `tb/`: its self-checking bench and reset test.
 - `benches/`: the ngspice decks and the trim bench's script; `benches/blocks/`: block
   benches run by hand.
