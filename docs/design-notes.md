@@ -111,3 +111,13 @@ unless a note says otherwise.
 21. **The settle measurement refuses a signal already in its band.** The startup bench
     measures from t = 0 and subtracts the 10 us ramp, giving 0 when the output is
     settled at the end of the ramp.
+
+## Schematics
+
+22. **The xschem netlists moved the figures in the fourth digit** (cmp offset -0.21216
+    against -0.21224 %, supply current 34.60531 against 34.60657 uA). Cause: the kit's
+    MOS symbols write nrd = nrs = 0.29/W, twice the model's default of 0.14/W, and the
+    model's sheet resistance there is 89.1 nf/W + 443.5 Ohm (W in um). Fix: every MOS
+    instance sets nrd and nrs to 0.14/W; the cmp and sine benches then print the
+    figures of the hand-written cells exactly. The junction areas that the symbols
+    compute are those of the hand-written cells (nf = 1).
