@@ -70,7 +70,8 @@ failed stands in `signoff/pending`.
   `signoff run signoff/abesin.toml`, then the pending list)
 
 Other targets: `make dc ac trim cmp noise loop startup` (one bench at typical),
-`make scale-sweep` (the recorded scale-code sweep, written to runs/).
+`make netlist` (the xschem cells' netlists, which every bench needs), `make scale-sweep`
+(the recorded scale-code sweep, written to runs/).
 
 ## Layout of the repository
 
