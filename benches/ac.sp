@@ -31,10 +31,7 @@ XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
 * the stored scale code through kit inverter pairs
-VS3 s3a 0 {vdd*sb3}
-VS2 s2a 0 {vdd*sb2}
-VS1 s1a 0 {vdd*sb1}
-VS0 s0a 0 {vdd*sb0}
+XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
@@ -62,6 +59,12 @@ CCMP cmp 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let scale_code = v(scode)[0]
+if scale_code < 0
+  echo "Error: no stored scale code for this corner"
+  quit
+end
 ac dec 40 1k 1g
 let iout = (i(VMP) - i(VMN))/2
 let core = v(xdut.b1) - v(xdut.b2)

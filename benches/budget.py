@@ -166,10 +166,7 @@ RIIN iin 0 100meg
 XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-VSC3 s3 0 {vdd*sb3}
-VSC2 s2 0 {vdd*sb2}
-VSC1 s1 0 {vdd*sb1}
-VSC0 s0 0 {vdd*sb0}
+XSC s3 s2 s1 s0 scode abesin_scale_code
 VT5 t5 0 {vdd}
 VT4 t4 0 0
 VT3 t3 0 0

@@ -49,10 +49,7 @@ XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
 * the stored scale code, TRIM = 100000b and CMP_EN high, through kit inverter pairs
-VS3 s3a 0 {vdd*sb3}
-VS2 s2a 0 {vdd*sb2}
-VS1 s1a 0 {vdd*sb1}
-VS0 s0a 0 {vdd*sb0}
+XSC s3a s2a s1a s0a scode abesin_scale_code
 VT5 t5a 0 {vdd}
 VT4 t4a 0 0
 VT3 t3a 0 0
@@ -81,6 +78,11 @@ CCMP cmp 0 5f
 .control
 * ---- 1. the zero of Iout, CLK low: coarse, then fine around it
 dc IIN -1u 1u 100n
+let scale_code = v(scode)[0]
+if scale_code < 0
+  echo "Error: no stored scale code for this corner"
+  quit
+end
 let iout_dc = (i(VMP) - i(VMN))/2
 meas dc iz_coarse when iout_dc=0
 let iz_lo = iz_coarse - 20n
@@ -95,7 +97,7 @@ set iz_pin_s = $&iz_pin
 * ---- 2. the clocked ramp around it
 alterparam izero = $&iz_src
 reset
-save v(cmp) v(outp) v(outn) i(VMI)
+save v(cmp) v(outp) v(outn) i(VMI) v(scode)
 tran 5n 63.2u 0 10n
 let vhalf = vsup/2
 * decision k of the ramp at t = tr0 + 0.5 us + k us, k = 0 .. 59

@@ -54,10 +54,7 @@ VMN outn_l outn 0
 * Iout as a voltage, 1 V per A: (I(VMP) - I(VMN)) / 2
 HIO nio 0 poly(2) VMP VMN 0 0.5 -0.5
 * the stored scale code through kit inverter pairs
-VS3 s3a 0 {vdd*sb3}
-VS2 s2a 0 {vdd*sb2}
-VS1 s1a 0 {vdd*sb1}
-VS0 s0a 0 {vdd*sb0}
+XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
@@ -87,6 +84,11 @@ set wr_singlescale
 set wr_vecnames
 * the loads at the operating point (Iin = 0): R_L = V/I of each
 op
+let scale_code = v(scode)[0]
+if scale_code < 0
+  echo "Error: no stored scale code for this corner"
+  quit
+end
 let rlp = (v(vddl) - v(outp_l))/i(VMP)
 let rln = (v(vddl) - v(outn_l))/i(VMN)
 let rlp_kohm = rlp/1e3

@@ -36,10 +36,7 @@ XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
 * the stored scale code through kit inverter pairs
-VS3 s3a 0 {vdd*sb3}
-VS2 s2a 0 {vdd*sb2}
-VS1 s1a 0 {vdd*sb1}
-VS0 s0a 0 {vdd*sb0}
+XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
@@ -68,8 +65,13 @@ XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 .control
 set wr_singlescale
 set wr_vecnames
-save v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(done) i(VMI) i(VMP) i(VMN) i(VDD) i(VDNW)
+save v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(done) i(VMI) i(VMP) i(VMN) i(VDD) i(VDNW) v(scode)
 tran 5n 38u 0 10n
+let scale_code = v(scode)[0]
+if scale_code < 0
+  echo "Error: no stored scale code for this corner"
+  quit
+end
 let iout = (i(VMP) - i(VMN))/2
 let iin = i(VMI)
 wrdata sine.txt iin iout

@@ -44,10 +44,7 @@ XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
 * the stored scale code through kit inverter pairs (their supply ramps, so do the pins)
-VS3 s3a 0 {vdd*sb3}
-VS2 s2a 0 {vdd*sb2}
-VS1 s1a 0 {vdd*sb1}
-VS0 s0a 0 {vdd*sb0}
+XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
@@ -103,8 +100,13 @@ XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.b1) v(xdut.b2) v(xdut.vs0) v(xdut.s) v(xdut.dacb) i(VMP) i(VMN) i(VDD) i(VMDN) i(VC1) i(VC2) i(VC3) i(VC4) i(VC5) i(VC6) i(VC7)
+save v(xdut.b1) v(xdut.b2) v(xdut.vs0) v(xdut.s) v(xdut.dacb) i(VMP) i(VMN) i(VDD) i(VMDN) i(VC1) i(VC2) i(VC3) i(VC4) i(VC5) i(VC6) i(VC7) v(scode)
 tran 10n 40u 0 20n
+let scale_code = v(scode)[0]
+if scale_code < 0
+  echo "Error: no stored scale code for this corner"
+  quit
+end
 let iout = (i(VMP) - i(VMN))/2
 wrdata startup.txt iout
 let vbs = max(max(v(xdut.b1) - v(xdut.vs0), v(xdut.b1) - v(xdut.s)), max(v(xdut.b2) - v(xdut.vs0), v(xdut.b2) - v(xdut.s)))

@@ -51,10 +51,7 @@ VMI iin_s iin 0
 XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-VS3 s3a 0 {{vdd*sb3}}
-VS2 s2a 0 {{vdd*sb2}}
-VS1 s1a 0 {{vdd*sb1}}
-VS0 s0a 0 {{vdd*sb0}}
+XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
@@ -94,8 +91,13 @@ Asearch [d_clk d_rst_n d_start d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_done
 Aout [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_done] [t5a t4a t3a t2a t1a t0a ena done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=2n t_fall=2n
 .control
-save v(t5a) v(t4a) v(t3a) v(t2a) v(t1a) v(t0a) v(done) v(start) v(ck)
+save v(t5a) v(t4a) v(t3a) v(t2a) v(t1a) v(t0a) v(done) v(start) v(ck) v(scode)
 tran 5n 12.5u 0 10n
+let scale_code = v(scode)[0]
+if scale_code < 0
+  echo "Error: no stored scale code for this corner"
+  quit
+end
 let code = 32*(v(t5a) gt 0.8) + 16*(v(t4a) gt 0.8) + 8*(v(t3a) gt 0.8) + 4*(v(t2a) gt 0.8) + 2*(v(t1a) gt 0.8) + (v(t0a) gt 0.8)
 meas tran search_code_v find code at=12.4u
 meas tran t_start when v(start)=0.8 rise=1

@@ -1,16 +1,17 @@
-* The stored input-scale code of each corner (Abesin architecture, pin SCALE[3:0]:
-* "stored per corner"). The decks pick the entry by supply, which tells the three
-* corners of signoff/abesin.limits.toml apart (tt 1.8 V, ss_cold 1.62 V, ff_hot 1.98 V).
-* Each code is the one of least THD in the recorded sweep (make scale-sweep):
-* tt: runs/scale_sweep_tt.txt.
-* ss_cold: runs/scale_sweep_ss_cold.txt; ff_hot: runs/scale_sweep_ff_hot.txt (the same target).
-.param scale_tt = 9
-.param scale_ss_cold = 13
-.param scale_ff_hot = 8
-* scale_force >= 0 overrides the table: the recorded sweep (make scale-sweep) sets it with --at.
+* Stored input-scale codes (SCALE[3:0]) of the three corners of signoff/abesin.limits.toml,
+* each the code of least THD in the recorded sweep (make scale-sweep, runs/scale_sweep_CORNER.txt).
+.param scale_tt = 8
+.param scale_ss_cold = 12
+.param scale_ff_hot = 7
+* scale_force >= 0 overrides the table; the recorded sweep sets it with --at.
 .param scale_force = -1
-.param scode = {scale_force >= 0 ? scale_force : (vdd < 1.7 ? scale_ss_cold : (vdd > 1.9 ? scale_ff_hot : scale_tt))}
-.param sb3 = {floor(scode/8)}
-.param sb2 = {floor(scode/4) - 2*floor(scode/8)}
-.param sb1 = {floor(scode/2) - 2*floor(scode/4)}
-.param sb0 = {scode - 2*floor(scode/2)}
+
+* The corner is told by its temperature and supply together. A case with no stored code
+* (a crossing such as fast and hot at 1.62 V) gives CODE = -1, which every deck refuses.
+.subckt abesin_scale_code S3 S2 S1 S0 CODE
+BCODE CODE 0 V = {scale_force} >= 0 ? {scale_force} : (abs(temper - 27) < 0.5 && abs({vdd} - 1.8) < 1m ? {scale_tt} : (abs(temper + 20) < 0.5 && abs({vdd} - 1.62) < 1m ? {scale_ss_cold} : (abs(temper - 85) < 0.5 && abs({vdd} - 1.98) < 1m ? {scale_ff_hot} : -1)))
+B3 S3 0 V = {vdd} * (floor(v(CODE)/8) - 2*floor(v(CODE)/16))
+B2 S2 0 V = {vdd} * (floor(v(CODE)/4) - 2*floor(v(CODE)/8))
+B1 S1 0 V = {vdd} * (floor(v(CODE)/2) - 2*floor(v(CODE)/4))
+B0 S0 0 V = {vdd} * (v(CODE) - 2*floor(v(CODE)/2))
+.ends abesin_scale_code
