@@ -22,7 +22,10 @@
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
+* gear integration: trapezoidal rule rings on the pin ammeters after a 1 us ramp
+.option method=gear
 .param tramp = 10u
+.param tib = 0
 
 * supplies, all ramped: the macro's own (measured), the load's and the drivers'
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
@@ -31,7 +34,7 @@ VMDN vdnw_s vdnw 0
 VDDL vddl 0 PWL(0 0 {tramp} {vdd})
 VDDD vddd 0 PWL(0 0 {tramp} {vdd})
 * IB: 2 uA from t = 0, with 100 MOhm // 0.2 pF of source impedance
-IB 0 ib 2u
+IB 0 ib PWL(0 0 {tib} 0 {tib + 0.1u} 2u)
 RIB ib 0 100meg
 CIB ib 0 0.2p
 * IIN: zero, through the same source impedance and an ammeter
@@ -101,6 +104,8 @@ XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 set wr_singlescale
 set wr_vecnames
 save v(xdut.b1) v(xdut.b2) v(xdut.vs0) v(xdut.s) v(xdut.dacb) i(VMP) i(VMN) i(VDD) i(VMDN) i(VC1) i(VC2) i(VC3) i(VC4) i(VC5) i(VC6) i(VC7) v(scode)
+
+* AS LOCKED: 10 us ramp, IB from the start
 tran 10n 40u 0 20n
 let scale_code = v(scode)[0]
 if scale_code < 0
@@ -132,5 +137,27 @@ let iout_dev = abs(iout - iout_end)
 meas tran iout_dev_max max iout_dev from=11.5u to=40u
 let iout_dev_na = iout_dev_max*1e9
 print vbs_peak_mv dnw_peak_pct dnw_after_pct iout_end_na idd_end_ua iout_dev_na dacb_dev_mv
+
+* FAST RAMP: 1 us, IB from the start
+alterparam tramp = 1u
+reset
+tran 10n 31u 0 20n
+let iout_fast = (i(VMP) - i(VMN))/2
+wrdata startup_fast.txt iout_fast
+let vbs_fast = max(max(v(xdut.b1) - v(xdut.vs0), v(xdut.b1) - v(xdut.s)), max(v(xdut.b2) - v(xdut.vs0), v(xdut.b2) - v(xdut.s)))
+meas tran vbs_pk_fast max vbs_fast
+let vbs_peak_fast_mv = vbs_pk_fast*1000
+print vbs_peak_fast_mv
+
+* LATE BIAS: 1 us ramp, IB arrives 5 us after the supply
+alterparam tib = 6u
+reset
+tran 10n 36u 0 20n
+let iout_late = (i(VMP) - i(VMN))/2
+wrdata startup_late.txt iout_late
+let vbs_late = max(max(v(xdut.b1) - v(xdut.vs0), v(xdut.b1) - v(xdut.s)), max(v(xdut.b2) - v(xdut.vs0), v(xdut.b2) - v(xdut.s)))
+meas tran vbs_pk_late max vbs_late
+let vbs_peak_late_mv = vbs_pk_late*1000
+print vbs_peak_late_mv
 .endc
 .end

@@ -31,8 +31,9 @@ def fail(message):
     sys.exit(f"trim: {message}")
 
 
-def body(root):
-    """The circuit both runs share: the same devices in the same order."""
+def body(root, ioff=0.0):
+    """The circuit both runs share: the same devices in the same order. ioff: a known current
+    into the OUTP side of the load, which the comparator sees and the pin ammeter does not."""
     return f"""
 .include {root}/spice/abesin.spice
 .include {root}/benches/abesin_bench.spice
@@ -49,6 +50,7 @@ RIIN iin_s 0 100meg
 CIIN iin_s 0 0.2p
 VMI iin_s iin 0
 XL vddl 0 outp_l outn_l abesin_load
+IOFF vddl outp_l dc {ioff:.6g}
 VMP outp_l outp 0
 VMN outn_l outn 0
 XSC s3a s2a s1a s0a scode abesin_scale_code
@@ -76,11 +78,11 @@ def clock_pwl(pulses):
     return "VCK cka 0 PWL(" + " ".join(points) + ")"
 
 
-def search_deck(header, netlist, root, vvp):
+def search_deck(header, netlist, root, vvp, ioff, overdrive):
     return f"""* trim bench, run 1: the offset search at Iin = 0
 .include {header}
 .include {netlist}
-{body(root)}
+{body(root, ioff).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl([(0, 0), (0.3e-6, 0), (0.35e-6, -overdrive), (2.3e-6, -overdrive), (2.35e-6, 0)]))}
 {clock_pwl(12)}
 VRST rst_n 0 PWL(0 {{vdd}} 20n {{vdd}} 25n 0 2.3u 0 2.305u {{vdd}})
 VSTART start 0 PWL(0 0 3.3u 0 3.305u {{vdd}})
@@ -113,10 +115,11 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def step_deck(header, netlist, root, vdd, segments, iin_points, stop):
-    """TRIM and Iin from bench PWL sources; segments: [(t_from, code)], all bits held between."""
+def step_deck(header, netlist, root, vdd, segments, iin_points, stop, ioff, core=()):
+    """TRIM and Iin from bench PWL sources; segments: [(t_from, code)], all bits held between.
+    core: the drain-current probes of the core's output pair, (I1 side, I2 side)."""
     lines = ["* trim bench: codes and slow Iin ramps, transient (TRIM from bench sources)",
-             f".include {header}", f".include {netlist}", body(root).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl(iin_points)),
+             f".include {header}", f".include {netlist}", body(root, ioff).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl(iin_points)),
              "VCK cka 0 0", "VEN ena 0 0"]
     for b in range(6):
         points, level = [], None
@@ -128,14 +131,17 @@ def step_deck(header, netlist, root, vdd, segments, iin_points, stop):
                 points += [(t, level), (t + 5e-9, new)]
             level = new
         lines.append(f"VT{b} t{b}a 0 " + pwl(points))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save i(VMP) i(VMN) i(VMI)",
-              f"tran 10n {stop:.6g} 0 20n", "let d = i(VMP) - i(VMN)", "let iin = i(VMI)", "wrdata steps.txt iin d",
-              ".endc", ".end"]
+    probes = [p for side in core for p in side]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save i(VMP) i(VMN) i(VMI) " + " ".join(probes),
+              f"tran 10n {stop:.6g} 0 20n", "let d = i(VMP) - i(VMN)", "let iin = i(VMI)", "wrdata steps.txt iin d"]
+    if core:
+        lines += ["let dcore = (" + " + ".join(core[0]) + ") - (" + " + ".join(core[1]) + ")", "wrdata core.txt iin dcore"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_steps(folder):
-    path = os.path.join(folder, "steps.txt")
+def read_steps(folder, name="steps.txt"):
+    path = os.path.join(folder, name)
     rows = []
     with open(path) as handle:
         next(handle)
@@ -170,6 +176,28 @@ def zero_in(rows, t_from, t_to, what):
     return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
+def core_pair(netlist):
+    """Drain-current probes of M1 (N1, G4, S) and M2 (N2, G3, S) in the netlist's abesin_core,
+    found by their nodes, so that a drawn core split in halves with other names is read too."""
+    text = open(netlist).read()
+    match = re.search(r"^\.subckt\s+abesin_core\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        fail(f"no abesin_core in {netlist}")
+    body_lines = re.sub(r"\n\+", " ", match.group(1)).split("\n")
+    sides = ([], [])
+    for line in body_lines:
+        words = line.split()
+        if len(words) < 6 or not words[0][0] in "xXmM" or words[5].lower() != "sky130_fd_pr__nfet_01v8":
+            continue
+        d, g, src = (w.lower() for w in words[1:4])
+        for k, (drain, gate) in enumerate((("n1", "g4"), ("n2", "g3"))):
+            if d == drain and g == gate and src == "s":
+                sides[k].append(f"@m.xdut.xcore.{words[0].lower()}.msky130_fd_pr__nfet_01v8[id]")
+    if not sides[0] or not sides[1]:
+        fail(f"the core's output pair is not found in {netlist}")
+    return sides
+
+
 def run(deck, name, folder):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -184,16 +212,25 @@ def run(deck, name, folder):
     return log
 
 
+def env_float(name, default):
+    value = os.environ.get(name, default)
+    try:
+        return float(value)
+    except ValueError:
+        fail(f"{name} = {value!r} is not a number")
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
         fail(f"{missing} is not set: run this as a signoff command bench")
     root = os.getcwd()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set to a number")
+    vdd = env_float("SIGNOFF_VDD", "none")
+    # bench cases: a known current at the comparator's side of OUTP, a negative overdrive of IIN
+    # before the search
+    ioff = env_float("SIGNOFF_IOFF", "0")
+    overdrive = env_float("SIGNOFF_OVERDRIVE", "0")
     vvp = os.path.join(root, "build/rtl/abesin_search.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is missing: run make rtl")
@@ -202,8 +239,9 @@ def main():
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(vvp, link)
+    core = core_pair(netlist)
 
-    log = run(search_deck(header, netlist, root, "./search.vvp"), "search", folder)
+    log = run(search_deck(header, netlist, root, "./search.vvp", ioff, overdrive), "search", folder)
     result = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+)", log, re.M)
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\S*\s+\w+\s+(\S+).*failed!|(\w+)\s*=\s*failed)", log)
     if not result or failed:
@@ -213,16 +251,26 @@ def main():
     clocks = int(round((t_done - t_first) / 1e-6)) + 1
 
     # 1. All 64 codes at Iin = 0, 0.5 us each (the DAC settles in R_L C, about 50 ns):
-    #    the sign of I(OUTP) - I(OUTN) at the end of each step.
+    #    I(OUTP) - I(OUTN) and the core's own I1 - I2 at the end of each step.
     dwell = 0.5e-6
-    log = run(step_deck(header, netlist, root, vdd, [(k * dwell, k) for k in range(64)], [(0, 0)], 64 * dwell), "codes", folder)
+    run(step_deck(header, netlist, root, vdd, [(k * dwell, k) for k in range(64)], [(0, 0)], 64 * dwell, ioff, core), "codes", folder)
     rows = read_steps(folder)
     diff = [at(rows, (k + 0.9) * dwell) for k in range(64)]
+    core_rows = read_steps(folder, "core.txt")
+    core_diff = [at(core_rows, (k + 0.9) * dwell) for k in range(64)]
     # The output current rises with the code, so I(OUTP) - I(OUTN) rises too.
     ups = [c for c in range(1, 64) if (diff[c - 1] < 0) != (diff[c] < 0)]
     if len(ups) > 1:
         fail(f"I(OUTP) - I(OUTN) at Iin = 0 changes sign {len(ups)} times over the codes")
     candidates = [ups[0] - 1, ups[0]] if ups else [0 if diff[0] > 0 else 63]
+    # the code that nulls the core's own I1 - I2, and the output current there (e_out)
+    core_ups = [c for c in range(1, 64) if (core_diff[c - 1] < 0) != (core_diff[c] < 0)]
+    if len(core_ups) != 1:
+        fail(f"the core's I1 - I2 at Iin = 0 changes sign {len(core_ups)} times over the codes")
+    c1 = core_ups[0]
+    frac = core_diff[c1 - 1] / (core_diff[c1 - 1] - core_diff[c1])
+    core_null = c1 - 1 + frac
+    eout = (diff[c1 - 1] + frac * (diff[c1] - diff[c1 - 1])) / 2
 
     # 2. Slow Iin ramps at fixed codes: 100000b over +-40% of Ib in 32 us, the searched code and
     #    the codes around the sign change over +-8% of Ib in 8 us each (0.4 nA per ns of ramp
@@ -235,7 +283,7 @@ def main():
         iin += [(t + 1e-6, 0), (t + 2e-6, -half), (t + 2e-6 + length, half), (t + 3e-6 + length, 0)]
         windows.append((t + 2e-6, t + 2e-6 + length))
         t += 3e-6 + length
-    run(step_deck(header, netlist, root, vdd, segments, iin, t), "offsets", folder)
+    run(step_deck(header, netlist, root, vdd, segments, iin, t, ioff), "offsets", folder)
     rows = read_steps(folder)
     zeros = [zero_in(rows, a, b, f"code {c}") for c, (a, b) in zip(codes, windows)]
     before, after = zeros[0], zeros[1]
@@ -249,6 +297,8 @@ def main():
     print(f"search_code = {searched}")
     print(f"best_code = {best}")
     print(f"best_os_pct = {offsets[best] / IB * 100:.4f}")
+    print(f"core_null_code = {core_null:.3f}")
+    print(f"eout_pct = {eout / IB * 100:.4f}")
 
 
 if __name__ == "__main__":
