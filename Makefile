@@ -1,11 +1,14 @@
 # Abesin: build, benches and tests. `make check` is what CI runs.
 SIGNOFF ?= signoff
 CONFIG  := signoff/abesin.toml
+CONFIGS := signoff/abesin_core.toml $(CONFIG)
+MAGIC   ?= magic
+KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl check test sine trim cmp dc ac noise loop startup scale-sweep logic clean
+.PHONY: all rtl layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep logic clean
 
-all: rtl
+all: rtl layout
 
 # The search logic, compiled for d_cosim (Icarus) and for its own benches.
 rtl: build/rtl/abesin_search.vvp
@@ -14,22 +17,34 @@ build/rtl/abesin_search.vvp: rtl/abesin_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The drawn core leaf, from its Magic Tcl script; the PNG of it for the docs.
+layout: build/layout/abesin_core.gds
+
+build/layout/abesin_core.gds: layout/abesin_core.tcl
+	rm -f $@
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/abesin_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/abesin_core_png.py
+
 # The project's own tests: the measurement code and the search logic's benches.
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI runs: build, tests, the whole sign-off, then the pending list.
-check: test
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# Everything CI runs: build, tests, the whole sign-off of each configuration, then the pending list.
+check: test layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # One bench at typical, while working (e.g. make sine).
-sine trim cmp dc ac noise loop startup: rtl
+sine trim cmp dc ac noise loop startup: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # The recorded scale-code sweep at each corner: writes runs/scale_sweep_CORNER.txt.
 # The chosen codes stand in signoff/scale_code.spice.
 SWEEP_CORNERS ?= tt ss_cold ff_hot
-scale-sweep: rtl
+scale-sweep: rtl layout
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do \
 	  { echo "# make scale-sweep: sine bench at $$corner, Iin = +-Ib/2, 200 kHz, one run per SCALE code"; \

@@ -27,9 +27,11 @@ comparator and a SystemVerilog successive-approximation search null its offset; 
 
 ## Results
 
-Ib = 2 uA, 200 kHz triangle of +-Ib/2 (Abesin specification, section 5). All figures
-are from transistor schematics (estimated wire loads, junction areas), not from an
-extracted layout, which does not exist yet.
+Ib = 2 uA, 200 kHz triangle of +-Ib/2 (Abesin specification, section 5). The figures
+below are from transistor schematics (estimated wire loads, junction areas). The core
+leaf is now drawn, and the benches simulate its extracted netlist; the table has not
+been rerun since. At tt the whole macro's THD went from -32.2 to -31.2 dBc on the
+extracted core (design note 25).
 
 Figures from `signoff run signoff/abesin.toml` (2026-12-23), worst over tt, ss_cold and
 ff_hot; rows with samples are fixed-seed mismatch runs. The whole table, as that run
@@ -66,11 +68,12 @@ stands in `signoff/pending`.
 
 - The main bench at typical (the whole macro: the search, then the triangle):
   `make sine`
-- The tests (what `.ci/run` calls): `make check` (the project's tests, then
-  `signoff run signoff/abesin.toml`, then the pending list)
+- The tests (what `.ci/run` calls): `make check` (the project's tests, the layout, then
+  `signoff run` on signoff/abesin_core.toml and signoff/abesin.toml, then the pending list)
 
 Other targets: `make dc ac trim cmp noise loop startup` (one bench at typical),
-`make scale-sweep` (the recorded scale-code sweep, written to runs/).
+`make scale-sweep` (the recorded scale-code sweep, written to runs/), `make layout`
+(the core leaf's GDS from its Magic script), `make layout-png` (docs/abesin_core_layout.png).
 
 ## Layout of the repository
 
@@ -85,4 +88,6 @@ Other targets: `make dc ac trim cmp noise loop startup` (one bench at typical),
 - `signoff/abesin.toml`: the sign-off configuration; `signoff/abesin.limits.toml`: the
   locked limits; `signoff/scale_code.spice`: the stored scale codes;
   `signoff/pending`: everything not met or not built yet.
-- `docs/`: design notes, the design review table.
+- `layout/abesin_core.tcl`: the Magic script that draws the core leaf with its branch
+  sources; `signoff/abesin_core.toml`: its DRC, LVS, extraction and body-bias row.
+- `docs/`: design notes, the design review table, the layout's PNG.
