@@ -1,19 +1,19 @@
 # SIZES (um)
 set core_w 16           ;# M1..M6, drawn as two halves of core_w/2
 set core_l 1
-set rep_w 4             ;# MR
-set rep_l 1
+set replica_w 4             ;# MR
+set replica_l 1
 set res_w 0.35          ;# RR
 set res_l 276
 set res_segments 10
-set fol_w 4             ;# XF1 XF2
-set fol_l 0.5
+set follower_w 4             ;# XF1 XF2
+set follower_l 0.5
 set sink_w 2            ;# XFB1 XFB2 XNS1 XNS2
 set sink_l 4
 set unit_w 4            ;# XP3..XP6
 set unit_l 4
-set cas_w 8             ;# XP3C..XP6C
-set cas_l 0.5
+set cascode_w 8             ;# XP3C..XP6C
+set cascode_l 0.5
 set long_w 4            ;# XP5P XP6P
 set long_l 20
 set mim_w 5             ;# XCC1 XCC2
@@ -25,7 +25,6 @@ set well_gap 2.6
 set track_pitch 0.9
 set tracks {VG G3 G4 VS0 BR B1 B2 S D5 D6 N1 N2 VDD VSS}
 set channel_x1 -0.5
-set channel_x2 124
 set dnw_x1 23
 set dnw_y1 3
 set periphery_top -13.5
@@ -104,7 +103,7 @@ proc bbox_y {layer} {
 }
 
 proc device {name model w l x y gate} {
-    global cell dev
+    global cell placed
     set key $model/$w/$l/$gate
     if {![info exists cell($key)]} {
         set new [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 0 \
@@ -121,13 +120,17 @@ proc device {name model w l x y gate} {
     box_um $x [expr {$y - $centre}] $x [expr {$y - $centre}]
     getcell $new child 0 0
     identify $name
-    set dev($name) [dict create x $x y $y w $w l $l sign [expr {$gate eq "n" ? 1 : -1}] \
-        sd [expr {$l / 2.0 + 0.145}] gy [expr {$y - $centre + $contact}]]
+    set placed($name) [dict create x $x y $y w $w l $l sign [expr {$gate eq "n" ? 1 : -1}] \
+        sd [expr {$l / 2.0 + 0.145}] gate_y [expr {$y - $centre + $contact}]]
 }
 
+proc half_diffusion {l} {expr {$l / 2.0 + 0.29}}
+
+proc island_margin {l} {expr {[half_diffusion $l] + 0.7 + 0.45}}
+
 proc get {name key} {
-    global dev
-    dict get $dev($name) $key
+    global placed
+    dict get $placed($name) $key
 }
 
 proc strip_x {name side} {
@@ -141,7 +144,7 @@ proc drop {name side y2} {
 
 # gate contact carried beyond the gate end to y2
 proc lift {name y2 {width 0.4}} {
-    vline m1 [get $name x] [get $name gy] $y2 $width
+    vline m1 [get $name x] [get $name gate_y] $y2 $width
 }
 
 # diode: drain strip joined to the gate contact
@@ -150,7 +153,7 @@ proc diode {name} {
     set s [get $name sign]
     set top [expr {[get $name y] + $s * [get $name w] / 2.0}]
     rect m1 [expr {[strip_x $name left] - 0.115}] [expr {$top - $s * 0.3}] \
-        [expr {$x - [get $name l] / 2.0 + 0.1}] [expr {[get $name gy] + $s * 0.115}]
+        [expr {$x - [get $name l] / 2.0 + 0.1}] [expr {[get $name gate_y] + $s * 0.115}]
 }
 
 # m3 riser from a strip (optionally moved aside in m2 by dx) to a channel track
@@ -173,7 +176,7 @@ proc gate_riser {name net} {
     global track
     set x [get $name x]
     set s [get $name sign]
-    set gy [get $name gy]
+    set gy [get $name gate_y]
     set half [expr {max([get $name l] / 2.0 - 0.02, 0.2)}]
     rect m1 [expr {$x - $half}] [expr {$gy - $s * 0.115}] [expr {$x + $half}] [expr {$gy + $s * 0.55}]
     set y [expr {$gy + $s * 0.3}]
@@ -206,7 +209,7 @@ proc dummy {name near far} {
 # gates of a row joined by one m1 bar
 proc gate_bar {first last net} {
     set half [expr {[get $first l] / 2.0 - 0.02}]
-    set gy [get $first gy]
+    set gy [get $first gate_y]
     rect m1 [expr {[get $first x] - $half}] [expr {$gy - 0.115}] [expr {[get $last x] + $half}] [expr {$gy + 0.115}]
     box_um [get $first x] [expr {$gy - 0.115}] [get $first x] [expr {$gy + 0.115}]
     label $net c m1
@@ -216,12 +219,10 @@ proc gate_bar {first last net} {
 cellname create abesin_core
 load abesin_core
 
-# CHANNEL TRACKS (m2, below the deep n-well)
+# channel tracks in m2 below the deep n-well, drawn last
 set k 0
 foreach net $tracks {
     set track($net) [expr {-$k * $track_pitch}]
-    hline m2 $track($net) $channel_x1 $channel_x2 0.36
-    pin $net m2 $channel_x1 [expr {$track($net) - 0.18}] [expr {$channel_x1 + 0.5}] [expr {$track($net) + 0.18}]
     incr k
 }
 
@@ -241,15 +242,14 @@ set roles {
     M1 {G4 N1 S} M2 {G3 N2 S}
     MR {VG diode VS0}
 }
-set edge [expr {$core_l / 2.0 + 0.29}]
-set island_margin [expr {$edge + 0.7 + 0.45}]
 set island_y1 [expr {$dnw_y1 + 2.0}]
 set core_y [expr {$island_y1 + 0.45 + 0.7 + $core_w / 4.0}]
 set island_y2 [expr {$core_y + $core_w / 4.0 + 0.9 + 0.45}]
 set dnw_y2 [expr {$island_y2 + 2.0}]
 set dnw_x2 [expr {$dnw_x1 + 2.0 - $well_gap}]
 foreach {well row} $halves {
-    set dnw_x2 [expr {$dnw_x2 + $well_gap + 2 * $island_margin + ([llength $row] - 1) * $core_pitch}]
+    set l [expr {$well eq "BR" ? $replica_l : $core_l}]
+    set dnw_x2 [expr {$dnw_x2 + $well_gap + 2 * [island_margin $l] + ([llength $row] - 1) * $core_pitch}]
 }
 set dnw_x2 [expr {$dnw_x2 + 2.0}]
 
@@ -270,18 +270,19 @@ foreach net {VG G3 G4} {
 set island_x [expr {$dnw_x1 + 2.0}]
 set half 0
 foreach {well row} $halves {
-    set w [expr {$well eq "BR" ? $rep_w : $core_w / 2.0}]
-    set count [llength $row]
-    set x0 [expr {$island_x + $island_margin}]
-    set x9 [expr {$x0 + ($count - 1) * $core_pitch}]
+    set w [expr {$well eq "BR" ? $replica_w : $core_w / 2.0}]
+    set l [expr {$well eq "BR" ? $replica_l : $core_l}]
+    set margin [island_margin $l]
+    set x0 [expr {$island_x + $margin}]
+    set x9 [expr {$x0 + ([llength $row] - 1) * $core_pitch}]
     set y0 [expr {$core_y - $w / 2.0 - 0.7}]
     set y9 [expr {$core_y + $w / 2.0 + 0.9}]
-    rect pwell $island_x [expr {$y0 - 0.45}] [expr {$x9 + $island_margin}] [expr {$y9 + 0.45}]
-    ptap_ring [expr {$x0 - $edge - 0.7}] $y0 [expr {$x9 + $edge + 0.7}] $y9
+    rect pwell $island_x [expr {$y0 - 0.45}] [expr {$x9 + $margin}] [expr {$y9 + 0.45}]
+    ptap_ring [expr {$x0 - [half_diffusion $l] - 0.7}] $y0 [expr {$x9 + [half_diffusion $l] + 0.7}] $y9
     set k 0
     foreach role $row {
         set name [expr {$role eq "D" ? "XD$half$k" : "X$role$half"}]
-        device $name sky130_fd_pr__nfet_01v8 $w $core_l [expr {$x0 + $k * $core_pitch}] $core_y n
+        device $name sky130_fd_pr__nfet_01v8 $w $l [expr {$x0 + $k * $core_pitch}] $core_y n
         if {$role eq "D"} {
             dummy $name $y9 $y0
             if {$k == 0} {
@@ -303,7 +304,7 @@ foreach {well row} $halves {
         }
         incr k
     }
-    set island_x [expr {$x9 + $island_margin + $well_gap}]
+    set island_x [expr {$x9 + $margin + $well_gap}]
     incr half
 }
 
@@ -368,13 +369,14 @@ foreach {name net} {XCC1 D5 XCC2 D6} {
     via2 $x $track(VSS)
     set mim_x [expr {$mim_x + $mim_w + 4.0}]
 }
+set east [expr {$mim_x - $mim_w - 4.0 + 3.5}]
 
 # PERIPHERY
 # Rows below the channel, each in its own ring. Risers run up in m3 to the channel.
 
 # copies' DC pair, stacked with a dummy at each end
 set x [expr {$long_l / 2.0 + 3.0}]
-set edge [expr {$long_l / 2.0 + 0.29 + 0.8}]
+set edge [expr {[half_diffusion $long_l] + 0.8}]
 set pitch [expr {$long_w + 1.4}]
 set y9 $periphery_top
 set y [expr {$y9 - 1.0 - $long_w / 2.0}]
@@ -387,50 +389,50 @@ set y0 [expr {$y + $pitch - $long_w / 2.0 - 0.6}]
 ntap_ring [expr {$x - $edge}] $y0 [expr {$x + $edge}] $y9
 foreach {name left right} {XLD3 VDD VDD XP6P VDD N2 XP5P N1 VDD XLD0 VDD VDD} {
     foreach {side net} [list left $left right $right] {
-        set sx [strip_x $name $side]
+        set strip [strip_x $name $side]
         if {$net eq "VDD"} {
-            set rx [expr {$x + ($side eq "left" ? -$edge : $edge)}]
-            hline m1 [get $name y] $sx $rx 0.3
-            mcon $rx [get $name y]
+            set ring [expr {$x + ($side eq "left" ? -$edge : $edge)}]
+            hline m1 [get $name y] $strip $ring 0.3
+            mcon $ring [get $name y]
         } else {
             riser $name $side $net
         }
     }
 }
 foreach name {XLD3 XLD0} {
-    set gy [get $name gy]
+    set gy [get $name gate_y]
     hline m1 $gy [expr {$x - $edge}] [expr {$x + $long_l / 2.0 - 0.02}] 0.23
     mcon [expr {$x - $edge}] $gy
 }
-via1 $x [get XP5P gy]
-via1 $x [get XP6P gy]
-vline m2 $x [get XP5P gy] [get XP6P gy] 0.3
-pin PL m2 [expr {$x - 0.15}] [expr {[get XP5P gy] + 1.0}] [expr {$x + 0.15}] [expr {[get XP5P gy] + 1.5}]
+via1 $x [get XP5P gate_y]
+via1 $x [get XP6P gate_y]
+vline m2 $x [get XP5P gate_y] [get XP6P gate_y] 0.3
+pin PL m2 [expr {$x - 0.15}] [expr {[get XP5P gate_y] + 1.0}] [expr {$x + 0.15}] [expr {[get XP5P gate_y] + 1.5}]
 ring_riser [expr {$x - 5.0}] $y9 VDD
 set x [expr {$x + $edge + 1.9}]
 
 # branch sources: units below, cascodes above, one column a branch
-set edge [expr {$unit_l / 2.0 + 0.29 + 0.8}]
+set edge [expr {[half_diffusion $unit_l] + 0.8}]
 set pitch [expr {$unit_l + 1.6}]
 set x0 [expr {$x + $edge}]
-set cas_y [expr {$periphery_top - 1.0 - $cas_w / 2.0}]
-set cas_y0 [expr {$cas_y - $cas_w / 2.0 - 0.6}]
-set jog_y [expr {$cas_y0 - 0.8}]
-set unit_y9 [expr {$cas_y0 - 1.6}]
+set cascode_y [expr {$periphery_top - 1.0 - $cascode_w / 2.0}]
+set cascode_y0 [expr {$cascode_y - $cascode_w / 2.0 - 0.6}]
+set jog_y [expr {$cascode_y0 - 0.8}]
+set unit_y9 [expr {$cascode_y0 - 1.6}]
 set unit_y [expr {$unit_y9 - 0.6 - $unit_w / 2.0}]
 set unit_y0 [expr {$unit_y - $unit_w / 2.0 - 1.0}]
 set x9 [expr {$x0 + 5 * $pitch}]
-rect nwell [expr {$x0 - $edge - 0.265}] $unit_y9 [expr {$x9 + $edge + 0.265}] $cas_y0
-ntap_ring [expr {$x0 - $edge}] $cas_y0 [expr {$x9 + $edge}] $periphery_top
+rect nwell [expr {$x0 - $edge - 0.265}] $unit_y9 [expr {$x9 + $edge + 0.265}] $cascode_y0
+ntap_ring [expr {$x0 - $edge}] $cascode_y0 [expr {$x9 + $edge}] $periphery_top
 ntap_ring [expr {$x0 - $edge}] $unit_y0 [expr {$x9 + $edge}] $unit_y9
 set k 0
 foreach {unit cascode drain} {XPD0 XPCD0 - XP5 XP5C D5 XP3 XP3C G3 XP4 XP4C G4 XP6 XP6C D6 XPD5 XPCD5 -} {
     set x [expr {$x0 + $k * $pitch}]
     device $unit sky130_fd_pr__pfet_01v8_lvt $unit_w $unit_l $x $unit_y s
-    device $cascode sky130_fd_pr__pfet_01v8_lvt $cas_w $cas_l $x $cas_y n
+    device $cascode sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l $x $cascode_y n
     if {$drain eq "-"} {
         dummy $unit $unit_y0 $unit_y9
-        dummy $cascode $periphery_top $cas_y0
+        dummy $cascode $periphery_top $cascode_y0
     } else {
         drop $unit left $jog_y
         drop $cascode right $jog_y
@@ -451,16 +453,16 @@ ring_riser $x0 $periphery_top VDD
 set x [expr {$x9 + $edge + 1.9}]
 
 # bulk drivers
-set edge [expr {$fol_l / 2.0 + 0.29 + 0.8}]
+set edge [expr {[half_diffusion $follower_l] + 0.8}]
 set pitch 3.6
 set x0 [expr {$x + $edge}]
-set y [expr {$periphery_top - 1.0 - $fol_w / 2.0}]
-set y0 [expr {$y - $fol_w / 2.0 - 0.6}]
+set y [expr {$periphery_top - 1.0 - $follower_w / 2.0}]
+set y0 [expr {$y - $follower_w / 2.0 - 0.6}]
 set x9 [expr {$x0 + 3 * $pitch}]
 ptap_ring [expr {$x0 - $edge}] $y0 [expr {$x9 + $edge}] $periphery_top
 set k 0
 foreach {name gate source} {XFD0 - - XF1 D5 B1 XF2 D6 B2 XFD3 - -} {
-    device $name sky130_fd_pr__nfet_01v8_lvt $fol_w $fol_l [expr {$x0 + $k * $pitch}] $y n
+    device $name sky130_fd_pr__nfet_01v8_lvt $follower_w $follower_l [expr {$x0 + $k * $pitch}] $y n
     if {$gate eq "-"} {
         dummy $name $periphery_top $y0
     } else {
@@ -474,7 +476,7 @@ ring_riser $x0 $periphery_top VSS
 set x [expr {$x9 + $edge + 1.9}]
 
 # well sinks and tail, common centroid
-set edge [expr {$sink_l / 2.0 + 0.29 + 0.8}]
+set edge [expr {[half_diffusion $sink_l] + 0.8}]
 set pitch [expr {$sink_l + 1.4}]
 set x0 [expr {$x + $edge}]
 set y [expr {$periphery_top - 1.0 - $sink_w / 2.0}]
@@ -495,6 +497,12 @@ foreach {name drain} {XND0 - XFB1 B1 XNS1 S XNS2 S XFB2 B2 XND5 -} {
 }
 gate_bar XFB1 XFB2 NB
 ring_riser $x0 $periphery_top VSS
+
+set east [expr {max($east, $x9 + $edge + 1.0)}]
+foreach net $tracks {
+    hline m2 $track($net) $channel_x1 $east 0.36
+    pin $net m2 $channel_x1 [expr {$track($net) - 0.18}] [expr {$channel_x1 + 0.5}] [expr {$track($net) + 0.18}]
+}
 
 # OUTPUT
 select top cell
