@@ -1,18 +1,18 @@
 # SIZES (um)
 set core_w 16           ;# M1..M6, drawn as two halves of core_w/2
 set core_l 1
-set replica_w 4             ;# MR
+set replica_w 4         ;# MR
 set replica_l 1
 set res_w 0.35          ;# RR
-set res_l 276
+set res_l 321
 set res_segments 10
-set follower_w 4             ;# XF1 XF2
+set follower_w 4        ;# XF1 XF2
 set follower_l 0.5
 set sink_w 2            ;# XFB1 XFB2 XNS1 XNS2
 set sink_l 4
 set unit_w 4            ;# XP3..XP6
 set unit_l 4
-set cascode_w 8             ;# XP3C..XP6C
+set cascode_w 8         ;# XP3C..XP6C
 set cascode_l 0.5
 set long_w 4            ;# XP5P XP6P
 set long_l 20
@@ -22,12 +22,11 @@ set mim_l 5
 # PITCHES AND PLACES (um)
 set core_pitch 2.6
 set well_gap 2.6
-set track_pitch 0.9
-set tracks {VG G3 G4 VS0 BR B1 B2 S D5 D6 N1 N2 VDD VSS}
-set channel_x1 -0.5
+set track_pitch 1.2
+set tracks {VG VS0 G3 VDD G4 S D5 VSS D6 N1 B1 BR B2 N2}
 set dnw_x1 23
 set dnw_y1 3
-set periphery_top -13.5
+set periphery_top -18
 
 # DRAWING HELPERS
 proc grid {v} {expr {round($v * 200.0) / 200.0}}
@@ -156,6 +155,14 @@ proc diode {name} {
         [expr {$x - [get $name l] / 2.0 + 0.1}] [expr {[get $name gate_y] + $s * 0.115}]
 }
 
+# via onto a channel track; each track is drawn later over the span of its vias
+proc on_track {net x via} {
+    global track west east_end
+    $via $x $track($net)
+    if {![info exists west($net)] || $x < $west($net)} {set west($net) $x}
+    if {![info exists east_end($net)] || $x > $east_end($net)} {set east_end($net) $x}
+}
+
 # m3 riser from a strip (optionally moved aside in m2 by dx) to a channel track
 proc riser {name side net {dx 0}} {
     global track
@@ -168,7 +175,7 @@ proc riser {name side net {dx 0}} {
     set x [expr {$x + $dx}]
     via2 $x $y
     vline m3 $x $y $track($net) 0.4
-    via2 $x $track($net)
+    on_track $net $x via2
 }
 
 # m3 riser from a gate contact to a channel track
@@ -183,7 +190,7 @@ proc gate_riser {name net} {
     via1 $x $y
     via2 $x $y
     vline m3 $x $y $track($net) 0.4
-    via2 $x $track($net)
+    on_track $net $x via2
 }
 
 # stack from a ring's li to an m3 line ending on a channel track
@@ -193,7 +200,7 @@ proc ring_riser {x y net} {
     via1 $x $y
     via2 $x $y
     vline m3 $x $y $track($net) 0.4
-    via2 $x $track($net)
+    on_track $net $x via2
 }
 
 # dummy in a ring: gate to the ring edge at its gate end, strips to the other edge
@@ -262,7 +269,7 @@ mcon $dnw_x1 $y
 pin VDNW m1 [expr {$dnw_x1 - 0.2}] [expr {$y - 0.3}] [expr {$dnw_x1 + 0.2}] [expr {$y + 0.3}]
 
 set top_y [expr {$dnw_y2 + 1.5}]
-foreach net {VG G3 G4} {
+foreach net {G3 VG G4} {
     set top($net) $top_y
     set top_y [expr {$top_y + $track_pitch}]
 }
@@ -287,7 +294,7 @@ foreach {well row} $halves {
             dummy $name $y9 $y0
             if {$k == 0} {
                 drop $name left $track($well)
-                via1 [strip_x $name left] $track($well)
+                on_track $well [strip_x $name left] via1
             }
         } else {
             lassign [dict get $roles $role] gate drain source
@@ -297,10 +304,10 @@ foreach {well row} $halves {
                 diode $name
             } else {
                 drop $name left $track($drain)
-                via1 [strip_x $name left] $track($drain)
+                on_track $drain [strip_x $name left] via1
             }
             drop $name right $track($source)
-            via1 [strip_x $name right] $track($source)
+            on_track $source [strip_x $name right] via1
         }
         incr k
     }
@@ -310,11 +317,11 @@ foreach {well row} $halves {
 
 # gate lines above the deep n-well, down to the channel west of it
 set x [expr {$dnw_x1 - 3.5}]
-foreach net {VG G3 G4} {
+foreach net {G3 VG G4} {
     hline m2 $top($net) [expr {$x - 0.3}] [expr {$dnw_x2 - 1.0}] 0.36
     via2 $x $top($net)
     vline m3 $x $top($net) $track($net) 0.4
-    via2 $x $track($net)
+    on_track $net $x via2
     set x [expr {$x + 0.8}]
 }
 
@@ -343,7 +350,7 @@ foreach {x net} [list $res_x0 BR $res_x9 VS0] {
     via1 $x $y
     via2 $x $y
     vline m3 $x $y $track($net) 0.4
-    via2 $x $track($net)
+    on_track $net $x via2
 }
 set y0 [expr {$res_y - $res_end - 0.7}]
 ptap_ring [expr {$res_x0 - 0.9}] $y0 [expr {$res_x9 + 0.9}] [expr {$res_y + $res_end + 0.7}]
@@ -363,13 +370,12 @@ foreach {name net} {XCC1 D5 XCC2 D6} {
     rect m4 [expr {$x - 0.4}] [expr {$mim_y - 0.3}] [expr {$x + 0.4}] [expr {$y - 0.3}]
     via3 $x $y
     vline m3 $x $y $track($net) 0.4
-    via2 $x $track($net)
+    on_track $net $x via2
     set x [expr {$mim_x + 2.5}]
     vline m3 $x [expr {$mim_y - 1.0}] $track(VSS) 1.0
-    via2 $x $track(VSS)
+    on_track VSS $x via2
     set mim_x [expr {$mim_x + $mim_w + 4.0}]
 }
-set east [expr {$mim_x - $mim_w - 4.0 + 3.5}]
 
 # PERIPHERY
 # Rows below the channel, each in its own ring. Risers run up in m3 to the channel.
@@ -498,10 +504,11 @@ foreach {name drain} {XND0 - XFB1 B1 XNS1 S XNS2 S XFB2 B2 XND5 -} {
 gate_bar XFB1 XFB2 NB
 ring_riser $x0 $periphery_top VSS
 
-set east [expr {max($east, $x9 + $edge + 1.0)}]
+# CHANNEL
 foreach net $tracks {
-    hline m2 $track($net) $channel_x1 $east 0.36
-    pin $net m2 $channel_x1 [expr {$track($net) - 0.18}] [expr {$channel_x1 + 0.5}] [expr {$track($net) + 0.18}]
+    set x1 [expr {$west($net) - 0.4}]
+    hline m2 $track($net) $x1 [expr {$east_end($net) + 0.4}] 0.36
+    pin $net m2 $x1 [expr {$track($net) - 0.18}] [expr {$x1 + 0.4}] [expr {$track($net) + 0.18}]
 }
 
 # OUTPUT

@@ -12,7 +12,7 @@ XM2 N2 G3 S B2 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps
 
 * VG REPLICA
 XMR VG VG VS0 BR sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ M5 / 4 at Ib / 4
-XRR BR VS0 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=276                                  $ 308 kOhm, 313 kOhm with the end contacts of its 10 drawn segments: 0.15 V of well bias at Ib / 4
+XRR BR VS0 VSS sky130_fd_pr__res_high_po w=0.35 l=321                                       $ 300 kOhm: 0.15 V of well bias at Ib / 4
 
 * BULK DRIVERS
 XF1 VDD D5 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt: D5 near 1 V leaves the PMOS cascodes room at 1.62 V

@@ -30,7 +30,7 @@ comparator and a SystemVerilog successive-approximation search null its offset; 
 Ib = 2 uA, 200 kHz triangle of +-Ib/2 (Abesin specification, section 5). The figures
 below are from transistor schematics (estimated wire loads, junction areas). The core
 leaf is now drawn, and the benches simulate its extracted netlist; the table has not
-been rerun since. At tt the whole macro's THD went from -32.2 to -31.2 dBc on the
+been rerun since. At tt the whole macro's THD went from -32.2 to -31.6 dBc on the
 extracted core (design note 25).
 
 Figures from `signoff run signoff/abesin.toml` (2026-12-23), worst over tt, ss_cold and

@@ -114,24 +114,27 @@ unless a note says otherwise.
 
 ## Layout (layout/abesin_core.tcl)
 
-22. **The drawn RR would have simulated 18% high.** Magic extracts a 0.35 um wide
-    res_high_po as the kit's sky130_fd_pr__res_high_po_0p35, whose model gives 357 kOhm
-    at l = 321 um where the generic res_high_po of the schematic gave 313 kOhm (.op at
-    tt), and each drawn segment adds 590 Ohm of end contact. Fix: the schematic names
-    the 0p35 device at l = 276 um (308 kOhm), and the ten drawn segments of 27.6 um come
-    to 313 kOhm, the value that every earlier figure was simulated with.
+22. **RR simulates 2.7% high once drawn.** Each of its ten segments carries the
+    model's head resistance and its own 0.25 um of extra length, so the drawn RR is
+    329 kOhm where the schematic's one device is 320 kOhm (.op on the kit's models at
+    tt). Magic names the device res_high_po_0p35, which those models define as the
+    generic res_high_po at w = 0.35, so the names agree. Kept: fewer, longer segments
+    would not fit beside the deep n-well; the core bench's body bias reads 209 mV on
+    the extracted core against 203 mV on the schematic.
 23. **The gates of the first extraction floated.** Cause: the kit's generator centres a
     transistor on its origin only when it has both gate contacts; with one contact the
     device moves by half the contact's reach (0.155 um for an nfet), and the gate lines
     missed the contact. Fix: the script measures the diffusion and the gate contact in
     each new generator cell and places the device by its diffusion.
-24. **The first resistor segments came out 27 um long, not 27.6 um.** Cause: Tcl's
-    integer division of 276 by 10. Fix: the segment length is computed in floating
-    point; LVS had caught it (270 um against 276 um).
-25. **The core lags more once extracted.** The extraction adds the p-well to deep
-    n-well capacitance of the drawn wells (40 fF on B1 and on B2, 8.6 fF on BR) on top
-    of the junction stand-ins of abesin_wells, which still hold the planned areas
-    (416, 416 and 120 um2 against 300, 300 and 59 um2 drawn). The core bench's delay at
-    200 kHz went from 10.2 to 14.5 ns at tt and its THD from -40.5 to -37.7 dBc; the
-    whole macro's THD at tt from -32.2 to -31.2 dBc. Open: the stand-ins should carry
-    the drawn areas and leave out what Magic already extracts.
+24. **The first resistor segments came out short** (27 um for 27.6 um). Cause: Tcl's
+    integer division of the total length by the segment count. Fix: the length is
+    computed in floating point; LVS had caught it.
+25. **The core lagged more once extracted.** The core bench's delay at 200 kHz went
+    from 9.6 ns (schematic without wire loads) to 14.4 ns on the first drawing. Cause:
+    D5 and D6, the bulk loops' dominant nodes, carried 35 fF of wiring each where 5 fF
+    had been estimated: channel tracks 124 um long, D5 beside S and D6. Fix: each track
+    spans only its own vias, the pitch is 1.2 um, and quiet lines (VSS, VDD, VS0) sit
+    between the pairs: 26 fF and 12.6 ns. The rest comes from the length of the
+    B1 B2 B2 B1 row. A MIM smaller by about 20 fF would restore the schematic's pole,
+    but the loop bench cannot yet show its margin on the extracted core. The whole
+    macro's THD at tt is -31.6 dBc on the extracted core (-32.2 dBc before).
