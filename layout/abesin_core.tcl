@@ -260,7 +260,7 @@ foreach {well row} $halves {
 }
 set dnw_x2 [expr {$dnw_x2 + 2.0}]
 
-# deep n-well with its ring to VDNW, n-well everywhere but the islands
+# deep n-well with its ring to VDNW, filled with n-well around the islands
 box_um $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
 sky130::deep_nwell_draw
 rect nwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
