@@ -121,3 +121,30 @@ unless a note says otherwise.
     instance sets nrd and nrs to 0.14/W; the cmp and sine benches then print the
     figures of the hand-written cells exactly. The junction areas that the symbols
     compute are those of the hand-written cells (nf = 1).
+
+## Layout (layout/abesin_core.tcl)
+
+23. **RR simulates 2.7% high once drawn.** Each of its ten segments carries the
+    model's head resistance and its own 0.25 um of extra length, so the drawn RR is
+    329 kOhm where the schematic's one device is 320 kOhm (.op on the kit's models at
+    tt). Magic names the device res_high_po_0p35, which those models define as the
+    generic res_high_po at w = 0.35, so the names agree. Kept: fewer, longer segments
+    would not fit beside the deep n-well; the core bench's body bias reads 209 mV on
+    the extracted core against 203 mV on the schematic.
+24. **The gates of the first extraction floated.** Cause: the kit's generator centres a
+    transistor on its origin only when it has both gate contacts; with one contact the
+    device moves by half the contact's reach (0.155 um for an nfet), and the gate lines
+    missed the contact. Fix: the script measures the diffusion and the gate contact in
+    each new generator cell and places the device by its diffusion.
+25. **The first resistor segments came out short** (27 um for 27.6 um). Cause: Tcl's
+    integer division of the total length by the segment count. Fix: the length is
+    computed in floating point; LVS had caught it.
+26. **The core lagged more once extracted.** The core bench's delay at 200 kHz went
+    from 9.6 ns (schematic without wire loads) to 14.4 ns on the first drawing. Cause:
+    D5 and D6, the bulk loops' dominant nodes, carried 35 fF of wiring each where 5 fF
+    had been estimated: channel tracks 124 um long, D5 beside S and D6. Fix: each track
+    spans only its own vias, the pitch is 1.2 um, and quiet lines (VSS, VDD, VS0) sit
+    between the pairs: 26 fF and 12.6 ns. The rest comes from the length of the
+    B1 B2 B2 B1 row. A MIM smaller by about 20 fF would restore the schematic's pole,
+    but the loop bench cannot yet show its margin on the extracted core. The whole
+    macro's THD at tt is -31.6 dBc on the extracted core (-32.2 dBc before).
