@@ -8,7 +8,6 @@
 *         core path alone. The copies I5', I6' skip the core's loops, so a slow core
 *         shows in this response while the whole path can still look wide.
 .include spice/abesin.spice
-.include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
@@ -60,14 +59,37 @@ CCMP cmp 0 5f
 set wr_singlescale
 set wr_vecnames
 op
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit
 end
+* small-signal conductances of the core's output pair; ac.py writes their names in
+let gm1 = M1_GM
+let gmb1 = M1_GMBS
+let gds1 = M1_GDS
+let gm2 = M2_GM
+let gmb2 = M2_GMBS
+let gds2 = M2_GDS
+set gm1v = "$&gm1"
+set gmb1v = "$&gmb1"
+set gds1v = "$&gds1"
+set gm2v = "$&gm2"
+set gmb2v = "$&gmb2"
+set gds2v = "$&gds2"
 ac dec 40 1k 1g
 let iout = (i(VMP) - i(VMN))/2
-let core = v(xdut.b1) - v(xdut.b2)
-wrdata ac.txt iout core
+* I1 - I2 of the core at its drains, and the copies' share of the pin current
+let i1 = $gm1v*(v(xdut.g4) - v(xdut.s)) + $gmb1v*(v(xdut.b1) - v(xdut.s)) + $gds1v*(v(xdut.n1) - v(xdut.s))
+let i2 = $gm2v*(v(xdut.g3) - v(xdut.s)) + $gmb2v*(v(xdut.b2) - v(xdut.s)) + $gds2v*(v(xdut.n2) - v(xdut.s))
+let core = (i1 - i2)/2
+let copy = core - iout
+wrdata ac.txt iout core copy
+* the input node at Iin = -Ib/2, where the input diode carries the least current
+alter IIN dc = -1u
+op
+ac dec 40 1k 1g
+let zin = v(iin)
+wrdata zin.txt zin
 .endc
 .end

@@ -78,7 +78,7 @@ CCMP cmp 0 5f
 .control
 * ---- 1. the zero of Iout, CLK low: coarse, then fine around it
 dc IIN -1u 1u 100n
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit

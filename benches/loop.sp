@@ -27,7 +27,6 @@
 * 31.5 codes move the output by more than Idc) is cut off, its |T| stays below 1 and it
 * has no margin: the deck names it, prints the count as loops_below_unity and leaves
 * it out of loop.txt.
-* Needs the schematic's device names (@m...[gm]): an extracted core renumbers them.
 * Written: loop.txt (bulk and cascode loops, 10 Hz to 10 GHz) and loop_pref.txt
 * (reference, 100 kHz to 10 GHz), one complex column LOOP_POINT per loop gain.
 .include spice/abesin.spice
@@ -116,7 +115,7 @@ Ipref xdut.xbias.px vdd dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 op
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit

@@ -84,7 +84,7 @@ set wr_singlescale
 set wr_vecnames
 * the loads at the operating point (Iin = 0): R_L = V/I of each
 op
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit

@@ -67,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 save v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(done) i(VMI) i(VMP) i(VMN) i(VDD) i(VDNW) v(scode)
 tran 5n 38u 0 10n
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit

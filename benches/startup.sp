@@ -107,7 +107,7 @@ save v(xdut.b1) v(xdut.b2) v(xdut.vs0) v(xdut.s) v(xdut.dacb) i(VMP) i(VMN) i(VD
 
 * AS LOCKED: 10 us ramp, IB from the start
 tran 10n 40u 0 20n
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit

@@ -24,6 +24,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import core_devices  # noqa: E402
+
 IB = 2e-6
 
 
@@ -95,7 +98,7 @@ Aout [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_done] [t5a t4a t3a t2a t1a t0a ena do
 .control
 save v(t5a) v(t4a) v(t3a) v(t2a) v(t1a) v(t0a) v(done) v(start) v(ck) v(scode)
 tran 5n 12.5u 0 10n
-let scale_code = v(scode)[0]
+let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit
@@ -177,25 +180,12 @@ def zero_in(rows, t_from, t_to, what):
 
 
 def core_pair(netlist):
-    """Drain-current probes of M1 (N1, G4, S) and M2 (N2, G3, S) in the netlist's abesin_core,
-    found by their nodes, so that a drawn core split in halves with other names is read too."""
-    text = open(netlist).read()
-    match = re.search(r"^\.subckt\s+abesin_core\s(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        fail(f"no abesin_core in {netlist}")
-    body_lines = re.sub(r"\n\+", " ", match.group(1)).split("\n")
-    sides = ([], [])
-    for line in body_lines:
-        words = line.split()
-        if len(words) < 6 or not words[0][0] in "xXmM" or words[5].lower() != "sky130_fd_pr__nfet_01v8":
-            continue
-        d, g, src = (w.lower() for w in words[1:4])
-        for k, (drain, gate) in enumerate((("n1", "g4"), ("n2", "g3"))):
-            if d == drain and g == gate and src == "s":
-                sides[k].append(f"@m.xdut.xcore.{words[0].lower()}.msky130_fd_pr__nfet_01v8[id]")
-    if not sides[0] or not sides[1]:
-        fail(f"the core's output pair is not found in {netlist}")
-    return sides
+    """Drain-current probes of M1 (gate G4, between N1 and S) and M2 (gate G3, between N2 and S)."""
+    try:
+        return tuple([core_devices.probe(n, "id") for n in core_devices.find(netlist, gate, drain, "s")]
+                     for gate, drain in (("g4", "n1"), ("g3", "n2")))
+    except core_devices.NotFound as error:
+        fail(str(error))
 
 
 def run(deck, name, folder):

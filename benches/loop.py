@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Loop bench of the Abesin macro, as a signoff command bench around benches/loop.sp.
+
+The deck breaks the bulk loops at M5's and M6's back-gate transconductance, read from
+the operating point by device name; an extracted core names its devices otherwise and
+splits each core device in halves. This script finds those halves in the netlist by
+their nodes, writes their names into the deck, runs it, and takes the phase margins.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import abesin_measure as am  # noqa: E402
+from benches import core_devices  # noqa: E402
+
+
+def fail(message):
+    sys.exit(f"loop: {message}")
+
+
+def gmbs_sum(netlist, drain):
+    try:
+        names = core_devices.find(netlist, "vg", drain, "vs0")
+    except core_devices.NotFound as error:
+        fail(str(error))
+    return " + ".join(core_devices.probe(n, "gmbs") for n in names)
+
+
+def deck(header, netlist):
+    text = open(os.path.join(ROOT, "benches", "loop.sp")).read()
+    # the cells come from the netlist: the deck keeps the levels above them and the bench parts
+    text = re.sub(r"^\.include build/xschem/abesin_load\.spice\n", "", text, flags=re.M)
+    text = re.sub(r"^\.include (spice|benches|signoff)/", rf".include {ROOT}/\1/", text, flags=re.M)
+    m5 = gmbs_sum(netlist, "d5")
+    m6 = gmbs_sum(netlist, "d6")
+    for name, value in (("k_bulk1", m5), ("k_bulk2", m6)):
+        text, count = re.subn(rf"^(\s*let {name} = ).*$", rf"\g<1>{value}", text, flags=re.M)
+        if count != 1:
+            fail(f"benches/loop.sp has {count} lines setting {name}")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def margins(path, columns):
+    data = am.read_wrdata(path)
+    out = {}
+    for col in columns:
+        freq = data.real("frequency")
+        gain = data.complex(col)
+        ugf, pm = am.phase_margin(freq, gain)
+        out[col] = {"pm_deg": pm, "fu_hz": ugf}
+    return out
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        fail(f"{missing} is not set: run this as a signoff command bench")
+    path = os.path.join(folder, "loop.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(header, netlist))
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "loop.log"), "w") as handle:
+        handle.write(log)
+    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR)\b|no such|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode != 0 or bad:
+        fail(f"ngspice failed (exit {done.returncode}): {bad[:2]}; see {path}")
+    below = re.search(r"^loops_below_unity\s*=\s*(\S+)", log, re.M)
+    if not below:
+        fail("the deck printed no loops_below_unity")
+    header_line = open(os.path.join(folder, "loop.txt")).readline().split()[1:]
+    columns = list(dict.fromkeys(header_line))
+    try:
+        figures = margins(os.path.join(folder, "loop.txt"), columns)
+        figures.update(margins(os.path.join(folder, "loop_pref.txt"), [f"pref_{p}" for p in ("x0", "xp", "xn", "t0", "t63")]))
+    except am.MeasureError as error:
+        fail(str(error))
+    worst = {}
+    for col, result in figures.items():
+        loop_name = col.split("_")[0]
+        pm = result["pm_deg"]
+        print(f"pm_{col}_deg = {pm:.3f}")
+        print(f"ugf_{col}_mhz = {result['fu_hz'] / 1e6:.4g}")
+        worst[loop_name] = min(pm, worst.get(loop_name, pm))
+    for loop_name, pm in sorted(worst.items()):
+        print(f"pm_{loop_name}_deg = {pm:.3f}")
+    print(f"pm_min_deg = {min(worst.values()):.3f}")
+    print(f"loops_measured = {len(figures)}")
+    print(f"loops_below_unity = {float(below.group(1)):g}")
+
+
+if __name__ == "__main__":
+    main()
