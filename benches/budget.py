@@ -39,23 +39,21 @@ AVT = {
 GROUPS = [
     (r"xcore\.xm[1-6]$", "core pairs M1-M6"),
     (r"xcore\.xmr$", "VG replica"),
-    (r"xcore\.xf|xcore\.xfb", "bulk drivers"),
+    (r"xcore\.xfb?[12]$", "bulk drivers and their sinks"),
     (r"xcore\.xp[34]c?$", "branch sources I3 I4"),
     (r"xcore\.xp[56]c?$", "branch sources I5 I6 (DC)"),
-    (r"xcore\.xp[56]pc?$|xmir\.xp[56]pc?$", "copies' DC"),
-    (r"xcore\.xn[sd]|xmir\.xn[sd]", "tail and Idc sinks"),
-    (r"xmir\.xp[3456]c?$", "branch sources I3-I6 (DC)"),
+    (r"xcore\.xp[56]p$|xbias\.xpl$|xbias\.xnlb?$", "copies' DC"),
+    (r"xcore\.xns[12]$", "tail"),
     (r"xtrim\.xbr[abc]\.", "scalers on IIN"),
     (r"xtrim\.xbr[def]\.", "scalers on the reference"),
-    (r"xtrim\.xnin$|xtrim\.xnrf$", "input and reference diodes"),
-    (r"xtrim\.xpf|xtrim\.xpd", "folds"),
-    (r"xtrim\.x(nc|c[abde])", "scaler cascodes"),
-    (r"xtrim\.x(u|s[0-5hp]|ndb)", "DAC and its return"),
-    (r"xmir\.xp[if]c?$|xbias\.xp[if]c?$", "input bias Ib_in"),
+    (r"xtrim\.x(nin|nrf)c?$", "input and reference diodes"),
+    (r"xtrim\.xpf", "folds"),
+    (r"xtrim\.x(nc[ab]|pnc|c[a-f])$", "scaler cascodes and their line"),
+    (r"xtrim\.x(u|s[0-5hn]|ndb|pdc)", "DAC and its return"),
+    (r"xbias\.x(pi|pf|npi\d?|ppi)$", "input bias Ib_in"),
     (r"xout\.", "output stage"),
-    (r"xcmp\.", "comparator (idle)"),
     (r"xtrim\.xi[pn]_", "select inverters"),
-    (r"xmir\.x(nref|np|npc|nc|pref|prefc|pcb|pg|pgc|pr|prc|pd|pdc|nv\d)$|xtrim\.xpnc$", "bias lines, VS0 and the replica's feeds"),
+    (r"xbias\.", "bias lines, VS0 and the replica's feeds"),
 ]
 
 
@@ -79,6 +77,7 @@ def leaf_files(root):
 def with_gate_sources(text):
     """Each MOS in a subcircuit gets V__NAME in series with its gate; returns text and devices."""
     out, devices, cell = [], [], None
+    text = re.sub(r"\n\+", " ", text)
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -88,7 +87,7 @@ def with_gate_sources(text):
         words = line.split(" $")[0].split()
         if cell and words and words[0][0] in "xX" and len(words) > 5 and words[5] in AVT:
             name, gate = words[0], words[2]
-            params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+            params = {k.lower(): v for k, v in re.findall(r"(\w+)=([\d.eE+-]+)(?=\s|$)", line)}
             if "w" not in params or "l" not in params:
                 fail(f"no w or l on {cell} {name}")
             node = f"{gate}__g{name}"
