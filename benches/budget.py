@@ -88,7 +88,7 @@ def with_gate_sources(text):
         words = line.split(" $")[0].split()
         if cell and words and words[0][0] in "xX" and len(words) > 5 and words[5] in AVT:
             name, gate = words[0], words[2]
-            params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+            params = {key.lower(): value for key, value in re.findall(r"(\w+)=([\d.eE+-]+)", line)}
             if "w" not in params or "l" not in params:
                 fail(f"no w or l on {cell} {name}")
             node = f"{gate}__g{name}"
