@@ -20,7 +20,7 @@ build/rtl/abesin_search.vvp: rtl/abesin_search.sv
 # which drops the junction areas). xschem needs HOME/.xschem, and CI runs with an empty HOME.
 # xschem exits 0 on a missing symbol and leaves a comment in its place, so the netlist
 # is searched for that, for open pins and for unnamed nets (every net here is labelled).
-XSCHEM_CELLS := abesin_cmp abesin_outstage abesin_load
+XSCHEM_CELLS := abesin_cmp abesin_outstage abesin_load abesin_bias abesin_wells abesin_trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 netlist: $(XSCHEM_CELLS:%=build/xschem/%.spice)
@@ -32,6 +32,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $*.sch </dev/null
 	grep -q '^\.subckt $* ' $@
 	! grep -E 'IS MISSING|UNCONNECTED_PIN|[[:space:]]net[0-9]+([[:space:]]|$$)' $@
+
+# abesin_trim's netlist carries the subcircuit of its scaled branch.
+build/xschem/abesin_trim.spice: xschem/abesin_trim_branch.sch xschem/abesin_trim_branch.sym
 
 # The project's own tests: the measurement code and the search logic's benches.
 test: rtl

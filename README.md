@@ -75,9 +75,9 @@ Other targets: `make dc ac trim cmp noise loop startup` (one bench at typical),
 
 ## Layout of the repository
 
-- `spice/`: one hand-written subcircuit a block (abesin_core, abesin_mirrors,
-  abesin_trim) and the top `abesin.spice`.
-- `xschem/`: the schematics and symbols of abesin_cmp, abesin_outstage and the next
+- `spice/`: the hand-written subcircuit of abesin_core and the top `abesin.spice`.
+- `xschem/`: the schematics and symbols of abesin_bias, abesin_trim (with its scaled
+  branch abesin_trim_branch), abesin_wells, abesin_cmp, abesin_outstage and the next
   stage's stand-in abesin_load. `make netlist` writes their netlists to `build/xschem/`,
   which the benches and the sign-off simulate.
 - `rtl/abesin_search.sv`: the search logic; `tb/`: its self-checking bench and reset test.

@@ -121,3 +121,11 @@ unless a note says otherwise.
     instance sets nrd and nrs to 0.14/W; the cmp and sine benches then print the
     figures of the hand-written cells exactly. The junction areas that the symbols
     compute are those of the hand-written cells (nf = 1).
+23. **benches/budget.py stopped on the xschem netlists** ("no w or l on abesin_cmp
+    XEN1N"). Cause: the kit's symbols write W and L in capitals, and the script matched
+    lower-case keys only. Fix: it reads parameter names in any case.
+24. **Two cells carried junction areas that the symbols do not compute.** The well
+    stand-ins of abesin_wells are junctions, not transistors, so their schematic sets
+    ad, as, pd and ps on each instance. XNCA in abesin_trim (W = 1.2 u) had pd = ps =
+    3.98 u where 2 (W + 0.29 u) gives 2.98 u. The schematic keeps 3.98 u, so every
+    figure stays that of the hand-written cell.
