@@ -148,3 +148,12 @@ unless a note says otherwise.
     B1 B2 B2 B1 row. A MIM smaller by about 20 fF would restore the schematic's pole,
     but the loop bench cannot yet show its margin on the extracted core. The whole
     macro's THD at tt is -31.6 dBc on the extracted core (-32.2 dBc before).
+
+23. **benches/budget.py stopped on the xschem netlists** ("no w or l on abesin_cmp
+    XEN1N"). Cause: the kit's symbols write W and L in capitals, and the script matched
+    lower-case keys only. Fix: it reads parameter names in any case.
+24. **Two cells carried junction areas that the symbols do not compute.** The well
+    stand-ins of abesin_wells are junctions, not transistors, so their schematic sets
+    ad, as, pd and ps on each instance. XNCA in abesin_trim (W = 1.2 u) had pd = ps =
+    3.98 u where 2 (W + 0.29 u) gives 2.98 u. The schematic keeps 3.98 u, so every
+    figure stays that of the hand-written cell.
