@@ -119,10 +119,14 @@ let npn_only_pct = max(vecmax(abs(npn1)), vecmax(abs(npn2)))/2u*100
 let vsd1 = min(dc1.v(xdut.xcore.x5) - dc1.v(xdut.d5), dc1.v(xdut.xcore.x6) - dc1.v(xdut.d6))
 let vsd2 = min(dc2.v(xdut.xcore.x5) - dc2.v(xdut.d5), dc2.v(xdut.xcore.x6) - dc2.v(xdut.d6))
 let vsd_casc_min_mv = min(vecmin(vsd1), vecmin(vsd2))*1000
+* the codes the search visits: either end code at Iin = 0; the code in use over the input range
+let vsd_casc_search_mv = min(vsd1[20], vsd2[20])*1000
+let vsd3 = min(dc3.v(xdut.xcore.x5) - dc3.v(xdut.d5), dc3.v(xdut.xcore.x6) - dc3.v(xdut.d6))
+let vsd_casc_use_mv = vecmin(vsd3)*1000
 * Iin = 0 is point 20 of 41
 let d0 = dc1.i(VMP)[20] - dc1.i(VMN)[20]
 let d63 = dc2.i(VMP)[20] - dc2.i(VMN)[20]
 let dac_step_pct = (d63 - d0)/63/2u*100
-print vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv dac_step_pct
+print vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv vsd_casc_search_mv vsd_casc_use_mv dac_step_pct
 .endc
 .end

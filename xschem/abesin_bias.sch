@@ -32,7 +32,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=NPC L=0.5 W=4 nf=1 mult=1 nrd
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=NC L=4 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=PREF L=4 W=4 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 160 0 0 {name=PREFC L=0.5 W=8 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=PCB L=4 W=1 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=PCB L=4 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=NL L=4 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=NLB L=4 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=PL L=20 W=4 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
@@ -49,8 +49,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 600 0 0 {name=PI L=20 W=3.5 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 760 0 0 {name=PF L=20 W=3.5 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 600 0 0 {name=PD L=4 W=1 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 760 0 0 {name=PDC L=0.5 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 0 0 0 {name=NV1 L=1 W=40 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 0 0 0 {name=NV2 L=1 W=40 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4020 0 0 0 {name=RV W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
 C {devices/capa.sym} 0 1730 0 0 {name=CW1 m=1 value=5f}
 C {devices/capa.sym} 200 1730 0 0 {name=CW2 m=1 value=5f}
 C {devices/capa.sym} 400 1730 0 0 {name=CW3 m=1 value=5f}
@@ -65,9 +64,8 @@ T {as NREF, Ib for the PB line} 940 152 0 0 0.25 0.25 {}
 T {as NREF, Ib for the PC diode} 1740 -8 0 0 0.25 0.25 {}
 T {unit of the branch sources} 2540 -8 0 0 0.25 0.25 {}
 T {wide-swing, PB taken below the cascode} 2540 152 0 0 0.25 0.25 {}
-T {quarter W/L for VSG = VT + 2 Vov} 3340 -8 0 0 0.25 0.25 {}
-T {weak inversion, about 3 kOhm} 4140 -8 0 0 0.25 0.25 {}
-T {as NV1} 4940 -8 0 0 0.25 0.25 {}
+T {half W/L: PC high enough for the cascodes over D5 and D6 at ss_cold} 3340 -8 0 0 0.25 0.25 {}
+T {41 kOhm: VS0 at 0.38 V, 0.1 V under a diode's at ss_cold, leaves the cascodes over D5 and D6 saturated} 4140 -8 0 0 0.25 0.25 {}
 T {PL diode at 1 uA} 140 592 0 0 0.25 0.25 {}
 T {two units in series, 1 uA} 140 752 0 0 0.25 0.25 {}
 T {as NL} 140 912 0 0 0.25 0.25 {}
@@ -142,21 +140,11 @@ C {devices/lab_pin.sym} 3140 0 0 0 {name=l26 lab=PC}
 C {devices/lab_pin.sym} 3260 0 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 3220 50 0 1 {name=l28 lab=PC}
 N 4020 -30 4020 -50 {}
-N 3980 0 3940 0 {}
-N 4020 0 4060 0 {}
+N 4000 0 3940 0 {}
 N 4020 30 4020 50 {}
 C {devices/lab_pin.sym} 4020 -50 0 1 {name=l29 lab=VS0}
-C {devices/lab_pin.sym} 3940 0 0 0 {name=l30 lab=VS0}
-C {devices/lab_pin.sym} 4060 0 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 3940 0 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 4020 50 0 1 {name=l32 lab=VSS}
-N 4820 -30 4820 -50 {}
-N 4780 0 4740 0 {}
-N 4820 0 4860 0 {}
-N 4820 30 4820 50 {}
-C {devices/lab_pin.sym} 4820 -50 0 1 {name=l33 lab=VS0}
-C {devices/lab_pin.sym} 4740 0 0 0 {name=l34 lab=VS0}
-C {devices/lab_pin.sym} 4860 0 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 4820 50 0 1 {name=l36 lab=VSS}
 N 20 570 20 550 {}
 N -20 600 -60 600 {}
 N 20 600 60 600 {}
