@@ -1,8 +1,8 @@
 * Stored input-scale codes (SCALE[3:0]) of the three corners of signoff/abesin.limits.toml,
 * each the code of least THD in the recorded sweep (make scale-sweep, runs/scale_sweep_CORNER.txt).
 .param scale_tt = 8
-.param scale_ss_cold = 12
-.param scale_ff_hot = 7
+.param scale_ss_cold = 10
+.param scale_ff_hot = 6
 * scale_force >= 0 overrides the table; the recorded sweep sets it with --at.
 .param scale_force = -1
 

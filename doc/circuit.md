@@ -1,0 +1,102 @@
+# Abesin circuit
+
+Abesin turns a triangular input current Iin of +-Ib/2 into a differential sine current
+Iout = Ib y(x), with x = k Iin / Ib and y = (x - x^3)/(1 + x^2), close to 0.3 sin(pi x).
+Ib is 2 uA. The shaper is the back-gate MOS translinear loop of the thesis chapter "MOS
+translinear sin(x) circuits" (section 3.2, Fig. 3.9 and equations 3.52a to 3.61). Its
+peak is set by Ib alone, so the output amplitude tracks the one bias current.
+
+This note gives the reasons behind the leaves' sizes. The schematics are in xschem/,
+the drawn core in layout/abesin_core.tcl, and the failures met on the way in
+design-notes.md.
+
+## Core (abesin_core, drawn)
+
+Six nfet_01v8 sit in two isolated p-wells inside one deep n-well: well B1 holds M1, M3
+and M5, well B2 holds M2, M4 and M6. M5 and M6 have their gates at VG and their sources
+on VS0, and a bulk driver per side (an lvt source follower from the drain) sets the well
+so that each carries the current fed into its drain, I5 = Ib (1 + x) and I6 = Ib (1 - x).
+M3 and M4 are diodes at Ib. M1 and M2 have their gates crossed and share the 2 Ib tail.
+Around the loop the gate and bulk terms cancel, kappa drops out, and
+I1/I2 = (I5/I6)^2, so (I1 - I2)/2 = Ib (x + y). The copies of the input, +-Ib x,
+are subtracted at the output nodes N1 and N2, which leaves Ib y.
+
+- The core devices are 16/1 um. At L = 0.5 um drain-induced barrier lowering took the
+  loop's exponent to 1.9; at W = 40 um the well and gate capacitance slowed the core
+  path to 3.6 MHz. At 16/1 they stay in weak to moderate inversion up to the 3.5 uA
+  that M1 and M2 carry at x = +-0.47. In the layout each is two 8/1 halves, one in each
+  half of its well, on the pattern B1 B2 B2 B1.
+- A replica MR (4/1) at Ib/4 has its own well held 0.15 V above VS0 by a 300 kOhm
+  res_high_po carrying Ib/4. It sets VG, so the wells sit near 0.15 V of forward bias
+  at x = 0 over process and temperature, +-0.05 V at the ends of the input range.
+- The bulk followers are lvt 4/0.5 at 2 uA. Their current keeps the well pole above
+  the loop's crossover, and the low threshold keeps D5 and D6 low enough for the PMOS
+  cascodes above them at 1.62 V. A 50 fF MIM on D5 and D6 makes the drain the loop's
+  dominant pole.
+- The branch sources are cascoded lvt PMOS units of 4/4 um at Ib (overdrive 0.25 V),
+  cascodes 8/0.5. The copies' DC, Ib - Idc = 1 uA a side, comes from one long lvt PMOS
+  of 4/20 each on a line of its own: DC-only devices can be long, and at 0.6% of
+  current mismatch they add 3 nA to e_out (offset-budget.md). The tail is two NMOS
+  units of 2/4 because a single W = 4 um device ran 8% high.
+
+## Bias (abesin_bias)
+
+IB flows into a 2/4 diode whose gate line serves every NMOS sink. A cascoded PMOS
+reference of the branch unit gives PB; PC comes from a diode of half the unit's W/L,
+set high enough that the cascodes over D5 and D6 keep about 0.1 V at ss_cold. VS0 is a
+41 kOhm res_high_po carrying the core's constant 4 Ib and the replica's Ib/2, about
+0.38 V. The current into VS0 does not move with the signal (I5 + I6 = 2 Ib), so the node
+needs no low impedance, and a resistor sits 0.1 V lower than the lvt diodes it replaced.
+The input bias Ib_in = 1.75 uA comes from long PMOS (3.5/20) on their own line, because
+their mismatch is an input offset that the copies carry at full weight.
+
+## Input, scalers and DAC (abesin_trim)
+
+IIN flows into a cascoded diode biased at Ib_in; a matched reference diode carries Ib_in
+alone. Each drives three scaled branches of k = (32 + SCALE)/40, 0.80 to 1.175 in
+2.5% steps:
+
+| branch | diode | goes to |
+|---|---|---|
+| A | input | a PMOS fold, which sources into D5 and into the copy N1 |
+| B | input | sinks from D6 |
+| C | input | sinks from the copy N2 |
+| D | reference | a PMOS fold, which sources into D6 and into the copy N2 |
+| E | reference | sinks from D5 |
+| F | reference | sinks from the copy N1 |
+
+So I5 = DC + k Iin, I6 = DC - k Iin, and the copies get the same +-k Iin; the k Ib_in
+parts cancel at every code because both diodes drive identical branches. Every branch
+and both diodes sit under cascodes on one line, so that each sees the same VDS at every
+current: at L = 2 um a 0.6 V difference of VDS moved a branch by 7%. The folds are
+high-swing cascoded diodes of lvt 2/4, for the same reason.
+
+The copies pass through 100 kOhm and a 165 fF MIM before N1 and N2. The core lags the
+copies by its bulk loops and its drain nodes; without this delay the lag alone gave
+H3 of -36 dBc at tt. The ac bench prints what is left (core_copy_delay_ns).
+
+The 6-bit DAC steers code x 20 nA between D5 and D6 only, never the copies, so one code
+moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array of units
+(0.5/12.5 um) on a line biased from an Ib/4 diode, never from a 20 nA one that would have
+to charge the whole gate line. A half unit moves 10 nA from D5 during the search to D6 in
+use, so the search rounds instead of truncating. The DAC's common mode is returned by 64
+more units folded into D5 and D6.
+
+## Output stage (abesin_outstage) and loads (abesin_load)
+
+Two regulated cascodes hold N1 and N2 near 0.6 V from one bias: an lvt cascode 4/0.5
+driven by a common-source amplifier 2/2 at Ib/4, with 100 fF of MIM on the amplifier's
+output as the dominant pole. The cascode carries Idc + Ib y, never below 0.3 uA.
+The loads that stand for the next stage are two res_high_po of 500 kOhm, w = 0.69 um.
+
+## Comparator (abesin_cmp)
+
+A StrongARM with an NMOS input pair of 8/3 um and an SR latch, clocked by CLK and
+CMP_EN. Its inputs reach OUTP and OUTN through transmission gates that conduct only while
+CLK is low and the comparator is enabled; idle, it is reset and draws no current.
+
+## Search (rtl/abesin_search.sv)
+
+A 6-bit successive approximation from 100000b. The comparator decides on the rising edge
+of CLK; the search takes the decision and moves TRIM and CMP_EN on the falling edge, which
+leaves half a period for the output to settle. It ends after 7 clocks of the 1 MHz clock.
