@@ -6,7 +6,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep logic clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep mismatch budget crossings logic clean
 
 all: rtl netlist layout
 
@@ -75,6 +75,37 @@ scale-sweep: rtl netlist layout
 	      --at scale_force=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 | grep '^sine'; } > runs/scale_sweep_$$corner.txt; \
 	  cat runs/scale_sweep_$$corner.txt; \
 	done
+
+# 30 fixed-seed mismatch samples of the sine and trim benches at tt; each sample's figures,
+# failures too, to runs/mismatch_tt.csv
+MISMATCH_SAMPLES ?= 30
+mismatch: rtl netlist layout
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) sine trim --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch | tee build/mismatch.log
+	{ echo "# make mismatch: signoff sim $(CONFIG) sine trim --corner tt --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
+	  $(PYTHON) benches/samples.py build/mismatch sine trim; } > runs/mismatch_tt.csv
+
+# The crossings of the specification's ranges, outside CI: the shortest bench of each block
+# (and the whole macro) at four more corners, failures kept, to runs/crossings.txt. A crossing
+# has no stored scale code: each takes that of the corner of its own process and temperature.
+CROSSING_CORNERS ?= ss_cold_hv ss_cold_rlow ff_hot_lv ff_hot_rhigh
+CROSSING_BENCHES ?= core dc loop ac cmp trim sine startup
+crossings: rtl netlist layout
+	mkdir -p runs
+	{ echo "# make crossings: signoff sim benches/crossings/abesin_crossings.toml $(CROSSING_BENCHES) --samples 0, $$(date -u +%F)"; \
+	  echo "# ff_hot_lv with no scale code given: the deck must refuse"; \
+	  $(SIGNOFF) sim benches/crossings/abesin_crossings.toml sine --corner ff_hot_lv --samples 0 --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
+	  for corner in $(CROSSING_CORNERS); do \
+	    code=$$(sed -n "s/^\.param scale_$${corner%_*} = //p" signoff/scale_code.spice); \
+	    echo "# $$corner: SCALE = $$code, the stored code of $${corner%_*}"; \
+	    $(SIGNOFF) sim benches/crossings/abesin_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	      --at scale_force=$$code --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
+	  done; } | tee runs/crossings.txt
+
+# The offset budget by device at each corner: runs/budget_CORNER.txt
+budget: netlist
+	mkdir -p runs
+	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
 
 clean:
 	rm -rf build

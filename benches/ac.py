@@ -34,6 +34,7 @@ def deck(header, netlist):
                 text = text.replace(f"{side}_{what.upper()}", " + ".join(core_devices.probe(n, what) for n in names))
     except core_devices.NotFound as error:
         fail(str(error))
+    text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + core_devices.scale_force_line(), text, flags=re.M)
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 

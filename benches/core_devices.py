@@ -1,4 +1,5 @@
 """Devices of the core leaf found by their nets, so that an extracted core is read too."""
+import os
 import re
 
 
@@ -30,3 +31,14 @@ def find(netlist, gate, drain, source, model="sky130_fd_pr__nfet_01v8"):
 def probe(name, what, model="sky130_fd_pr__nfet_01v8"):
     """ngspice's name of an operating-point quantity of a core device inside XDUT."""
     return f"@m.xdut.xcore.{name}.m{model}[{what}]"
+
+
+def scale_force_line():
+    """A command bench's own deck includes signoff/scale_code.spice after the header, whose
+    .param scale_force would then win over a --at scale_force: this line, placed after that
+    include, gives the value back."""
+    value = os.environ.get("SIGNOFF_SCALE_FORCE")
+    if value is None:
+        return ""
+    float(value)
+    return f".param scale_force = {value}\n"

@@ -40,6 +40,7 @@ def deck(header, netlist):
         text, count = re.subn(rf"^(\s*let {name} = ).*$", rf"\g<1>{value}", text, flags=re.M)
         if count != 1:
             fail(f"benches/loop.sp has {count} lines setting {name}")
+    text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + core_devices.scale_force_line(), text, flags=re.M)
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 

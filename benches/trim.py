@@ -41,7 +41,7 @@ def body(root, ioff=0.0):
 .include {root}/spice/abesin.spice
 .include {root}/benches/abesin_bench.spice
 .include {root}/signoff/scale_code.spice
-VDD vdd 0 {{vdd}}
+{core_devices.scale_force_line()}VDD vdd 0 {{vdd}}
 VDNW vdnw 0 {{vdd}}
 VDDL vddl 0 {{vdd}}
 VDDD vddd 0 {{vdd}}

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Each mismatch sample's figures from a signoff sim folder, one CSV row per sample and bench.
+
+Usage: samples.py SIM_FOLDER BENCH [BENCH ...] > FILE.csv
+A run that printed no figure is written with its folder and an empty figure list, never left out.
+"""
+import os
+import re
+import sys
+
+LOGS = ("post.log", "command.log", "run.log")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(folder):
+    found = {}
+    for name in LOGS:
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
+        for line in open(path, errors="replace"):
+            match = FIGURE.match(line)
+            if match and match.group(1) not in found:
+                found[match.group(1)] = match.group(2)
+    return found
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    spec = os.path.join(sys.argv[1], "spec")
+    for bench in sys.argv[2:]:
+        root = os.path.join(spec, bench)
+        if not os.path.isdir(root):
+            sys.exit(f"samples: no runs of {bench} in {spec}")
+        runs = sorted((d for d in os.listdir(root) if "_sample_" in d),
+                      key=lambda d: (d.split("_sample_")[0], int(d.split("_sample_")[1])))
+        if not runs:
+            sys.exit(f"samples: no mismatch samples of {bench} in {root}")
+        names = []
+        table = []
+        for run in runs:
+            values = figures(os.path.join(root, run))
+            table.append((run, values))
+            names += [n for n in values if n not in names]
+        print("bench,run," + ",".join(names))
+        for run, values in table:
+            print(f"{bench},{run}," + ",".join(values.get(n, "") for n in names))
+
+
+if __name__ == "__main__":
+    main()
