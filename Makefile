@@ -89,14 +89,18 @@ mismatch: rtl netlist layout
 # (and the whole macro) at four more corners, failures kept, to runs/crossings.txt. A crossing
 # has no stored scale code: each takes that of the corner of its own process and temperature.
 CROSSING_CORNERS ?= ss_cold_hv ss_cold_rlow ff_hot_lv ff_hot_rhigh
-CROSSING_BENCHES ?= core dc loop ac cmp trim sine startup
+CROSSING_PLAIN ?= core dc
+CROSSING_BENCHES ?= loop ac cmp trim sine startup
 crossings: rtl netlist layout
 	mkdir -p runs
-	{ echo "# make crossings: signoff sim benches/crossings/abesin_crossings.toml $(CROSSING_BENCHES) --samples 0, $$(date -u +%F)"; \
+	{ echo "# make crossings: signoff sim benches/crossings/abesin_crossings.toml $(CROSSING_PLAIN) $(CROSSING_BENCHES) --samples 0, $$(date -u +%F)"; \
 	  echo "# ff_hot_lv with no scale code given: the deck must refuse"; \
 	  $(SIGNOFF) sim benches/crossings/abesin_crossings.toml sine --corner ff_hot_lv --samples 0 --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	  for corner in $(CROSSING_CORNERS); do \
 	    code=$$(sed -n "s/^\.param scale_$${corner%_*} = //p" signoff/scale_code.spice); \
+	    echo "# $$corner"; \
+	    $(SIGNOFF) sim benches/crossings/abesin_crossings.toml $(CROSSING_PLAIN) --corner $$corner --samples 0 \
+	      --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	    echo "# $$corner: SCALE = $$code, the stored code of $${corner%_*}"; \
 	    $(SIGNOFF) sim benches/crossings/abesin_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	      --at scale_force=$$code --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \

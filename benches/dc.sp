@@ -27,10 +27,13 @@ XL vdd 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
 * digital levels through kit inverter pairs
-VS3 s3a 0 {vdd}
-VS2 s2a 0 {vdd}
-VS1 s1a 0 {vdd}
-VS0 s0a 0 {vdd}
+* the largest scale code, or the one a crossing run gives with --at scale_force
+.param scale_force = -1
+.param dc_code = {scale_force >= 0 ? scale_force : 15}
+VS3 s3a 0 {vdd*floor(dc_code/8)}
+VS2 s2a 0 {vdd*(floor(dc_code/4) - 2*floor(dc_code/8))}
+VS1 s1a 0 {vdd*(floor(dc_code/2) - 2*floor(dc_code/4))}
+VS0 s0a 0 {vdd*(dc_code - 2*floor(dc_code/2))}
 VT5 t5a 0 0
 VT4 t4a 0 0
 VT3 t3a 0 0

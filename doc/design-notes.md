@@ -51,11 +51,11 @@ unless a note says otherwise.
    (W/L = 4/1) held N1 at 0.555 V with S at 0.458 V. Fix: XMA at 2/2 (N1 about 0.61 V)
    and VS0 from two lvt diodes (S about 0.44 V).
 
-9a. **The regulated cascodes rang (24 deg of phase margin).** Cause: R1/R2 (about
+9. **The regulated cascodes rang (24 deg of phase margin).** Cause: R1/R2 (about
    15 fF) was the dominant node, but the N pole (1/gm of the cascode against about
    70 fF) sat near crossover: 39% overshoot on a 20 nA step into N1 at tt. Fix: a
    100 fF MIM on R1 and on R2: 61.6 to 68.8 deg over the corners (loop bench).
-9b. **The macro did not start.** With the reference's cascode XNPC gated from VG, and VG
+10. **The macro did not start.** With the reference's cascode XNPC gated from VG, and VG
    fed from PB through the replica's source, the bias had a stable state with no
    current: at tt it drew 4.4 uA at the end of the 10 us ramp and started on leakage
    after 300 to 400 us (3 ms at ss_cold). Fix: XNPC is an lvt device gated from the IB
@@ -65,56 +65,55 @@ unless a note says otherwise.
 
 ## Benches and tools
 
-9. **Every .dc point went through gmin stepping.** In the whole macro each point of a
+11. **Every .dc point went through gmin stepping.** In the whole macro each point of a
    .dc sweep of Iin needed ngspice's gmin stepping (82 of 82 points in the dc bench),
    about 2.3 s a point: the trim bench's sweeps took 3 minutes each. Fix in the trim
    bench: the offsets come from slow transient ramps of Iin (8 us for +-8% of Ib, far
    slower than the 0.1 us path delay) and the 64 codes from one transient stepping the
    code every 0.5 us: 56 s a sample in place of 8 minutes. Not found: the node whose
    Newton iteration fails; itl2 = 500 and rshunt = 1e12 did not remove it.
-10. **A deck parameter called ln broke the .lib.** ngspice reads `ln` as its function.
-11. **A PWL with r = and parameter times was refused** ("unknown parameter (r)"): the
+12. **A deck parameter called ln broke the .lib.** ngspice reads `ln` as its function.
+13. **A PWL with r = and parameter times was refused** ("unknown parameter (r)"): the
     triangle is written out point by point.
-12. **d_cosim traps** (from the search logic's block bench): an adc bridge with two
+14. **d_cosim traps** (from the search logic's block bench): an adc bridge with two
     thresholds gives X between them, which Icarus takes as two clock edges (one
     threshold at vdd/2); a reset held low from t = 0 never acts (ivlng starts every
     input at 0), so reset falls at 20 ns; sim_args is lowered in case, and a missing
     .vvp only prints an error while ngspice exits 0 (the trim bench links the file and
     checks its figures); one Icarus instance and one transient per ngspice process.
-13. **The logic bench counted 15,454 false failures.** Cause: in Icarus 13,
+15. **The logic bench counted 15,454 false failures.** Cause: in Icarus 13,
     `$isunknown` on a concatenation returned 1 with every bit known. Fix: one 8-bit
     vector tested with a reduction XOR.
 
 ## Comparator (block bench benches/blocks/cmp_block.sp)
 
-14. **Kickback of -0.5 to +1.2 V into the 500 kOhm inputs**, with gates connected to
+16. **Kickback of -0.5 to +1.2 V into the 500 kOhm inputs**, with gates connected to
     INP/INN the whole time enabled. Fix: the input gates conduct only while CLK is low;
     they open on the rising edge before the tail turns on, and close after reset starts.
-15. **A 160 mV kick when the gates closed.** Cause: the tail node crept back slowly
+17. **A 160 mV kick when the gates closed.** Cause: the tail node crept back slowly
     after reset. Fix: a reset pfet on the tail node (XR5).
-16. **The flip point moved 3.1 mV with the last decision.** Cause: a NAND SR latch on
+18. **The flip point moved 3.1 mV with the last decision.** Cause: a NAND SR latch on
     the latch nodes loads them unequally by its stored state. Fix: loads independent of
     the state, then a NOR latch.
-17. **CMP glitched on near-ties.** Cause: both latch nodes dip to about the nfet
+19. **CMP glitched on near-ties.** Cause: both latch nodes dip to about the nfet
     threshold before one recovers. Fix: set only when one node is low and the other
     already high, reset likewise.
-18. **Idle current 0.27 uA at ff, 85 C.** Cause: off pfets at L = 0.15 u leak about
+20. **Idle current 0.27 uA at ff, 85 C.** Cause: off pfets at L = 0.15 u leak about
     57 nA per um there. Fix: every pfet at L >= 0.25 u (0.4 nA idle).
-19. **Decisions dithered by +-0.5 mV at reltol 1e-3 and 1e-4** in the block bench (a
+21. **Decisions dithered by +-0.5 mV at reltol 1e-3 and 1e-4** in the block bench (a
     simulation error): that bench runs at reltol = 1e-5.
-20. **No loop of the macro crosses a block port**, so a series probe (Tian or
+22. **No loop of the macro crosses a block port**, so a series probe (Tian or
     Middlebrook) cannot be put in without editing a product file. The loop bench uses
     Bode's return ratio instead: a bench-side source cancels the loop's transconductor
     (M5's back gate, XMA's gate, XPREF) at ac and injects in its place; on a test loop it
-    agreed with Tian's method within 0.7 deg. It reads device names, so on an extracted
-    core it will need the schematic.
-21. **The settle measurement refuses a signal already in its band.** The startup bench
+    agreed with Tian's method within 0.7 deg.
+23. **The settle measurement refuses a signal already in its band.** The startup bench
     measures from t = 0 and subtracts the 10 us ramp, giving 0 when the output is
     settled at the end of the ramp.
 
 ## Schematics
 
-22. **The xschem netlists moved the figures in the fourth digit** (cmp offset -0.21216
+24. **The xschem netlists moved the figures in the fourth digit** (cmp offset -0.21216
     against -0.21224 %, supply current 34.60531 against 34.60657 uA). Cause: the kit's
     MOS symbols write nrd = nrs = 0.29/W, twice the model's default of 0.14/W, and the
     model's sheet resistance there is 89.1 nf/W + 443.5 Ohm (W in um). Fix: every MOS
@@ -124,22 +123,22 @@ unless a note says otherwise.
 
 ## Layout (layout/abesin_core.tcl)
 
-23. **RR simulates 2.7% high once drawn.** Each of its ten segments carries the
+25. **RR simulates 2.7% high once drawn.** Each of its ten segments carries the
     model's head resistance and its own 0.25 um of extra length, so the drawn RR is
     329 kOhm where the schematic's one device is 320 kOhm (.op on the kit's models at
     tt). Magic names the device res_high_po_0p35, which those models define as the
     generic res_high_po at w = 0.35, so the names agree. Kept: fewer, longer segments
     would not fit beside the deep n-well; the core bench's body bias reads 209 mV on
     the extracted core against 203 mV on the schematic.
-24. **The gates of the first extraction floated.** Cause: the kit's generator centres a
+26. **The gates of the first extraction floated.** Cause: the kit's generator centres a
     transistor on its origin only when it has both gate contacts; with one contact the
     device moves by half the contact's reach (0.155 um for an nfet), and the gate lines
     missed the contact. Fix: the script measures the diffusion and the gate contact in
     each new generator cell and places the device by its diffusion.
-25. **The first resistor segments came out short** (27 um for 27.6 um). Cause: Tcl's
+27. **The first resistor segments came out short** (27 um for 27.6 um). Cause: Tcl's
     integer division of the total length by the segment count. Fix: the length is
     computed in floating point; LVS had caught it.
-26. **The core lagged more once extracted.** The core bench's delay at 200 kHz went
+28. **The core lagged more once extracted.** The core bench's delay at 200 kHz went
     from 9.6 ns (schematic without wire loads) to 14.4 ns on the first drawing. Cause:
     D5 and D6, the bulk loops' dominant nodes, carried 35 fF of wiring each where 5 fF
     had been estimated: channel tracks 124 um long, D5 beside S and D6. Fix: each track
@@ -149,11 +148,90 @@ unless a note says otherwise.
     but the loop bench cannot yet show its margin on the extracted core. The whole
     macro's THD at tt is -31.6 dBc on the extracted core (-32.2 dBc before).
 
-23. **benches/budget.py stopped on the xschem netlists** ("no w or l on abesin_cmp
+29. **benches/budget.py stopped on the xschem netlists** ("no w or l on abesin_cmp
     XEN1N"). Cause: the kit's symbols write W and L in capitals, and the script matched
     lower-case keys only. Fix: it reads parameter names in any case.
-24. **Two cells carried junction areas that the symbols do not compute.** The well
+30. **Two cells carried junction areas that the symbols do not compute.** The well
     stand-ins of abesin_wells are junctions, not transistors, so their schematic sets
     ad, as, pd and ps on each instance. XNCA in abesin_trim (W = 1.2 u) had pd = ps =
     3.98 u where 2 (W + 0.29 u) gives 2.98 u. The schematic keeps 3.98 u, so every
     figure stays that of the hand-written cell.
+
+## THD with mismatch and the nominal harmonics
+
+The search nulls the output by moving the core's input only, so every DC error of the
+copies' path (the input bias against its reference, the input and reference diodes, the
+scalers, the folds, the copies' DC sources) reaches the core as a shift of half its size
+in x, and the core's sine turns asymmetric (H2). Errors before the core or inside it are
+nulled with the output and cost nothing. benches/budget.py splits this error, e_out,
+by device from the kit's threshold mismatch (doc/offset-budget.md).
+
+31. **First cut: e_out 3.7% of Ib at 1 sigma** (budget.py at tt, schematic), against 1%
+    at 3 sigma in the plan. Largest terms: the PMOS folds (lvt, A_VT 10.9 mV um, 46 nA),
+    the input bias XPI/XPF (37 nA), the input and reference diodes (30 nA), the copies'
+    DC and Idc sinks (24 and 7 nA). THD with mismatch -24.6 dBc worst (ss_cold sample 4).
+32. **Attempt 1: long devices on the DC paths.** The copies' DC and Idc merged into one
+    lvt PMOS of 4/20 a side (1 uA), the input bias from 3.5/20 PMOS on a line of their
+    own, scalers and diodes at L = 4 u, folds at 2/4, every diode and branch cascoded on
+    one line so that each sees the same VDS (static H2 -46 to -51 dBc), a 30 ns RC delay
+    in the copies' path. e_out 2.15% at 1 sigma (43 nA). The longer devices doubled the
+    input node's capacitance; its pole moves with the input current (110 ns of delay at
+    Iin = -0.9 uA against 41 ns at +0.9 uA, an ac run with ammeters on the branches), and
+    the nominal H2 rose to -35.5 dBc. tt samples: -32.8 to -29.4 dBc.
+33. **Attempt 2: a faster input.** Ib_in 1.25 to 1.75 uA (H2 -37.3 to -41.3 dBc in a
+    run of the first cut), and an active input: the scalers' gate line driven by a
+    follower from IIN, so that the bench's 0.2 pF and the gates no longer share one
+    node. A PMOS follower left IIN at 20 to 60 mV at ss_cold (its VSG 0.57 V against
+    the diode's 0.62 V), and THD fell to -17 dBc there. A native follower (nfet_03v3_nvt)
+    kept IIN at the diode's level but peaked by 4 to 5 dB at 12 to 20 MHz with the
+    scalers' 0.9 pF on its source, and the supply current reached 40.1 uA: set aside.
+    Folds back to 4/2 for speed, scalers at L = 2 u, the copies' RC cut to 16 ns:
+    nominal THD -38.7 / -41.0 / -35.7 dBc (tt / ss_cold / ff_hot) with every odd
+    harmonic at -48 dBc or below at tt, but e_out 3.5% at 1 sigma (70 nA) and samples
+    down to -25.9 dBc at tt and -24.5 dBc at ss_cold.
+34. **Attempt 3: folds at 2/4 with the scalers at L = 2 u.** Nominal -36.7 dBc at tt
+    (H2 -37.4), samples -35.9 to -28.6 dBc at tt, e_out 2.7% at 1 sigma (54 nA). The
+    thd row stays in signoff/pending. With VS0 and PC of the next note and the final
+    scale-code sweeps, the 30 samples of make mismatch at tt run from -38.0 to
+    -28.2 dBc, four of them above -30 dBc, with e_out of 2.28% at 1 sigma (2.69% from
+    the budget). Its limit needs e_out near 1% at
+    1 sigma, about half of what fast class-A mirrors give at 1.75 uA of DC in this
+    supply budget: the folds alone (A_VT of the lvt PMOS) are about 30 nA.
+35. **The PMOS cascodes over D5 and D6 had 8 mV at ss_cold.** With VS0 from two lvt
+    diodes at 0.49 V, D5 sat near 1.3 V at 1.62 V and -20 C, and the unit and its
+    cascode shared 0.27 V (dc bench, 9 mV for the cascode at the code in use over the
+    input range). Fix: VS0 from a 41 kOhm res_high_po (0.38 V; the current into VS0 is
+    the constant 4 Ib, so the node needs no low impedance) and PC from a diode of half
+    the unit's W/L: 96 mV at the code in use and 120 mV at the codes the search visits,
+    ss_cold. Wider bulk followers would have given 45 mV more, but they sit in the drawn
+    leaf.
+
+## Start-up
+
+36. **A 1 us supply ramp and a late IB forward-bias the wells** (L9 of the review's
+    second round; startup bench). With a 1 us ramp and IB present the tail pulls S down
+    before the output pair conducts, while the followers already hold the wells at
+    their working level: 281 mV at tt, 336 mV at ss_cold. With IB arriving 5 us after
+    the supply the deep n-well's ramp lifts the unbiased wells 0.42 V above VS0, and as
+    IB arrives B1 - S reaches 533 mV at tt, 639 mV at ss_cold. Tried: NMOS clamps from
+    the wells to VSS while IB is absent (no change of the peak, which comes as IB
+    arrives); the tail and the followers' sinks on a line fed from the PMOS chain (worse,
+    451 mV for the 10 us ramp at ss_cold, because the wells then rise before their sinks
+    conduct). Open: signoff/pending.
+37. **Trapezoidal integration rang on the pin ammeters after a 1 us ramp.** The node
+    voltages were the same at 30 us and 149 us to 10 uV, yet the output current
+    alternated between 11 and 36 nA from step to step, and the settling measure refused
+    the file. Fix: the startup deck runs with method=gear (23.6 nA, steady).
+
+## Benches on the extracted core
+
+38. **The loop bench stopped on the extracted core** ("no such device m.xdut.xcore.xm5").
+    Cause: extraction renames the devices, splits each core device in two halves and may
+    name drain and source the other way round. Fix: the loop, ac and trim benches are
+    command benches that find the devices in the netlist by their nets
+    (benches/core_devices.py) and write their names into the deck.
+39. **A crossing took another corner's scale code.** The stored code was picked by supply
+    alone, so fast and hot at 1.62 V ran with ss_cold's code (-26.6 dBc against -31.5 dBc
+    with ff_hot's own, from the review's run). Fix: the code is picked by temperature and
+    supply together, and a case with no stored code stops the deck with an error; the
+    crossings give theirs by hand (make crossings).

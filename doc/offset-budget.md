@@ -1,0 +1,54 @@
+# Offset and THD budget by device group
+
+The offset search nulls the output at Iin = 0 by moving the core's input only. An error
+that sits before the core's input, or inside the core, is nulled with the output and
+costs no distortion. An error in the copies' path, or anywhere after the core, is nulled
+by shifting the core instead: the core's output gains 2 per unit of x and the copies' 1,
+so an output-side error e_out leaves the core at x = e_out / (2 Ib), and the sine turns
+asymmetric. For the ideal function at k = 0.944 a shift of 1% gives -36.9 dBc and 2%
+gives -30.9 dBc, mostly H2.
+
+We split e_out by device. benches/budget.py puts a source in series with the gate of every
+MOS of the macro, sets it in turn to +1 sigma and -1 sigma of the device's threshold
+(the kit's only mismatch term, A_VT / sqrt(W L)), and reads at one operating point the
+output current and the core's own I1 - I2 at Iin = 0, TRIM = 100000b and the stored scale
+code. Their difference is e_out. The contributions add in quadrature; the even part of the
+two signs (the "bend" column of the runs) stays below 1% of each term, so the sum is
+linear. `make budget` writes runs/budget_tt.txt, runs/budget_ss_cold.txt and
+runs/budget_ff_hot.txt; the comparator (idle in the run) and the loads are taken from their
+own figures.
+
+## The budget at tt
+
+From runs/budget_tt.txt (schematic of every leaf, the drawn core's schematic):
+
+| group | 1 sigma of e_out (nA) | e_out (% of Ib) | core shift after the search (% in x) |
+|---|---|---|---|
+| input and reference diodes | 35.3 | 1.76 | 0.88 |
+| folds | 29.6 | 1.48 | 0.74 |
+| scalers on the reference diode | 18.2 | 0.91 | 0.46 |
+| scalers on the input diode | 18.2 | 0.91 | 0.45 |
+| input bias Ib_in | 10.1 | 0.50 | 0.25 |
+| copies' DC | 3.9 | 0.19 | 0.10 |
+| scaler cascodes, output stage | 0.6 | 0.03 | 0.01 |
+| comparator, a third of its 3 sigma of 12 samples (cmp row, 0.21% of Ib) | 1.4 | 0.07 | 0.04 |
+| loads, two 0.69 x 1061 um res_high_po at Idc = 1 uA | 0.5 | 0.03 | 0.01 |
+| core, its branch sources, the DAC, the bias | 0 (nulled) | 0 | 0 |
+| all | 53.8 | 2.69 | 1.35 |
+
+The plan's budget is e_out of 1% of Ib at 3 sigma, 0.33% at 1 sigma; we are eight times
+over it. Every large term sits in the signal path of the input, where the devices must
+stay small for the input node's speed: the input node's pole already moves from 2.9 MHz
+at Iin = -Ib/2 (ac bench) to several times that at +Ib/2, and that movement sets the
+nominal H2. The DC that these devices carry is k Ib_in, 1.75 uA, and the search cannot
+tell it from the signal.
+
+## Held against the runs
+
+The trim bench prints e_out of each sample directly: the output current at the code that
+nulls the core's own I1 - I2 (core_null_code, beside the searched code). In the 30
+fixed-seed samples of `make mismatch` at tt (runs/mismatch_tt.csv) e_out has a standard
+deviation of 2.28% of Ib, against 2.69% from the budget; with 30 samples the estimate
+itself scatters by about 13%. THD follows |e_out|: below 1% of e_out every sample lies
+between -38.0 and -33.1 dBc, above 3.5% between -31.4 and -28.5 dBc. Four of the 30
+samples are above -30 dBc, and the worst is -28.2 dBc (H2 -28.6 dBc).
