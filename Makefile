@@ -23,7 +23,7 @@ build/rtl/abesin_search.vvp: rtl/abesin_search.sv
 # which drops the junction areas). xschem needs HOME/.xschem, and CI runs with an empty HOME.
 # xschem exits 0 on a missing symbol and leaves a comment in its place, so the netlist
 # is searched for that, for open pins and for unnamed nets (every net here is labelled).
-XSCHEM_CELLS := abesin_cmp abesin_outstage abesin_load abesin_bias abesin_wells abesin_trim
+XSCHEM_CELLS := abesin_core abesin_cmp abesin_outstage abesin_load abesin_bias abesin_wells abesin_trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 netlist: $(XSCHEM_CELLS:%=build/xschem/%.spice)

@@ -62,16 +62,11 @@ def fail(message):
 
 
 def leaf_files(root):
-    """The leaf cells as simulated: xschem netlists where built, else the hand-written SPICE."""
-    files = {}
-    for path in sorted(glob.glob(os.path.join(root, "spice", "abesin_*.spice"))):
-        files[os.path.basename(path)] = path
-    for path in sorted(glob.glob(os.path.join(root, "build", "xschem", "abesin_*.spice"))):
-        files[os.path.basename(path)] = path
-    files.pop("abesin.spice", None)
+    """The leaf cells as simulated: the xschem netlists that make netlist writes."""
+    files = sorted(glob.glob(os.path.join(root, "build", "xschem", "abesin_*.spice")))
     if not files:
-        fail("no leaf cells found")
-    return list(files.values())
+        fail("no leaf cells found (make netlist)")
+    return files
 
 
 def with_gate_sources(text):

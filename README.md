@@ -78,11 +78,11 @@ sweep, written to runs/), `make layout` (the core leaf's GDS from its Magic scri
 
 ## Layout of the repository
 
-- `spice/`: the hand-written subcircuit of abesin_core and the top `abesin.spice`.
-- `xschem/`: the schematics and symbols of abesin_bias, abesin_trim (with its scaled
-  branch abesin_trim_branch), abesin_wells, abesin_cmp, abesin_outstage and the next
-  stage's stand-in abesin_load. `make netlist` writes their netlists to `build/xschem/`,
-  which the benches and the sign-off simulate.
+- `spice/abesin.spice`: the top, which joins the leaf cells.
+- `xschem/`: the schematics and symbols of every leaf cell: abesin_core, abesin_bias,
+  abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_cmp,
+  abesin_outstage and the next stage's stand-in abesin_load. `make netlist` writes
+  their netlists to `build/xschem/`, which the benches and the sign-off simulate.
 - `rtl/abesin_search.sv`: the search logic; `tb/`: its self-checking bench and reset test.
 - `benches/`: the ngspice decks and the trim bench's script; `benches/blocks/`: block
   benches run by hand.
@@ -92,5 +92,6 @@ sweep, written to runs/), `make layout` (the core leaf's GDS from its Magic scri
   locked limits; `signoff/scale_code.spice`: the stored scale codes;
   `signoff/pending`: everything not met or not built yet.
 - `layout/abesin_core.tcl`: the Magic script that draws the core leaf with its branch
-  sources; `signoff/abesin_core.toml`: its DRC, LVS, extraction and body-bias row.
+  sources; `signoff/abesin_core.toml`: its DRC, LVS against the xschem netlist, extraction
+  and body-bias row.
 - `doc/`: design notes, the design review table, the layout's PNG.
