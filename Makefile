@@ -89,8 +89,8 @@ mismatch: rtl netlist layout
 # (and the whole macro) at four more corners, failures kept, to runs/crossings.txt. A crossing
 # has no stored scale code: each takes that of the corner of its own process and temperature.
 CROSSING_CORNERS ?= ss_cold_hv ss_cold_rlow ff_hot_lv ff_hot_rhigh
-CROSSING_PLAIN ?= core dc
-CROSSING_BENCHES ?= loop ac cmp trim sine startup
+CROSSING_PLAIN ?= core
+CROSSING_BENCHES ?= dc loop ac cmp trim sine startup
 crossings: rtl netlist layout
 	mkdir -p runs
 	{ echo "# make crossings: signoff sim benches/crossings/abesin_crossings.toml $(CROSSING_PLAIN) $(CROSSING_BENCHES) --samples 0, $$(date -u +%F)"; \
