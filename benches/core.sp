@@ -11,7 +11,7 @@
 VDD vdd 0 {vdd}
 VDNW vdnw 0 {vdd}
 IB 0 ib {ib}
-XBIAS vdd 0 ib pb pc pl vs0 vg br iin rf dacb abesin_bias
+XBIAS vdd 0 ib pb pc pl vs0 vg br iin rf dacb nt abesin_bias
 VIIN iin 0 0.6
 VRF rf 0 0.6
 VDACB dacb 0 0.6
@@ -24,7 +24,7 @@ B5 vdd d5 I = {ib} * v(x)
 B6 vdd d6 I = -{ib} * v(x)
 VX x 0 dc 0 ac 1 PWL(0 0 2.5u {xpk} 7.5u {-xpk} 10u 0)
 
-XCORE vdd 0 vdnw pb pc pl ib vs0 vg br b1 b2 d5 d6 g3 g4 s n1 n2 abesin_core
+XCORE vdd 0 vdnw pb pc pl ib nt vs0 vg br b1 b2 d5 d6 g3 g4 s n1 n2 abesin_core
 
 .control
 set wr_singlescale

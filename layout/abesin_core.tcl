@@ -8,7 +8,7 @@ set res_l 321
 set res_segments 10
 set follower_w 4        ;# XF1 XF2
 set follower_l 0.5
-set sink_w 2            ;# XFB1 XFB2 XNS1 XNS2
+set sink_w 2            ;# XNS1 XFB1 XFB2 XNS2
 set sink_l 4
 set unit_w 4            ;# XP3..XP6
 set unit_l 4
@@ -481,7 +481,7 @@ foreach {name gate source} {XFD0 - - XF1 D5 B1 XF2 D6 B2 XFD3 - -} {
 ring_riser $x0 $periphery_top VSS
 set x [expr {$x9 + $edge + 1.9}]
 
-# well sinks and tail, common centroid
+# tail and well sinks, common centroid; the tail's gates on their own line
 set edge [expr {[half_diffusion $sink_l] + 0.8}]
 set pitch [expr {$sink_l + 1.4}]
 set x0 [expr {$x + $edge}]
@@ -490,7 +490,7 @@ set y0 [expr {$y - $sink_w / 2.0 - 0.6}]
 set x9 [expr {$x0 + 5 * $pitch}]
 ptap_ring [expr {$x0 - $edge}] $y0 [expr {$x9 + $edge}] $periphery_top
 set k 0
-foreach {name drain} {XND0 - XFB1 B1 XNS1 S XNS2 S XFB2 B2 XND5 -} {
+foreach {name drain} {XND0 - XNS1 S XFB1 B1 XFB2 B2 XNS2 S XND5 -} {
     device $name sky130_fd_pr__nfet_01v8 $sink_w $sink_l [expr {$x0 + $k * $pitch}] $y n
     if {$drain eq "-"} {
         dummy $name $periphery_top $y0
@@ -502,6 +502,15 @@ foreach {name drain} {XND0 - XFB1 B1 XNS1 S XNS2 S XFB2 B2 XND5 -} {
     incr k
 }
 gate_bar XFB1 XFB2 NB
+foreach name {XNS1 XNS2} {
+    set half [expr {[get $name l] / 2.0 - 0.02}]
+    hline m1 [get $name gate_y] [expr {[get $name x] - $half}] [expr {[get $name x] + $half}] 0.23
+    via1 [get $name x] [get $name gate_y]
+}
+hline m2 [get XNS1 gate_y] [get XNS1 x] [get XNS2 x] 0.3
+box_um [get XNS1 x] [expr {[get XNS1 gate_y] - 0.115}] [get XNS1 x] [expr {[get XNS1 gate_y] + 0.115}]
+label NT c m1
+port make
 ring_riser $x0 $periphery_top VSS
 
 # CHANNEL

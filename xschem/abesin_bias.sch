@@ -26,6 +26,7 @@ C {devices/opin.sym} -700 240 0 0 {name=p9 lab=BR}
 C {devices/opin.sym} -700 270 0 0 {name=p10 lab=IIN}
 C {devices/opin.sym} -700 300 0 0 {name=p11 lab=RF}
 C {devices/opin.sym} -700 330 0 0 {name=p12 lab=DACB}
+C {devices/opin.sym} -700 360 0 0 {name=p13 lab=NT}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=NREF L=4 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=NP L=4 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=NPC L=0.5 W=4 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8_lvt spiceprefix=X}
@@ -301,3 +302,19 @@ C {devices/lab_pin.sym} 600 1780 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 800 1780 0 1 {name=l112 lab=VSS}
 C {devices/lab_pin.sym} 1000 1780 0 1 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 1200 1780 0 1 {name=l114 lab=VSS}
+T {TAIL LINE} 4720 -200 0 0 0.5 0.5 {}
+T {The tail follows IB through 2 us, so that S stays up until the output pair conducts at power-up and the wells are never forward-biased to S.} 4720 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4820 0 0 0 {name=RT L=350 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+N 4820 -50 4820 -30 {}
+N 4820 30 4820 50 {}
+N 4800 0 4740 0 {}
+C {devices/lab_pin.sym} 4820 -50 0 1 {name=l200 lab=IB}
+C {devices/lab_pin.sym} 4820 50 0 1 {name=l201 lab=NT}
+C {devices/lab_pin.sym} 4740 0 0 0 {name=l202 lab=VSS}
+T {2 MOhm, no DC current} 4940 -8 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4820 200 0 0 {name=CT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 4820 150 4820 170 {}
+N 4820 230 4820 250 {}
+C {devices/lab_pin.sym} 4820 150 0 1 {name=l203 lab=NT}
+C {devices/lab_pin.sym} 4820 250 0 1 {name=l204 lab=VSS}
+T {1 pF} 4940 192 0 0 0.25 0.25 {}

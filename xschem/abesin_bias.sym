@@ -23,6 +23,7 @@ L 4 80 20 100 20 {}
 L 4 80 40 100 40 {}
 L 4 80 60 100 60 {}
 L 4 80 80 100 80 {}
+L 4 80 100 100 100 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=IB dir=inout}
@@ -35,6 +36,7 @@ B 5 97.5 17.5 102.5 22.5 {name=BR dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=IIN dir=out}
 B 5 97.5 57.5 102.5 62.5 {name=RF dir=out}
 B 5 97.5 77.5 102.5 82.5 {name=DACB dir=out}
+B 5 97.5 97.5 102.5 102.5 {name=NT dir=out}
 T {@symname} 0 -155 0 0 0.25 0.25 {hcenter=true}
 T {@name} -75 -115 0 0 0.2 0.2 {}
 T {VDD} 0 -116 0 0 0.2 0.2 {hcenter=true}
@@ -49,3 +51,4 @@ T {BR} 75 14 0 1 0.2 0.2 {}
 T {IIN} 75 34 0 1 0.2 0.2 {}
 T {RF} 75 54 0 1 0.2 0.2 {}
 T {DACB} 75 74 0 1 0.2 0.2 {}
+T {NT} 75 94 0 1 0.2 0.2 {}

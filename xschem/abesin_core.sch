@@ -23,6 +23,7 @@ C {devices/ipin.sym} -700 90 0 0 {name=p4 lab=PB}
 C {devices/ipin.sym} -700 120 0 0 {name=p5 lab=PC}
 C {devices/ipin.sym} -700 150 0 0 {name=p6 lab=PL}
 C {devices/ipin.sym} -700 180 0 0 {name=p7 lab=NB}
+C {devices/ipin.sym} -700 195 0 0 {name=p7a lab=NT}
 C {devices/ipin.sym} -700 210 0 0 {name=p8 lab=VS0}
 C {devices/iopin.sym} -700 240 0 1 {name=p9 lab=VG}
 C {devices/iopin.sym} -700 270 0 1 {name=p10 lab=BR}
@@ -281,7 +282,7 @@ N 3980 800 3940 800 {}
 N 4020 800 4060 800 {}
 N 4020 830 4020 850 {}
 C {devices/lab_pin.sym} 4020 750 0 1 {name=l92 lab=S}
-C {devices/lab_pin.sym} 3940 800 0 0 {name=l93 lab=NB}
+C {devices/lab_pin.sym} 3940 800 0 0 {name=l93 lab=NT}
 C {devices/lab_pin.sym} 4060 800 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 4020 850 0 1 {name=l95 lab=VSS}
 N 4020 930 4020 910 {}
@@ -289,6 +290,6 @@ N 3980 960 3940 960 {}
 N 4020 960 4060 960 {}
 N 4020 990 4020 1010 {}
 C {devices/lab_pin.sym} 4020 910 0 1 {name=l96 lab=S}
-C {devices/lab_pin.sym} 3940 960 0 0 {name=l97 lab=NB}
+C {devices/lab_pin.sym} 3940 960 0 0 {name=l97 lab=NT}
 C {devices/lab_pin.sym} 4060 960 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 4020 1010 0 1 {name=l99 lab=VSS}

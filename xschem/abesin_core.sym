@@ -18,6 +18,7 @@ L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
+L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
@@ -37,6 +38,7 @@ B 5 -102.5 -82.5 -97.5 -77.5 {name=PB dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=PC dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=PL dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=NB dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=NT dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=VS0 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=VG dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=BR dir=inout}
@@ -58,6 +60,7 @@ T {PB} -75 -86 0 0 0.2 0.2 {}
 T {PC} -75 -66 0 0 0.2 0.2 {}
 T {PL} -75 -46 0 0 0.2 0.2 {}
 T {NB} -75 -26 0 0 0.2 0.2 {}
+T {NT} -75 -6 0 0 0.2 0.2 {}
 T {VS0} -75 14 0 0 0.2 0.2 {}
 T {VG} -75 34 0 0 0.2 0.2 {}
 T {BR} -75 54 0 0 0.2 0.2 {}
