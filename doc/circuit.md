@@ -37,11 +37,14 @@ are subtracted at the output nodes N1 and N2, which leaves Ib y.
   cascodes 8/0.5. The copies' DC, Ib - Idc = 1 uA a side, comes from one long lvt PMOS
   of 4/20 each on a line of its own: DC-only devices can be long, and at 0.6% of
   current mismatch they add 3 nA to e_out (offset-budget.md). The tail is two NMOS
-  units of 2/4 because a single W = 4 um device ran 8% high.
+  units of 2/4 because a single W = 4 um device ran 8% high. Its gates sit on a line of
+  their own (NT), which follows IB through 2 MOhm and 1 pF in abesin_bias. At power-up
+  the tail then waits for the output pair, and S cannot fall below the wells.
 
 ## Bias (abesin_bias)
 
-IB flows into a 2/4 diode whose gate line serves every NMOS sink. A cascoded PMOS
+IB flows into a 2/4 diode whose gate line serves every NMOS sink but the tail, which
+takes the same voltage through a 2 us RC (NT). A cascoded PMOS
 reference of the branch unit gives PB; PC comes from a diode of half the unit's W/L,
 set high enough that the cascodes over D5 and D6 keep about 0.1 V at ss_cold. VS0 is a
 41 kOhm res_high_po carrying the core's constant 4 Ib and the replica's Ib/2, about

@@ -209,15 +209,25 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
 ## Start-up
 
 36. **A 1 us supply ramp and a late IB forward-bias the wells** (L9 of the review's
-    second round; startup bench). With a 1 us ramp and IB present the tail pulls S down
-    before the output pair conducts, while the followers already hold the wells at
+    second round; startup bench). With a 1 us ramp and IB present the tail pulled S down
+    before the output pair conducted, while the followers already held the wells at
     their working level: 281 mV at tt, 336 mV at ss_cold. With IB arriving 5 us after
-    the supply the deep n-well's ramp lifts the unbiased wells 0.42 V above VS0, and as
-    IB arrives B1 - S reaches 533 mV at tt, 639 mV at ss_cold. Tried: NMOS clamps from
-    the wells to VSS while IB is absent (no change of the peak, which comes as IB
-    arrives); the tail and the followers' sinks on a line fed from the PMOS chain (worse,
-    451 mV for the 10 us ramp at ss_cold, because the wells then rise before their sinks
-    conduct). Open: signoff/pending.
+    the supply the wells float while nothing biases them, and the deep n-well's ramp
+    lifts them to 0.64 V over VS0, which RV holds at VSS (639 mV at ss_cold, 533 mV at
+    tt); a second peak of B - S comes as IB arrives.
+    - Attempt 1: NMOS clamps from the wells to VSS while IB is absent. No change of the
+      peak, which came as IB arrived in that circuit.
+    - Attempt 2: the tail and the followers' sinks on a line fed from the PMOS chain.
+      Worse (451 mV for the 10 us ramp at ss_cold), because the wells then rise before
+      their sinks conduct.
+    - Attempt 3: the tail on its own line NT, which follows IB through 2 MOhm and 1 pF
+      in abesin_bias (the drawn leaf got the port NT and its tail gates a line of their
+      own). S now stays up until the output pair conducts. The 1 us ramp gives 254, 245
+      and 255 mV at tt, ss_cold and ff_hot (met), and settling takes 7.5, 10.0 and
+      5.5 us (limit 20). The late IB is not mended by it. A bench-side trial of clamps
+      kicked on by a 100 fF capacitor from VDD (ss_cold, schematic core) brought the
+      floating wells down to 448 mV and the second peak to 355 mV, both still over
+      300 mV. The row body_bias_startup_late stays in signoff/pending.
 37. **Trapezoidal integration rang on the pin ammeters after a 1 us ramp.** The node
     voltages were the same at 30 us and 149 us to 10 uV, yet the output current
     alternated between 11 and 36 nA from step to step, and the settling measure refused
