@@ -50,7 +50,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 600 0 0 {name=PI L=20 W=3.5 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 760 0 0 {name=PF L=20 W=3.5 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 600 0 0 {name=PD L=4 W=1 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 760 0 0 {name=PDC L=0.5 W=2 nf=1 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 4020 0 0 0 {name=RV W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4020 0 0 0 {name=RV W=1 L=110 mult=1 model=res_high_po spiceprefix=X}
 C {devices/capa.sym} 0 1730 0 0 {name=CW1 m=1 value=5f}
 C {devices/capa.sym} 200 1730 0 0 {name=CW2 m=1 value=5f}
 C {devices/capa.sym} 400 1730 0 0 {name=CW3 m=1 value=5f}
@@ -66,7 +66,7 @@ T {as NREF, Ib for the PC diode} 1740 -8 0 0 0.25 0.25 {}
 T {unit of the branch sources} 2540 -8 0 0 0.25 0.25 {}
 T {wide-swing, PB taken below the cascode} 2540 152 0 0 0.25 0.25 {}
 T {half W/L: PC high enough for the cascodes over D5 and D6 at ss_cold} 3340 -8 0 0 0.25 0.25 {}
-T {41 kOhm: VS0 at 0.38 V, 0.1 V under a diode's at ss_cold, leaves the cascodes over D5 and D6 saturated} 4140 -8 0 0 0.25 0.25 {}
+T {36 kOhm: VS0 near 0.33 V, low enough for the cascodes over D5 and D6 at ss_cold and for the output pair at ff with high resistors} 4140 -8 0 0 0.25 0.25 {}
 T {PL diode at 1 uA} 140 592 0 0 0.25 0.25 {}
 T {two units in series, 1 uA} 140 752 0 0 0.25 0.25 {}
 T {as NL} 140 912 0 0 0.25 0.25 {}
