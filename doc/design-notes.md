@@ -206,13 +206,6 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     ss_cold. Wider bulk followers would have given 45 mV more, but they sit in the drawn
     leaf.
 
-40. **The output pair had 3.5 UT at fast and hot with high resistors** (make crossings,
-    ff_hot_rhigh, 1.98 V, 85 C). Cause: VS0 is a resistor's drop, so the core rose by
-    the resistor corner while N1 and N2 stay where the output stage holds them. Fix: RV
-    from 41 to 36 kOhm (L = 110 um), which moves the whole core down by about 45 mV.
-    The dc bench gives 5.1 UT there, and the cascodes over D5 and D6 keep 112 mV at
-    ss_cold (was 96).
-
 ## Start-up
 
 36. **A 1 us supply ramp and a late IB forward-bias the wells** (L9 of the review's
@@ -252,3 +245,12 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     with ff_hot's own, from the review's run). Fix: the code is picked by temperature and
     supply together, and a case with no stored code stops the deck with an error; the
     crossings give theirs by hand (make crossings).
+
+## Crossings
+
+40. **The output pair had 3.5 UT at fast and hot with high resistors** (make crossings,
+    ff_hot_rhigh, 1.98 V, 85 C). Cause: VS0 is a resistor's drop, so the core rose by
+    the resistor corner while N1 and N2 stay where the output stage holds them. Fix: RV
+    from 41 to 36 kOhm (L = 110 um), which moves the whole core down by about 45 mV.
+    The dc bench gives 5.1 UT there, and the cascodes over D5 and D6 keep 112 mV at
+    ss_cold (was 96).
