@@ -1,41 +1,38 @@
-* Abesin ac bench: small-signal bandwidth at zero input (Abesin architecture,
-* "Benches and figures", bench ac; specification, section 5).
-* The macro at Iin = 0, TRIM = 100000b, the corner's stored scale code, comparator idle.
-* Two responses to the ac input current, each normalised to its low-frequency value
-* by measure/abesin_measure.py bw, which prints the lower -3 dB point as bw_mhz:
-*   iout: the output current at the pins, (I(OUTP) - I(OUTN)) / 2, the whole path;
-*   core: V(B1) - V(B2), the difference of the core's wells, which sets I1 / I2: the
-*         core path alone. The copies I5', I6' skip the core's loops, so a slow core
-*         shows in this response while the whole path can still look wide.
+* Abesin ac bench
 .include spice/abesin.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
-* supplies: the macro's own (measured), and separate ones for the load and the drivers
+* supplies
 VDD vdd 0 {vdd}
 VDNW vdnw 0 {vdd}
 VDDL vddl 0 {vdd}
 VDDD vddd 0 {vdd}
-* IB: 2 uA with 100 MOhm // 0.2 pF of source impedance
+
+* IB through 100 MOhm // 0.2 pF
 IB 0 ib 2u
 RIB ib 0 100meg
 CIB ib 0 0.2p
-* IIN: zero input, ac 1 A, through the same source impedance and an ammeter
+
+* IIN at zero, ac 1 A
 IIN 0 iin_s dc 0 ac 1
 RIIN iin_s 0 100meg
 CIIN iin_s 0 0.2p
 VMI iin_s iin 0
-* the next stage, with ammeters at the pins
+
+* load with pin ammeters
 XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-* the stored scale code through kit inverter pairs
+
+* stored scale code
 XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
 XD4 vddd 0 s0a s0 abesin_drive
-* digital levels: TRIM = 100000b, CLK and CMP_EN low
+
+* TRIM = 100000b, comparator idle
 VT5 t5a 0 {vdd}
 VT4 t4a 0 0
 VT3 t3a 0 0
@@ -52,6 +49,7 @@ XD9 vddd 0 t1a t1 abesin_drive
 XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 cka ck abesin_drive
 XD12 vddd 0 ena en abesin_drive
+
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 CCMP cmp 0 5f
 
@@ -59,12 +57,17 @@ CCMP cmp 0 5f
 set wr_singlescale
 set wr_vecnames
 op
+
+* missing scale code
 let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit
 end
-* small-signal conductances of the core's output pair; ac.py writes their names in
+
+* output pair conductances
+* ac.py puts in the probes of the output pair's devices, found by their nets, so that
+* an extracted core, which names and splits them otherwise, is read too.
 let gm1 = M1_GM
 let gmb1 = M1_GMBS
 let gds1 = M1_GDS
@@ -77,15 +80,20 @@ set gds1v = "$&gds1"
 set gm2v = "$&gm2"
 set gmb2v = "$&gmb2"
 set gds2v = "$&gds2"
+
+* pin and core responses
+* The core's own path is read at its drains as well, because the copies skip the core's
+* loops and a slow core would not show in the pin current alone.
 ac dec 40 1k 1g
 let iout = (i(VMP) - i(VMN))/2
-* I1 - I2 of the core at its drains, and the copies' share of the pin current
 let i1 = $gm1v*(v(xdut.g4) - v(xdut.s)) + $gmb1v*(v(xdut.b1) - v(xdut.s)) + $gds1v*(v(xdut.n1) - v(xdut.s))
 let i2 = $gm2v*(v(xdut.g3) - v(xdut.s)) + $gmb2v*(v(xdut.b2) - v(xdut.s)) + $gds2v*(v(xdut.n2) - v(xdut.s))
 let core = (i1 - i2)/2
 let copy = core - iout
 wrdata ac.txt iout core copy
-* the input node at Iin = -Ib/2, where the input diode carries the least current
+
+* input pole
+* The input node is taken at Iin = -Ib/2, where the input diode carries the least current.
 alter IIN dc = -1u
 op
 ac dec 40 1k 1g

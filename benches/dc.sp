@@ -1,33 +1,30 @@
-* Abesin dc bench: Iin over +-Ib/2 at the largest scale code and both DAC end codes
-* (Abesin architecture, "Benches and figures", bench dc).
-* Prints vbs_max_mv (largest body-source forward bias of the six core devices),
-* dnw_leak_pct (stray current into the deep n-well, % of Ib: I(VDNW) plus the
-* vertical n+ / p-well / deep n-well NPN that the MOS models lack, estimated with
-* the kit's npn_05v5 (1 um x 1 um emitter) at each measured n+ to well bias and
-* scaled by that n+ area), vds_min_ut (least VDS of M1/M2 in kT/q over the input range
-* at the operating code 100000b; vds_endcode_min_ut at the end codes), and for the
-* design review: vsd_casc_min_mv (least VSD of the PMOS cascodes over D5/D6) and
-* dac_step_pct (change of I(OUTP) - I(OUTN) at Iin = 0 per DAC code, % of Ib).
+* Abesin dc bench
 .include spice/abesin.spice
 .include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 
+* supplies, deep n-well through an ammeter
 VDD vdd 0 {vdd}
 VDNW vdnw_s 0 {vdd}
 VMDN vdnw_s vdnw 0
-* IB and IIN: current sources with 100 MOhm // 0.2 pF of source impedance
+
+* IB and IIN
+* Both sources carry 100 MOhm // 0.2 pF as a real source impedance. A lower shunt would
+* add an offset of its own (10 MOhm at the 0.45 V input leaks 45 nA, 2.25% of Ib).
 IB 0 ib 2u
 RIB ib 0 100meg
 CIB ib 0 0.2p
 IIN 0 iin 0
 RIIN iin 0 100meg
 CIIN iin 0 0.2p
-* the next stage, with ammeters at the pins
+
+* load with pin ammeters
 XL vdd 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-* digital levels through kit inverter pairs
-* the largest scale code, or the one a crossing run gives with --at scale_force
+
+* digital levels through inverter pairs
+* The largest scale code is used unless a crossing run forces one with --at scale_force.
 .param scale_force = -1
 .param dc_code = {scale_force >= 0 ? scale_force : 15}
 VS3 s3a 0 {vdd*floor(dc_code/8)}
@@ -57,8 +54,9 @@ XD12 vdd 0 ena en abesin_drive
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 CCMP cmp 0 5f
 
-* NPN estimate: one kit npn_05v5 per n+ region of the wells, its base-emitter held at
-* that region's forward bias by a bench-side copy (E source), collector at VDD.
+* NPN ESTIMATE
+* The MOS models lack the vertical n+ / p-well / deep n-well NPN, so one kit npn_05v5
+* (1 um x 1 um emitter) per n+ region sees that region's forward bias through an E copy.
 EA1 qa1 0 xdut.b1 xdut.vs0 1
 EA2 qa2 0 xdut.b1 xdut.s 1
 EA3 qa3 0 xdut.b1 xdut.n1 1
@@ -80,14 +78,15 @@ XQ4 qc4 qa4 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 XQ5 qc5 qa5 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 XQ6 qc6 qa6 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
-* n+ areas (um2) from the core's schematic: M5 + M3 sources on VS0 23.2; M1 source on S 11.6;
-* M1 drain on N1 11.6; likewise in B2; the replica's source 2.9
+* n+ areas in um2 from the core's schematic
 .param a_vs0=23.2 a_s=11.6 a_n=11.6 a_r=2.9
 BT tk 0 V=temper
 
 .control
-* sweep 1: TRIM = 000000; sweep 2: TRIM = 111111; sweep 3: TRIM = 100000; SCALE = 1111 in all
+* TRIM = 000000b
 dc IIN -1u 1u 0.05u
+
+* TRIM = 111111b
 alter VT5 dc = {vdd}
 alter VT4 dc = {vdd}
 alter VT3 dc = {vdd}
@@ -95,12 +94,16 @@ alter VT2 dc = {vdd}
 alter VT1 dc = {vdd}
 alter VT0 dc = {vdd}
 dc IIN -1u 1u 0.05u
+
+* TRIM = 100000b
 alter VT4 dc = 0
 alter VT3 dc = 0
 alter VT2 dc = 0
 alter VT1 dc = 0
 alter VT0 dc = 0
 dc IIN -1u 1u 0.05u
+
+* body bias and headroom
 let ut = 8.617333e-5*(dc1.v(tk)[0] + 273.15)
 let vbs1 = max(max(dc1.v(xdut.b1) - dc1.v(xdut.vs0), dc1.v(xdut.b1) - dc1.v(xdut.s)), max(dc1.v(xdut.b2) - dc1.v(xdut.vs0), dc1.v(xdut.b2) - dc1.v(xdut.s)))
 let vbs2 = max(max(dc2.v(xdut.b1) - dc2.v(xdut.vs0), dc2.v(xdut.b1) - dc2.v(xdut.s)), max(dc2.v(xdut.b2) - dc2.v(xdut.vs0), dc2.v(xdut.b2) - dc2.v(xdut.s)))
@@ -108,28 +111,34 @@ let vbs_max_mv = max(vecmax(vbs1), vecmax(vbs2))*1000
 let vds1 = min(dc1.v(xdut.n1) - dc1.v(xdut.s), dc1.v(xdut.n2) - dc1.v(xdut.s))
 let vds2 = min(dc2.v(xdut.n1) - dc2.v(xdut.s), dc2.v(xdut.n2) - dc2.v(xdut.s))
 let vds3 = min(dc3.v(xdut.n1) - dc3.v(xdut.s), dc3.v(xdut.n2) - dc3.v(xdut.s))
-* headroom over the input range at the operating code; at the DAC's end codes the core is
-* driven to |x| near 0.9 by code and input together, which no trimmed part sees: printed apart
+* The end codes' headroom is printed apart, because code and input together drive the
+* core to |x| near 0.9 there, which no trimmed part sees.
 let vds_min_ut = vecmin(vds3)/ut
 let vds_endcode_min_ut = min(vecmin(vds1), vecmin(vds2))/ut
-* the NPN estimate: collector currents times the n+ areas in um2 (23.2 on VS0, 11.6 on S, 11.6 on N1/N2, 2.9 replica)
+
+* deep n-well leakage
 let npn1 = dc1.i(VC1)*23.2 + dc1.i(VC2)*11.6 + dc1.i(VC3)*11.6 + dc1.i(VC4)*23.2 + dc1.i(VC5)*11.6 + dc1.i(VC6)*11.6 + dc1.i(VC7)*2.9
 let npn2 = dc2.i(VC1)*23.2 + dc2.i(VC2)*11.6 + dc2.i(VC3)*11.6 + dc2.i(VC4)*23.2 + dc2.i(VC5)*11.6 + dc2.i(VC6)*11.6 + dc2.i(VC7)*2.9
 let leak1 = abs(npn1) + abs(dc1.i(VMDN))
 let leak2 = abs(npn2) + abs(dc2.i(VMDN))
 let dnw_leak_pct = max(vecmax(leak1), vecmax(leak2))/2u*100
 let npn_only_pct = max(vecmax(abs(npn1)), vecmax(abs(npn2)))/2u*100
+
+* cascode headroom over D5 and D6
 let vsd1 = min(dc1.v(xdut.xcore.x5) - dc1.v(xdut.d5), dc1.v(xdut.xcore.x6) - dc1.v(xdut.d6))
 let vsd2 = min(dc2.v(xdut.xcore.x5) - dc2.v(xdut.d5), dc2.v(xdut.xcore.x6) - dc2.v(xdut.d6))
 let vsd_casc_min_mv = min(vecmin(vsd1), vecmin(vsd2))*1000
-* the codes the search visits: either end code at Iin = 0; the code in use over the input range
+* end codes at Iin = 0 (point 20 of 41)
 let vsd_casc_search_mv = min(vsd1[20], vsd2[20])*1000
+* operating code over the input range
 let vsd3 = min(dc3.v(xdut.xcore.x5) - dc3.v(xdut.d5), dc3.v(xdut.xcore.x6) - dc3.v(xdut.d6))
 let vsd_casc_use_mv = vecmin(vsd3)*1000
-* Iin = 0 is point 20 of 41
+
+* DAC step at Iin = 0
 let d0 = dc1.i(VMP)[20] - dc1.i(VMN)[20]
 let d63 = dc2.i(VMP)[20] - dc2.i(VMN)[20]
 let dac_step_pct = (d63 - d0)/63/2u*100
+
 print vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv vsd_casc_search_mv vsd_casc_use_mv dac_step_pct
 .endc
 .end

@@ -1,64 +1,39 @@
-* Abesin loop bench: phase margin of every local feedback loop (Abesin architecture,
-* "Benches and figures", bench loop; specification, section 7).
-* The macro with the corner's stored scale code, comparator idle, at five points:
-*   x0: Iin = 0, TRIM = 100000b      xp: Iin = +Ib/2 (x about +0.5), TRIM = 100000b
-*   xn: Iin = -Ib/2, TRIM = 100000b  t0: Iin = 0, TRIM = 000000b   t63: Iin = 0, TRIM = 111111b
-* The loops; each closes inside one block, so none crosses a port where a probe could
-* sit in series:
-*   bulk1, bulk2  bulk drivers: D5 -> XF1 -> well B1 -> back gate of M5 -> D5 (core),
-*                 and D6 -> XF2 -> B2 -> M6 -> D6
-*   casc1, casc2  regulated cascodes: N1 -> XMA1 -> R1 -> XMC1 -> N1 (output stage),
-*                 and the N2 side
-*   pref          PMOS reference: PB -> XPREF -> PX -> XPREFC -> PB (mirrors, the
-*                 cascoded diode of the wide-swing reference)
-* VS0, VG, PC, IB and the trim's diodes are diodes, not loops.
-*
-* Method: Bode's return ratio of one transconductance k in each loop: gmbs of M5 (M6)
-* for the bulk loops, gm of XMA1 (XMA2) for the cascodes, gm of XPREF for the
-* reference, read at the operating point of each point. A bench-side G source across
-* the device's drain and source, controlled by a copy of its controlling voltage v_c,
-* cancels k; a bench-side ac current source of k x 1 V in the same place drives the
-* loop, and T = -v_c / 1 V (T(0) > 0 for negative feedback). The loop stays closed at
-* dc: each G source sees its control through a 1 F / 1 MOhm high pass, so it carries
-* no current at the operating point, and the test source is ac only. Checked against
-* Tian's method on a two-pole loop with a break point (level-1 devices): margins of
-* 80 and 114 degrees, within one degree.
-* An output cascode whose side would carry a negative current (t0, t63: the DAC's
-* 31.5 codes move the output by more than Idc) is cut off, its |T| stays below 1 and it
-* has no margin: the deck names it, prints the count as loops_below_unity and leaves
-* it out of loop.txt.
-* Written: loop.txt (bulk and cascode loops, 10 Hz to 10 GHz) and loop_pref.txt
-* (reference, 100 kHz to 10 GHz), one complex column LOOP_POINT per loop gain.
+* Abesin loop bench
 .include spice/abesin.spice
 .include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
-* supplies: the macro's own, and separate ones for the load and the drivers
+* supplies
 VDD vdd 0 {vdd}
 VDNW vdnw 0 {vdd}
 VDDL vddl 0 {vdd}
 VDDD vddd 0 {vdd}
-* IB: 2 uA with 100 MOhm // 0.2 pF of source impedance
+
+* IB through 100 MOhm // 0.2 pF
 IB 0 ib 2u
 RIB ib 0 100meg
 CIB ib 0 0.2p
-* IIN: through the same source impedance and an ammeter
+
+* IIN, set at each point
 IIN 0 iin_s dc 0
 RIIN iin_s 0 100meg
 CIIN iin_s 0 0.2p
 VMI iin_s iin 0
-* the next stage, with ammeters at the pins
+
+* load with pin ammeters
 XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-* the stored scale code through kit inverter pairs
+
+* stored scale code
 XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
 XD4 vddd 0 s0a s0 abesin_drive
-* digital levels: TRIM = 100000b to start (the control section sets the others), CLK and CMP_EN low
+
+* TRIM, comparator idle
 VT5 t5a 0 {vdd}
 VT4 t4a 0 0
 VT3 t3a 0 0
@@ -75,36 +50,46 @@ XD9 vddd 0 t1a t1 abesin_drive
 XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 cka ck abesin_drive
 XD12 vddd 0 ena en abesin_drive
+
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 CCMP cmp 0 5f
 
-* ---- return-ratio probes: E copies the controlling voltage v_c, C/R pass its ac part
-* to the cancelling G, I injects k x 1 V (both set in the control section)
-* bulk1: k = gmbs of M5, v_c = V(B1) - V(VS0), drain D5, source VS0
+* RETURN-RATIO PROBES
+* Every loop closes inside one block, with no port where a series probe could sit, so each
+* loop gain is taken as Bode's return ratio of one transconductance k (T = -v_c / 1 V).
+* VS0, VG, PC, IB and the trim's diodes are diodes, not loops.
+
+* bulk1, gmbs of M5 from D5 to VS0
+* The cancelling G sees v_c through a 1 F / 1 MOhm high pass, so it carries no current at
+* the operating point and the loop stays closed at dc.
 Ebulk1 cbulk1 0 xdut.b1 xdut.vs0 1
 Cbulk1 cbulk1 hbulk1 1
 Rbulk1 hbulk1 0 1meg
 Gbulk1 xdut.d5 xdut.vs0 hbulk1 0 0
 Ibulk1 xdut.d5 xdut.vs0 dc 0 ac 0
-* bulk2: k = gmbs of M6, v_c = V(B2) - V(VS0), drain D6, source VS0
+
+* bulk2, gmbs of M6 from D6 to VS0
 Ebulk2 cbulk2 0 xdut.b2 xdut.vs0 1
 Cbulk2 cbulk2 hbulk2 1
 Rbulk2 hbulk2 0 1meg
 Gbulk2 xdut.d6 xdut.vs0 hbulk2 0 0
 Ibulk2 xdut.d6 xdut.vs0 dc 0 ac 0
-* casc1: k = gm of XMA1, v_c = V(N1) - V(VSS), drain R1, source VSS
+
+* casc1, gm of XMA1 from R1 to VSS
 Ecasc1 ccasc1 0 xdut.n1 0 1
 Ccasc1 ccasc1 hcasc1 1
 Rcasc1 hcasc1 0 1meg
 Gcasc1 xdut.xout.r1 0 hcasc1 0 0
 Icasc1 xdut.xout.r1 0 dc 0 ac 0
-* casc2: k = gm of XMA2, v_c = V(N2) - V(VSS), drain R2, source VSS
+
+* casc2, gm of XMA2 from R2 to VSS
 Ecasc2 ccasc2 0 xdut.n2 0 1
 Ccasc2 ccasc2 hcasc2 1
 Rcasc2 hcasc2 0 1meg
 Gcasc2 xdut.xout.r2 0 hcasc2 0 0
 Icasc2 xdut.xout.r2 0 dc 0 ac 0
-* pref: k = gm of XPREF, v_c = V(PB) - V(VDD), drain PX, source VDD
+
+* pref, gm of XPREF from PX to VDD
 Epref cpref 0 xdut.pb vdd 1
 Cpref cpref hpref 1
 Rpref hpref 0 1meg
@@ -115,6 +100,8 @@ Ipref xdut.xbias.px vdd dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 op
+
+* missing scale code
 let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
@@ -122,7 +109,10 @@ if scale_code < 0
 end
 let vdd_v = v(vdd)
 set vddv = "$&vdd_v"
-* the five points: Iin (A) and TRIM code, kept in the const plot with the counters
+
+* FIVE POINTS
+* x0, xp and xn are Iin = 0, +Ib/2 and -Ib/2 at TRIM = 100000b, t0 and t63 the DAC's end
+* codes at Iin = 0. Their values and the counters are kept in the const plot.
 setplot const
 let iin_pt = vector(5)*0
 let iin_pt[1] = 1e-6
@@ -158,7 +148,8 @@ foreach pt x0 xp xn t0 t63
   set lv = "$&lv"
   alter VT0 dc = $lv
   let n = n + 1
-  * the operating point of this point, and k of each loop there
+
+  * operating point and each k
   op
   let k_bulk1 = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[gmbs]
   let k_bulk2 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[gmbs]
@@ -166,9 +157,10 @@ foreach pt x0 xp xn t0 t63
   let k_casc2 = @m.xdut.xout.xma2.msky130_fd_pr__nfet_01v8[gm]
   let k_pref = @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_lvt[gm]
   set opplot = $curplot
-  * bulk drivers and cascodes: 10 Hz to 10 GHz, into loop.txt
+
+  * bulk drivers and cascodes
   foreach lp bulk1 bulk2 casc1 casc2
-    * cancel k, inject k x (1 V of test voltage): T = -v_c / 1 V
+    * cancel k, inject k x 1 V
     let kk = {$opplot}.k_$lp
     set kv = "$&kk"
     alter G$lp gain = -$kv
@@ -182,9 +174,9 @@ foreach pt x0 xp xn t0 t63
     end
     setplot $base
     let {$lp}_$pt = {$here}.tl
-    * a loop whose gain never reaches 1 (an output cascode cut off at a DAC end code,
-    * where the output current of that side would be negative) has no margin to
-    * measure: it is named here, counted, and left out of loop.txt
+    * An output cascode whose side would carry a negative current at a DAC end code is cut
+    * off and its |T| stays below 1. Such a loop has no margin, so it is named, counted in
+    * loops_below_unity and left out of loop.txt.
     let tmax = vecmax(abs({$lp}_$pt))
     if tmax gt 1
       set cols = ( $cols {$lp}_$pt )
@@ -195,12 +187,11 @@ foreach pt x0 xp xn t0 t63
     alter G$lp gain = 0
     alter I$lp acmag = 0
   end
-  * the reference, a cascoded diode: the network with k cancelled still returns about
-  * 1/200 of k's path at PB (side paths PB -> mirror sources -> VS0 -> VG -> XNPC -> PB,
-  * and the cancellation's residual), and the diode's |T| below its pole near 10 kHz is
-  * far above 200, so the measured T turns over there (-210 at 10 Hz at tt). From
-  * 100 kHz (|T| = 25) that share moves the phase of T by less than 7 degrees, and by
-  * less than 0.3 degree where |T| = 1: its sweep starts at 100 kHz, into loop_pref.txt
+
+  * reference, a cascoded diode
+  * Its sweep starts at 100 kHz, because with k cancelled the network still returns about
+  * 1/200 of k's path at PB, and T turns over below the diode's pole near 10 kHz. From
+  * 100 kHz that share moves the phase of T by less than 0.3 degree where |T| = 1.
   let kk = {$opplot}.k_pref
   set kv = "$&kk"
   alter Gpref gain = -$kv
@@ -217,6 +208,7 @@ foreach pt x0 xp xn t0 t63
   alter Gpref gain = 0
   alter Ipref acmag = 0
 end
+
 setplot $base
 wrdata loop.txt $cols
 setplot $basep

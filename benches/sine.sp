@@ -1,13 +1,4 @@
-* Abesin sine bench: the whole macro, transistors and search logic (Abesin
-* architecture, "Benches and figures", bench sine; specification, section 5).
-* 1. Iin = 0: the offset search (rtl/abesin_search.sv in Icarus through d_cosim)
-*    clocks the macro's comparator at 1 MHz and sets TRIM; the clock then stops.
-* 2. At the corner's stored scale code, a 200 kHz triangle of +-Ib/2 into IIN;
-*    after one period of settling, four whole periods are written out.
-* Figures: thd_dbc (harmonics 2 to 7, measure/abesin_measure.py), peak_ratio (Iout at
-* the triangle's positive peaks over Ib, signed), idd_ua (VDD + VDNW of the macro
-* alone: the load, the drivers and the bench's sources have supplies of their own),
-* trim_code (the searched code).
+* Abesin sine bench
 .include spice/abesin.spice
 .include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
@@ -17,36 +8,44 @@
 .param t0 = 13u
 .param tper = 5u
 
-* supplies: the macro's own (measured), and separate ones for the load and the drivers
+* supplies
+* The load and the drivers have supplies of their own, so idd_ua counts the macro alone.
 VDD vdd 0 {vdd}
 VDNW vdnw 0 {vdd}
 VDDL vddl 0 {vdd}
 VDDD vddd 0 {vdd}
-* IB: 2 uA with 100 MOhm // 0.2 pF of source impedance
+
+* IB through 100 MOhm // 0.2 pF
 IB 0 ib 2u
 RIB ib 0 100meg
 CIB ib 0 0.2p
-* IIN: the triangle, +-Ib/2 from t0, through the same source impedance and an ammeter
+
+* IIN triangle, +-Ib/2 at 200 kHz
 IIN 0 iin_s PWL(0 0 13u 0 14.25u 1u 16.75u -1u 18u 0 19.25u 1u 21.75u -1u 23u 0 24.25u 1u 26.75u -1u 28u 0 29.25u 1u 31.75u -1u 33u 0 34.25u 1u 36.75u -1u 38u 0)
 RIIN iin_s 0 100meg
 CIIN iin_s 0 0.2p
 VMI iin_s iin 0
-* the next stage, with ammeters at the pins
+
+* load with pin ammeters
 XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-* the stored scale code through kit inverter pairs
+
+* stored scale code
 XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
 XD4 vddd 0 s0a s0 abesin_drive
-* CLK: twelve 1 MHz pulses with 5 ns edges (rising at 0.5 us + k us), then low
+
+* search at Iin = 0
+* CLK gives twelve 1 MHz pulses, then stays low during the triangle.
 VCK cka 0 PWL(0 0 0.5u 0 0.505u {vdd} 1.0u {vdd} 1.005u 0 1.5u 0 1.505u {vdd} 2.0u {vdd} 2.005u 0 2.5u 0 2.505u {vdd} 3.0u {vdd} 3.005u 0 3.5u 0 3.505u {vdd} 4.0u {vdd} 4.005u 0 4.5u 0 4.505u {vdd} 5.0u {vdd} 5.005u 0 5.5u 0 5.505u {vdd} 6.0u {vdd} 6.005u 0 6.5u 0 6.505u {vdd} 7.0u {vdd} 7.005u 0 7.5u 0 7.505u {vdd} 8.0u {vdd} 8.005u 0 8.5u 0 8.505u {vdd} 9.0u {vdd} 9.005u 0 9.5u 0 9.505u {vdd} 10.0u {vdd} 10.005u 0 10.5u 0 10.505u {vdd} 11.0u {vdd} 11.005u 0 11.5u 0 11.505u {vdd} 12.0u {vdd} 12.005u 0)
 XDCK vddd 0 cka ck abesin_drive
-* the search's reset and start
+* reset and start
 VRST rst_n 0 PWL(0 {vdd} 20n {vdd} 25n 0 2.3u 0 2.305u {vdd})
 VSTART start 0 PWL(0 0 3.3u 0 3.305u {vdd})
+* search logic in Icarus
 Ain [ck rst_n start cmp] [d_clk d_rst_n d_start d_cmp] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 Asearch [d_clk d_rst_n d_start d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_done] search_rtl
@@ -60,6 +59,7 @@ XD8 vddd 0 t2a t2 abesin_drive
 XD9 vddd 0 t1a t1 abesin_drive
 XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 ena en abesin_drive
+
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 
 .control
@@ -67,14 +67,20 @@ set wr_singlescale
 set wr_vecnames
 save v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(done) i(VMI) i(VMP) i(VMN) i(VDD) i(VDNW) v(scode)
 tran 5n 38u 0 10n
+
+* missing scale code
 let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit
 end
+
+* output for the THD post
 let iout = (i(VMP) - i(VMN))/2
 let iin = i(VMI)
 wrdata sine.txt iin iout
+
+* supply current and searched code
 meas tran idd avg i(VDD) from=18u to=38u
 meas tran idn avg i(VDNW) from=18u to=38u
 let idd_ua = -(idd + idn)*1e6

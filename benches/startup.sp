@@ -1,58 +1,46 @@
-* Abesin start-up bench: the whole macro from a cold supply (Abesin architecture,
-* "Benches and figures", bench startup; specification, section 7).
-* VDD and VDNW of the macro, and the supplies of the load and of the drivers, ramp from
-* 0 to vdd in 10 us; IB (2 uA through 100 MOhm // 0.2 pF) is there from t = 0; Iin = 0;
-* SCALE = the corner's stored code; TRIM = 100000b; CLK and CMP_EN low (comparator idle).
-* The run lasts 40 us.
-* Figures: settle_us (measure/abesin_measure.py settle on startup.txt, run as the bench's
-*   post from t = 0 with the end of the ramp, 10 us, taken off: the time after the end of
-*   the ramp from which Iout = (I(OUTP) - I(OUTN))/2 stays within +-20 nA, 1% of Ib, of
-*   its final value, the mean over the last 3 us; 0 if it was inside by then);
-*   vbs_peak_mv (largest of B1-VS0, B1-S, B2-VS0, B2-S over the run: the six core devices'
-*   body-source forward bias). For information: dnw_peak_pct (largest stray current into
-*   the deep n-well over the run, % of Ib: |I(VDNW)| plus the NPN estimate of
-*   benches/dc.sp; while VDNW ramps it holds the charging current of the well junctions),
-*   dnw_after_pct (the same from 10.1 us on), iout_end_na (final Iout), idd_end_ua (final
-*   VDD + VDNW current of the macro alone), iout_dev_na and dacb_dev_mv (largest distance
-*   of Iout and of the DAC's bias line DACB from their final values from 11.5 us on: the
-*   first decision of an offset search whose start rises at 10.3 us, with the 1 MHz CLK
-*   of benches/sine.sp).
+* Abesin startup bench
 .include spice/abesin.spice
 .include build/xschem/abesin_load.spice
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
-* gear integration: trapezoidal rule rings on the pin ammeters after a 1 us ramp
+* Gear integration is used, because the trapezoidal rule rings on the pin ammeters after
+* a 1 us ramp.
 .option method=gear
 .param tramp = 10u
 .param tib = 0
 
-* supplies, all ramped: the macro's own (measured), the load's and the drivers'
+* supplies, all ramped
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 VDNW vdnw_s 0 PWL(0 0 {tramp} {vdd})
 VMDN vdnw_s vdnw 0
 VDDL vddl 0 PWL(0 0 {tramp} {vdd})
 VDDD vddd 0 PWL(0 0 {tramp} {vdd})
-* IB: 2 uA from t = 0, with 100 MOhm // 0.2 pF of source impedance
+
+* IB through 100 MOhm // 0.2 pF
 IB 0 ib PWL(0 0 {tib} 0 {tib + 0.1u} 2u)
 RIB ib 0 100meg
 CIB ib 0 0.2p
-* IIN: zero, through the same source impedance and an ammeter
+
+* IIN at zero
 IIN 0 iin_s 0
 RIIN iin_s 0 100meg
 CIIN iin_s 0 0.2p
 VMI iin_s iin 0
-* the next stage, with ammeters at the pins
+
+* load with pin ammeters
 XL vddl 0 outp_l outn_l abesin_load
 VMP outp_l outp 0
 VMN outn_l outn 0
-* the stored scale code through kit inverter pairs (their supply ramps, so do the pins)
+
+* stored scale code, ramping with VDDD
 XSC s3a s2a s1a s0a scode abesin_scale_code
 XD1 vddd 0 s3a s3 abesin_drive
 XD2 vddd 0 s2a s2 abesin_drive
 XD3 vddd 0 s1a s1 abesin_drive
 XD4 vddd 0 s0a s0 abesin_drive
-* TRIM = 100000b (the search logic's reset code), CLK and CMP_EN low: the comparator idle
+
+* reset code, comparator idle
 VT5 t5a 0 {vdd}
 VT4 t4a 0 0
 VT3 t3a 0 0
@@ -69,15 +57,14 @@ XD9 vddd 0 t1a t1 abesin_drive
 XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 cka ck abesin_drive
 XD12 vddd 0 ena en abesin_drive
-* a gate load on CMP, as in benches/dc.sp
+
+* gate load on CMP
 CCMP cmp 0 5f
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
 
-* NPN estimate (as in benches/dc.sp): one kit npn_05v5 per n+ region of the wells, its
-* base-emitter held at that region's forward bias by a bench-side copy, its collector held
-* at vdd from t = 0 (no charging current of its own; forward-active at any VDNW); the
-* collector currents are scaled by the n+ areas in um2 (23.2 on VS0, 11.6 on S, 11.6 on
-* N1/N2, 2.9 for the replica).
+* NPN ESTIMATE
+* One kit npn_05v5 per n+ region, as in the dc bench. The collectors sit at vdd from
+* t = 0, so they add no charging current of their own and stay forward-active at any VDNW.
 EA1 qa1 0 xdut.b1 xdut.vs0 1
 EA2 qa2 0 xdut.b1 xdut.s 1
 EA3 qa3 0 xdut.b1 xdut.n1 1
@@ -105,30 +92,42 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.b1) v(xdut.b2) v(xdut.vs0) v(xdut.s) v(xdut.dacb) i(VMP) i(VMN) i(VDD) i(VMDN) i(VC1) i(VC2) i(VC3) i(VC4) i(VC5) i(VC6) i(VC7) v(scode)
 
-* AS LOCKED: 10 us ramp, IB from the start
+* 10 US RAMP, IB FROM THE START
 tran 10n 40u 0 20n
+
+* missing scale code
 let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit
 end
+
+* settling and body bias
 let iout = (i(VMP) - i(VMN))/2
 wrdata startup.txt iout
 let vbs = max(max(v(xdut.b1) - v(xdut.vs0), v(xdut.b1) - v(xdut.s)), max(v(xdut.b2) - v(xdut.vs0), v(xdut.b2) - v(xdut.s)))
 meas tran vbs_pk max vbs
 let vbs_peak_mv = vbs_pk*1000
+
+* deep n-well leakage
+* The peak holds the charging current of the well junctions while VDNW ramps.
 let npn = i(VC1)*23.2 + i(VC2)*11.6 + i(VC3)*11.6 + i(VC4)*23.2 + i(VC5)*11.6 + i(VC6)*11.6 + i(VC7)*2.9
 let leak = abs(npn) + abs(i(VMDN))
 meas tran leak_pk max leak
 meas tran leak_after max leak from=10.1u to=40u
 let dnw_peak_pct = leak_pk/2u*100
 let dnw_after_pct = leak_after/2u*100
+
+* final values
 meas tran iout_end avg iout from=37u to=40u
 let iout_end_na = iout_end*1e9
 meas tran idd_end avg i(VDD) from=37u to=40u
 meas tran idn_end avg i(VMDN) from=37u to=40u
 let idd_end_ua = -(idd_end + idn_end)*1e6
-* from 11.5 us on: the first decision of a search whose start rises at 10.3 us
+
+* ready for a search
+* Deviations count from 11.5 us, the first decision of a search whose start rises at
+* 10.3 us with a 1 MHz CLK.
 meas tran dacb_end avg v(xdut.dacb) from=37u to=40u
 let dacb_dev = abs(v(xdut.dacb) - dacb_end)
 meas tran dacb_dev_max max dacb_dev from=11.5u to=40u
@@ -136,9 +135,10 @@ let dacb_dev_mv = dacb_dev_max*1000
 let iout_dev = abs(iout - iout_end)
 meas tran iout_dev_max max iout_dev from=11.5u to=40u
 let iout_dev_na = iout_dev_max*1e9
+
 print vbs_peak_mv dnw_peak_pct dnw_after_pct iout_end_na idd_end_ua iout_dev_na dacb_dev_mv
 
-* FAST RAMP: 1 us, IB from the start
+* FAST RAMP, 1 US
 alterparam tramp = 1u
 reset
 tran 10n 31u 0 20n
@@ -149,7 +149,7 @@ meas tran vbs_pk_fast max vbs_fast
 let vbs_peak_fast_mv = vbs_pk_fast*1000
 print vbs_peak_fast_mv
 
-* LATE BIAS: 1 us ramp, IB arrives 5 us after the supply
+* LATE BIAS, IB 5 US AFTER THE SUPPLY
 alterparam tib = 6u
 reset
 tran 10n 36u 0 20n
