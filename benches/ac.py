@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""ac bench of the Abesin macro, a signoff command bench around benches/ac.sp.
-
-The core's own path is read at its output currents, I1 - I2 from the output pair's
-conductances at the operating point; an extracted core names and splits those devices
-otherwise, so this script finds them in the netlist by their nets.
-"""
 import cmath
 import math
 import os
@@ -27,6 +21,9 @@ def fail(message):
 def deck(header, netlist):
     text = open(os.path.join(ROOT, "benches", "ac.sp")).read()
     text = re.sub(r"^\.include (spice|benches|signoff)/", rf".include {ROOT}/\1/", text, flags=re.M)
+
+    # An extracted core names and splits the output pair otherwise, so its devices are
+    # found in the netlist by their nets.
     try:
         for side, gate, drain in (("M1", "g4", "n1"), ("M2", "g3", "n2")):
             names = core_devices.find(netlist, gate, drain, "s")
@@ -34,6 +31,7 @@ def deck(header, netlist):
                 text = text.replace(f"{side}_{what.upper()}", " + ".join(core_devices.probe(n, what) for n in names))
     except core_devices.NotFound as error:
         fail(str(error))
+
     text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + core_devices.scale_force_line(), text, flags=re.M)
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
@@ -73,7 +71,7 @@ def main():
         input_pole = am.bandwidth(zin.real("frequency"), zin.complex("zin"))
     except am.MeasureError as error:
         fail(str(error))
-    # the core's lag behind the copies at 200 kHz: the difference of their phases
+    # core lag behind the copies at 200 kHz
     lag = cmath.phase(at(freq, copy, F_DELAY) / at(freq, core, F_DELAY)) / (2 * math.pi * F_DELAY)
     print(f"bw_mhz = {min(bw_pin, bw_core) / 1e6:.4f}")
     print(f"bw_iout_mhz = {bw_pin / 1e6:.4f}")

@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Offset budget of the Abesin macro by device, from the kit's threshold mismatch.
-
-Every MOS of the macro gets a bench-side source in series with its gate, set in turn
-to +sigma and -sigma of the device's threshold (the kit's only mismatch term,
-A_VT / sqrt(W L)). For each, one operating point at Iin = 0, TRIM = 100000b, CMP_EN
-low and the corner's stored scale code gives:
-  iout  = (I(OUTP) - I(OUTN)) / 2, the output offset before the search
-  core  = (I1 - I2) / 2 of the core's output pair
-  e_out = core - iout, the output-side error that the search hides by shifting the
-          core: after the search the core sits at s = e_out / (2 Ib) (in x)
-Usage: budget.py [--corner tt|ss_cold|ff_hot] [--out FILE]
-"""
 import argparse
 import glob
 import math
@@ -27,7 +15,8 @@ CORNERS = {
     "ss_cold": ("ss", "high", "high", -20, 1.62),
     "ff_hot": ("ff", "low", "low", 85, 1.98),
 }
-# A_VT of each model (V um) and its geometry factor, from the kit's models_global and models_fet
+# A_VT of each model (V um) and its geometry factor, from the kit's models_global and models_fet.
+# The threshold is the kit's only mismatch term, its sigma A_VT / sqrt(W L) times that factor.
 AVT = {
     "sky130_fd_pr__nfet_01v8": (3.356e-3, lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)),
     "sky130_fd_pr__nfet_01v8_lvt": (5.456e-3, lambda w, l: 1.0),
@@ -35,7 +24,7 @@ AVT = {
     "sky130_fd_pr__pfet_01v8_lvt": (1.089e-2, lambda w, l: 1.0),
     "sky130_fd_pr__pfet_01v8_hvt": (5.5e-3, lambda w, l: 1.0),
 }
-# device groups of the budget table: (regex on the instance path, group)
+# budget groups by instance path
 GROUPS = [
     (r"xcore\.xm[1-6]$", "core pairs M1-M6"),
     (r"xcore\.xmr$", "VG replica"),
@@ -70,7 +59,7 @@ def leaf_files(root):
 
 
 def with_gate_sources(text):
-    """Each MOS in a subcircuit gets V__NAME in series with its gate; returns text and devices."""
+    """Each MOS in a subcircuit gets V__NAME in series with its gate. Returns text and devices."""
     out, devices, cell = [], [], None
     text = re.sub(r"\n\+", " ", text)
     for line in text.splitlines():
@@ -121,8 +110,8 @@ def instances(root_cells, devices):
             walk(target, f"{prefix}.{name}")
 
     walk("abesin", "xdut")
-    # the idle comparator carries no current; the junction stand-ins are not transistors;
-    # identical unit arrays are represented by their first unit, weighted by sqrt(count)
+    # The idle comparator carries no current and the junction stand-ins are not transistors,
+    # so both are left out. A unit array counts once, by its first unit weighted by sqrt(count).
     kept, units = [], {}
     for entry in paths:
         match = re.search(r"(.*\.xu(?:\d_|c))(\d+)$", entry[0])
@@ -191,6 +180,7 @@ def run(corner, root):
     for path, source, model, w, l, weight in paths:
         avt, factor = AVT[model]
         sigma[path] = avt * factor(w, l) / math.sqrt(w * l)
+    # one operating point per device and sign, gate source at +-sigma
     lets = ["let iout = (i(VMP) - i(VMN))/2", f"let core = ({core_current('xm1')} - {core_current('xm2')})/2"]
     body = ["op"] + lets + ["echo RESULT nominal 0 $&iout $&core"]
     for path, source, model, w, l, weight in paths:
@@ -230,6 +220,8 @@ def report(corner, paths, sigma, rows, out):
     per_group, per_device = {}, []
     for path, source, model, w, l, weight in paths:
         up, down = rows[(path, 1)], rows[(path, -1)]
+        # e_out = core - iout is the output-side error that the search hides by shifting the
+        # core, which then sits at s = e_out / (2 Ib) in x.
         d_iout = weight * (up[0] - down[0]) / 2
         d_eout = weight * ((up[1] - up[0]) - (down[1] - down[0])) / 2
         bend = ((up[1] - up[0]) + (down[1] - down[0])) / 2 - (core0 - iout0)

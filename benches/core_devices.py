@@ -1,4 +1,3 @@
-"""Devices of the core leaf found by their nets, so that an extracted core is read too."""
 import os
 import re
 
@@ -34,8 +33,8 @@ def probe(name, what, model="sky130_fd_pr__nfet_01v8"):
 
 
 def scale_force_line():
-    """A command bench's own deck includes signoff/scale_code.spice after the header, whose
-    .param scale_force would then win over a --at scale_force: this line, placed after that
+    """A command bench's deck includes signoff/scale_code.spice after the header, so its
+    .param scale_force would win over a --at scale_force. This line, placed after that
     include, gives the value back."""
     value = os.environ.get("SIGNOFF_SCALE_FORCE")
     if value is None:

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Loop bench of the Abesin macro, as a signoff command bench around benches/loop.sp.
-
-The deck breaks the bulk loops at M5's and M6's back-gate transconductance, read from
-the operating point by device name; an extracted core names its devices otherwise and
-splits each core device in halves. This script finds those halves in the netlist by
-their nodes, writes their names into the deck, runs it, and takes the phase margins.
-"""
 import os
 import re
 import subprocess
@@ -31,15 +24,19 @@ def gmbs_sum(netlist, drain):
 
 def deck(header, netlist):
     text = open(os.path.join(ROOT, "benches", "loop.sp")).read()
-    # the cells come from the netlist: the deck keeps the levels above them and the bench parts
+    # The load comes with the cells in the netlist, so the deck's own include of it is dropped.
     text = re.sub(r"^\.include build/xschem/abesin_load\.spice\n", "", text, flags=re.M)
     text = re.sub(r"^\.include (spice|benches|signoff)/", rf".include {ROOT}/\1/", text, flags=re.M)
+
+    # An extracted core renames M5 and M6 and splits each in halves, so each bulk loop's k
+    # is the sum over the halves found by their nets.
     m5 = gmbs_sum(netlist, "d5")
     m6 = gmbs_sum(netlist, "d6")
     for name, value in (("k_bulk1", m5), ("k_bulk2", m6)):
         text, count = re.subn(rf"^(\s*let {name} = ).*$", rf"\g<1>{value}", text, flags=re.M)
         if count != 1:
             fail(f"benches/loop.sp has {count} lines setting {name}")
+
     text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + core_devices.scale_force_line(), text, flags=re.M)
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Each mismatch sample's figures from a signoff sim folder, one CSV row per sample and bench.
-
-Usage: samples.py SIM_FOLDER BENCH [BENCH ...] > FILE.csv
-A run that printed no figure is written with its folder and an empty figure list, never left out.
-"""
+"""Usage: samples.py SIM_FOLDER BENCH [BENCH ...] > FILE.csv"""
 import os
 import re
 import sys
@@ -43,6 +39,7 @@ def main():
             values = figures(os.path.join(root, run))
             table.append((run, values))
             names += [n for n in values if n not in names]
+        # A run that printed no figure keeps its row, with empty figures.
         print("bench,run," + ",".join(names))
         for run, values in table:
             print(f"{bench},{run}," + ",".join(values.get(n, "") for n in names))

@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""Abesin trim bench (Abesin architecture, "Benches and figures", bench trim).
-
-One mismatch sample at one corner, in two ngspice runs on the same circuit (the
-same devices in the same order, so the same draws under the same seed):
-  1. search: Iin = 0, the offset search (rtl/abesin_search.sv, Icarus through
-     d_cosim) clocks the macro's own comparator at 1 MHz and sets TRIM;
-  2. dc: TRIM from bench sources. For each of the 64 codes the sign of
-     I(OUTP) - I(OUTN) at Iin = 0 (an operating point); the offset of a code is the
-     Iin at which I(OUTP) - I(OUTN) crosses zero (a .dc sweep of Iin), found for the
-     searched code (after), for 100000b (before) and for the two codes around the
-     sign change (the exhaustive best is the one of these with the least offset:
-     the offset falls monotonically with the code).
-The offset is never taken where the comparator flips: that would cancel the
-comparator's own offset, which the row includes.
-Prints os_before_pct, os_after_pct (input-referred, % of Ib), search_clocks,
-code_error (|searched - best|), search_code, best_code. Exits non-zero when a
-simulation or a measurement fails.
-Runs as a signoff command bench: $SIGNOFF_HEADER (models, corner, seed),
-$SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (work folder).
-"""
 import os
 import re
 import subprocess
@@ -35,8 +15,9 @@ def fail(message):
 
 
 def body(root, ioff=0.0):
-    """The circuit both runs share: the same devices in the same order. ioff: a known current
-    into the OUTP side of the load, which the comparator sees and the pin ammeter does not."""
+    """The circuit every run shares, with the same devices in the same order, so that a
+    mismatch sample draws the same values in each. ioff is a known current into the OUTP
+    side of the load, which the comparator sees and the pin ammeter does not."""
     return f"""
 .include {root}/spice/abesin.spice
 .include {root}/benches/abesin_bench.spice
@@ -119,8 +100,8 @@ def pwl(points):
 
 
 def step_deck(header, netlist, root, vdd, segments, iin_points, stop, ioff, core=()):
-    """TRIM and Iin from bench PWL sources; segments: [(t_from, code)], all bits held between.
-    core: the drain-current probes of the core's output pair, (I1 side, I2 side)."""
+    """TRIM and Iin from bench PWL sources. segments is [(t_from, code)], all bits held between.
+    core holds the drain-current probes of the core's output pair, (I1 side, I2 side)."""
     lines = ["* trim bench: codes and slow Iin ramps, transient (TRIM from bench sources)",
              f".include {header}", f".include {netlist}", body(root, ioff).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl(iin_points)),
              "VCK cka 0 0", "VEN ena 0 0"]
@@ -170,7 +151,7 @@ def at(rows, t):
 
 
 def zero_in(rows, t_from, t_to, what):
-    """Iin where I(OUTP) - I(OUTN) crosses zero between two times of a slow ramp; one crossing only."""
+    """Iin where I(OUTP) - I(OUTN) crosses zero between two times of a slow ramp, which must cross once."""
     part = [r for r in rows if t_from <= r[0] <= t_to]
     signs = [k for k in range(1, len(part)) if (part[k - 1][2] < 0) != (part[k][2] < 0)]
     if len(signs) != 1:
@@ -217,20 +198,21 @@ def main():
         fail(f"{missing} is not set: run this as a signoff command bench")
     root = os.getcwd()
     vdd = env_float("SIGNOFF_VDD", "none")
-    # bench cases: a known current at the comparator's side of OUTP, a negative overdrive of IIN
-    # before the search
+    # bench cases, comparator-side current and input overdrive
     ioff = env_float("SIGNOFF_IOFF", "0")
     overdrive = env_float("SIGNOFF_OVERDRIVE", "0")
     vvp = os.path.join(root, "build/rtl/abesin_search.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is missing: run make rtl")
-    # ngspice lowers the case of sim_args and can hang on a missing file: link it here.
+    # The .vvp is linked into the work folder, because ngspice lowers the case of sim_args
+    # and can hang on a missing file.
     link = os.path.join(folder, "search.vvp")
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(vvp, link)
     core = core_pair(netlist)
 
+    # SEARCH AT IIN = 0
     log = run(search_deck(header, netlist, root, "./search.vvp", ioff, overdrive), "search", folder)
     result = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+)", log, re.M)
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\S*\s+\w+\s+(\S+).*failed!|(\w+)\s*=\s*failed)", log)
@@ -240,20 +222,21 @@ def main():
     searched = int(round(code_v))
     clocks = int(round((t_done - t_first) / 1e-6)) + 1
 
-    # 1. All 64 codes at Iin = 0, 0.5 us each (the DAC settles in R_L C, about 50 ns):
-    #    I(OUTP) - I(OUTN) and the core's own I1 - I2 at the end of each step.
+    # ALL 64 CODES AT IIN = 0
+    # Each code is held 0.5 us, and the DAC settles in R_L C in about 50 ns.
     dwell = 0.5e-6
     run(step_deck(header, netlist, root, vdd, [(k * dwell, k) for k in range(64)], [(0, 0)], 64 * dwell, ioff, core), "codes", folder)
     rows = read_steps(folder)
     diff = [at(rows, (k + 0.9) * dwell) for k in range(64)]
     core_rows = read_steps(folder, "core.txt")
     core_diff = [at(core_rows, (k + 0.9) * dwell) for k in range(64)]
-    # The output current rises with the code, so I(OUTP) - I(OUTN) rises too.
+    # The output current rises with the code, so I(OUTP) - I(OUTN) rises too. The exhaustive
+    # best is one of the two codes around its sign change.
     ups = [c for c in range(1, 64) if (diff[c - 1] < 0) != (diff[c] < 0)]
     if len(ups) > 1:
         fail(f"I(OUTP) - I(OUTN) at Iin = 0 changes sign {len(ups)} times over the codes")
     candidates = [ups[0] - 1, ups[0]] if ups else [0 if diff[0] > 0 else 63]
-    # the code that nulls the core's own I1 - I2, and the output current there (e_out)
+    # core null code and e_out
     core_ups = [c for c in range(1, 64) if (core_diff[c - 1] < 0) != (core_diff[c] < 0)]
     if len(core_ups) != 1:
         fail(f"the core's I1 - I2 at Iin = 0 changes sign {len(core_ups)} times over the codes")
@@ -262,9 +245,11 @@ def main():
     core_null = c1 - 1 + frac
     eout = (diff[c1 - 1] + frac * (diff[c1] - diff[c1 - 1])) / 2
 
-    # 2. Slow Iin ramps at fixed codes: 100000b over +-40% of Ib in 32 us, the searched code and
-    #    the codes around the sign change over +-8% of Ib in 8 us each (0.4 nA per ns of ramp
-    #    against a path delay under 0.1 us: under 0.05% of Ib of error), after 2 us at each code.
+    # SLOW IIN RAMPS AT FIXED CODES
+    # The offset is the Iin at the zero of I(OUTP) - I(OUTN), never where the comparator flips,
+    # because the flip would cancel the comparator's own offset, which the row includes.
+    # 100000b is ramped over +-40% of Ib and the other codes over +-8%, slow against a path
+    # delay under 0.1 us.
     codes = [32, searched] + candidates
     spans = [(0.8e-6, 32e-6)] + [(0.16e-6, 8e-6)] * (len(codes) - 1)
     segments, iin, windows, t = [], [(0, 0)], [], 0.0

@@ -1,1 +1,0 @@
-"""Abesin measurement scripts: figures from ngspice wrdata files."""

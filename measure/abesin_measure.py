@@ -1,34 +1,4 @@
 #!/usr/bin/env python3
-"""Abesin measurements: figures from ngspice wrdata files.
-
-Each subcommand reads one file written by ngspice's
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata FILE vec1 vec2 ...
-
-and prints its figures as ``name = value`` lines on stdout.  Any problem
-(missing file, garbled row, missing column, too few points, no crossing,
-a NaN) exits with status 1 and a message on stderr, and prints no figure.
-
-File layout (as written by ngspice 45): the first line holds one name per
-column, the scale first (time, frequency, v-sweep).  A complex vector
-(ac analysis) takes two columns, real then imaginary, and its name is
-written twice.  A header that names each complex vector once (one name
-over two columns) is also read when every vector after the scale is
-complex.  Without wr_singlescale the scale is repeated before each vector;
-repeated identical scale columns are accepted.
-
-Subcommands:
-    thd    THD of a periodic output over whole periods, peak ratio at the
-           input's positive peaks
-    noise  integrated output noise, SNR and a spot density
-    bw     -3 dB bandwidth of ac responses
-    pm     phase margin and unity-gain frequency of loop gains
-    zero   x where y crosses zero
-    settle settling time into a band around the final value
-"""
-
 import argparse
 import math
 import re
@@ -44,9 +14,7 @@ class MeasureError(Exception):
     """A measurement that cannot give a trustworthy figure."""
 
 
-# --------------------------------------------------------------------------
-# Reading ngspice wrdata files
-# --------------------------------------------------------------------------
+# READING WRDATA FILES
 
 class WrData:
     """Columns of one wrdata file, looked up by vector name."""
@@ -76,6 +44,8 @@ class WrData:
         """A real vector (one column)."""
         idx = self._indices(name)
         cols = self.data[:, idx]
+        # Without wr_singlescale the scale repeats before each vector, so identical
+        # repeats are accepted.
         if len(idx) > 1:
             if _adjacent_pair(idx) and not np.array_equal(cols[:, 0],
                                                           cols[:, 1]):
@@ -199,13 +169,11 @@ def _positive(value, what):
                            % (what, value))
 
 
-# --------------------------------------------------------------------------
-# thd: harmonic distortion over whole periods
-# --------------------------------------------------------------------------
+# THD OVER WHOLE PERIODS
 
-SAMPLES_PER_PERIOD = 256      # resampling grid; harmonics up to 127 fit
+SAMPLES_PER_PERIOD = 256      # resampling grid, harmonics up to 127
 HARMONICS = range(2, 8)       # THD over harmonics 2..7
-DEFAULT_STEP_FRACTION = 100   # default coarsest accepted step: period/100
+DEFAULT_STEP_FRACTION = 100   # coarsest accepted step, period/100
 
 
 def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
@@ -241,7 +209,7 @@ def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
                            "%.6g s (start + %d periods)"
                            % (t[-1], stop, periods))
 
-    # Coarsest raw step touching the window.
+    # coarsest raw step in the window
     i0 = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
     i1 = min(int(np.searchsorted(t, stop, side="left")), len(t) - 1)
     steps = np.diff(t[i0:i1 + 1])
@@ -289,9 +257,7 @@ def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
     return out
 
 
-# --------------------------------------------------------------------------
-# noise: integrated output current noise
-# --------------------------------------------------------------------------
+# INTEGRATED OUTPUT NOISE
 
 def four_kt_over_r(r_ohm, temp_c=27.0):
     """White current-noise PSD of a resistor, 4kT/R, in A^2/Hz."""
@@ -378,9 +344,7 @@ def noise(f, density, fmin, fmax, signal_rms, white=(), spot=100e3):
             "in_100k_pa": math.sqrt(_loglog_at(f, psd, sp)) * 1e12}
 
 
-# --------------------------------------------------------------------------
-# bw and pm: ac responses
-# --------------------------------------------------------------------------
+# AC RESPONSES
 
 def _log_crossing(f, level_db, target_db, i):
     """Frequency between points i and i+1 where level_db meets target_db,
@@ -434,8 +398,9 @@ def phase_margin(f, t_loop):
         raise MeasureError("|T| = %.4g at the lowest frequency, not above 1"
                            % mag[0])
     phase = np.degrees(np.unwrap(np.angle(t_loop)))
-    # With T(0) > 0 the phase falls from 0; -T of a one-pole loop starts
-    # between +90 and +180 deg, two poles below the sweep near -180 deg.
+    # With T(0) > 0 the phase falls from 0. The window rejects -T of a one-pole
+    # loop, which starts between +90 and +180 deg, and two poles below the
+    # sweep, which start near -180 deg.
     if not PHASE0_MIN < phase[0] <= PHASE0_MAX:
         raise MeasureError(
             "phase of T at the lowest frequency is %.1f deg, outside "
@@ -456,9 +421,7 @@ def phase_margin(f, t_loop):
     return ugfs[0], min(margins)
 
 
-# --------------------------------------------------------------------------
-# zero and settle
-# --------------------------------------------------------------------------
+# ZERO CROSSING AND SETTLING
 
 def zero_crossing(x, y):
     """x where y changes sign, by linear interpolation; exactly one sign
@@ -537,9 +500,7 @@ def settling(t, y, t0, band, final_window=None):
     return ts - t0
 
 
-# --------------------------------------------------------------------------
-# Command line
-# --------------------------------------------------------------------------
+# COMMAND LINE
 
 def _cmd_thd(a):
     d = read_wrdata(a.file)
@@ -697,8 +658,8 @@ _NEG_NUMBER = re.compile(r"^-(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$", re.I)
 
 
 def _join_negative_values(argv):
-    """argparse takes '-2e-06' after an option for another option; pass
-    such values as '--opt=-2e-06'."""
+    """argparse takes '-2e-06' after an option for another option, so such
+    values are passed as '--opt=-2e-06'."""
     out = []
     for tok in argv:
         if (out and _NEG_NUMBER.match(tok) and out[-1].startswith("--")

@@ -1,10 +1,3 @@
-"""Tests of measure/abesin_measure.py against inputs with known answers.
-
-Inputs live in tests/cases/measure/: *_synth.txt and ac_onename.txt are
-written by make_synthetic.py (constants imported below), the other .txt
-files by ngspice from cases.sp; the small malformed files are hand-written.
-"""
-
 import contextlib
 import io
 import math
@@ -71,9 +64,7 @@ def fails(*args, match=None, subproc=False):
     return err
 
 
-# --------------------------------------------------------------------------
-# reader
-# --------------------------------------------------------------------------
+# READER
 
 def test_reader_real_and_complex_layouts():
     d = am.read_wrdata(case("ac_bw.txt"))
@@ -102,9 +93,7 @@ def test_sanitise():
     assert am.sanitise("vin#branch") == "vin_branch"
 
 
-# --------------------------------------------------------------------------
-# thd
-# --------------------------------------------------------------------------
+# THD
 
 THD_SYN = 10 * math.log10(syn.H3 ** 2 + syn.H5 ** 2)          # -33.716 dBc
 PEAK_SYN = (syn.AMP * (1 - syn.H3 * math.cos(syn.PH3)
@@ -178,9 +167,7 @@ def test_thd_errors():
     fails(*base, "--start", 0, "--periods", 0, match="whole number")
 
 
-# --------------------------------------------------------------------------
-# noise
-# --------------------------------------------------------------------------
+# NOISE
 
 def syn_noise_var(fmin, fmax, white=0.0):
     return ((syn.WHITE + white) * (fmax - fmin)
@@ -253,9 +240,7 @@ def test_noise_errors():
           match=">= 0")
 
 
-# --------------------------------------------------------------------------
-# bw
-# --------------------------------------------------------------------------
+# BW
 
 @pytest.mark.parametrize("order", [("h1", "h2"), ("h2", "h1")])
 def test_bw_lowest_in_both_orders(order):
@@ -286,9 +271,7 @@ def test_bw_errors():
           match="same figure name")
 
 
-# --------------------------------------------------------------------------
-# pm
-# --------------------------------------------------------------------------
+# PM
 
 def two_pole_pm(a0, p1, p2):
     """Unity-gain frequency and PM of a0 / ((1 + s/p1)(1 + s/p2))."""
@@ -353,9 +336,7 @@ def test_pm_errors():
           match="tlow")
 
 
-# --------------------------------------------------------------------------
-# zero
-# --------------------------------------------------------------------------
+# ZERO
 
 @pytest.mark.parametrize("col,want", [("rise", 0.4321), ("fall", 0.6),
                                       ("touch", 0.5)])
@@ -379,9 +360,7 @@ def test_zero_errors():
           match="exactly zero")
 
 
-# --------------------------------------------------------------------------
-# settle
-# --------------------------------------------------------------------------
+# SETTLE
 
 def ring_settle(band):
     """Last exit from the band of the synthetic ringing step, and its
@@ -432,9 +411,7 @@ def test_settle_errors():
           match="fewer than two points")
 
 
-# --------------------------------------------------------------------------
-# malformed input through the command line
-# --------------------------------------------------------------------------
+# MALFORMED INPUT THROUGH THE COMMAND LINE
 
 @pytest.mark.parametrize("name,match", [
     ("does_not_exist.txt", "cannot read"),

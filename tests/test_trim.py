@@ -1,7 +1,3 @@
-"""Tests of the trim bench's own measurements (benches/trim.py): the zero crossing of
-I(OUTP) - I(OUTN) on a slow Iin ramp, the value at a time, and bad input.
-Inputs: synthetic ramps made here, and the hand-written files in tests/cases/trim/."""
-
 import os
 import shutil
 import sys
