@@ -1,4 +1,3 @@
-# Abesin: build, benches and tests. `make check` is what CI runs.
 SIGNOFF ?= signoff
 CONFIG  := signoff/abesin.toml
 CONFIGS := signoff/abesin_core.toml $(CONFIG)
@@ -12,17 +11,18 @@ all: rtl netlist layout
 
 .DELETE_ON_ERROR:
 
-# The search logic, compiled for d_cosim (Icarus) and for its own benches.
+# search logic for d_cosim
 rtl: build/rtl/abesin_search.vvp
 
 build/rtl/abesin_search.vvp: rtl/abesin_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# The leaf cells drawn in xschem, netlisted for simulation (never with lvs_netlist,
-# which drops the junction areas). xschem needs HOME/.xschem, and CI runs with an empty HOME.
-# xschem exits 0 on a missing symbol and leaves a comment in its place, so the netlist
-# is searched for that, for open pins and for unnamed nets (every net here is labelled).
+# xschem leaf netlists
+# The cells are netlisted without lvs_netlist, because it drops the junction areas.
+# HOME/.xschem is made first, because xschem needs it and CI runs with an empty HOME.
+# xschem exits 0 on a missing symbol, so each netlist is searched for the comment left in
+# its place, for open pins and for unnamed nets (every net here is labelled).
 XSCHEM_CELLS := abesin_core abesin_cmp abesin_outstage abesin_load abesin_bias abesin_wells abesin_trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -36,7 +36,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	grep -q '^\.subckt $* ' $@
 	! grep -E 'IS MISSING|UNCONNECTED_PIN|[[:space:]]net[0-9]+([[:space:]]|$$)' $@
 
-# The drawn core leaf, from its Magic Tcl script; the PNG of it for the docs.
+# drawn core leaf and its PNG
 layout: build/layout/abesin_core.gds
 
 build/layout/abesin_core.gds: layout/abesin_core.tcl
@@ -48,23 +48,23 @@ build/layout/abesin_core.gds: layout/abesin_core.tcl
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/abesin_core_png.py
 
-# abesin_trim's netlist carries the subcircuit of its scaled branch.
+# abesin_trim's netlist includes its branch cell
 build/xschem/abesin_trim.spice: xschem/abesin_trim_branch.sch xschem/abesin_trim_branch.sym
 
-# The project's own tests: the measurement code and the search logic's benches.
+# measurement tests
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI runs: build, tests, the whole sign-off of each configuration, then the pending list.
+# CI, the whole sign-off of each configuration
 check: test netlist layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# One bench at typical, while working (e.g. make sine).
+# one bench at typical
 sine trim cmp dc ac noise loop startup: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
-# The recorded scale-code sweep at each corner: writes runs/scale_sweep_CORNER.txt.
-# The chosen codes stand in signoff/scale_code.spice.
+# recorded scale-code sweeps
+# The codes picked from them are stored in signoff/scale_code.spice.
 SWEEP_CORNERS ?= tt ss_cold ff_hot
 scale-sweep: rtl netlist layout
 	mkdir -p runs
@@ -76,8 +76,7 @@ scale-sweep: rtl netlist layout
 	  cat runs/scale_sweep_$$corner.txt; \
 	done
 
-# 30 fixed-seed mismatch samples of the sine and trim benches at tt; each sample's figures,
-# failures too, to runs/mismatch_tt.csv
+# mismatch samples at tt, failures kept
 MISMATCH_SAMPLES ?= 30
 mismatch: rtl netlist layout
 	mkdir -p runs
@@ -85,9 +84,9 @@ mismatch: rtl netlist layout
 	{ echo "# make mismatch: signoff sim $(CONFIG) sine trim --corner tt --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
 	  $(PYTHON) benches/samples.py build/mismatch sine trim; } > runs/mismatch_tt.csv
 
-# The crossings of the specification's ranges, outside CI: the shortest bench of each block
-# (and the whole macro) at four more corners, failures kept, to runs/crossings.txt. A crossing
-# has no stored scale code: each takes that of the corner of its own process and temperature.
+# crossings of the ranges, outside CI
+# A crossing has no stored scale code, so each runs at the code of the corner with its
+# process and temperature.
 CROSSING_CORNERS ?= ss_cold_hv ss_cold_rlow ff_hot_lv ff_hot_rhigh
 CROSSING_PLAIN ?= core
 CROSSING_BENCHES ?= dc loop ac cmp trim sine startup
@@ -106,7 +105,7 @@ crossings: rtl netlist layout
 	      --at scale_force=$$code --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	  done; } | tee runs/crossings.txt
 
-# The offset budget by device at each corner: runs/budget_CORNER.txt
+# offset budget by device
 budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done

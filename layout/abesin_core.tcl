@@ -146,7 +146,7 @@ proc lift {name y2 {width 0.4}} {
     vline m1 [get $name x] [get $name gate_y] $y2 $width
 }
 
-# diode: drain strip joined to the gate contact
+# diode, drain strip joined to the gate contact
 proc diode {name} {
     set x [get $name x]
     set s [get $name sign]
@@ -155,7 +155,7 @@ proc diode {name} {
         [expr {$x - [get $name l] / 2.0 + 0.1}] [expr {[get $name gate_y] + $s * 0.115}]
 }
 
-# via onto a channel track; each track is drawn later over the span of its vias
+# via onto a channel track, which is drawn later over the span of its vias
 proc on_track {net x via} {
     global track west east_end
     $via $x $track($net)
@@ -203,7 +203,7 @@ proc ring_riser {x y net} {
     on_track $net $x via2
 }
 
-# dummy in a ring: gate to the ring edge at its gate end, strips to the other edge
+# dummy in a ring, gate to the near edge and strips to the far one
 proc dummy {name near far} {
     lift $name $near
     mcon [get $name x] $near
@@ -417,7 +417,7 @@ pin PL m2 [expr {$x - 0.15}] [expr {[get XP5P gate_y] + 1.0}] [expr {$x + 0.15}]
 ring_riser [expr {$x - 5.0}] $y9 VDD
 set x [expr {$x + $edge + 1.9}]
 
-# branch sources: units below, cascodes above, one column a branch
+# branch sources, units below and cascodes above
 set edge [expr {[half_diffusion $unit_l] + 0.8}]
 set pitch [expr {$unit_l + 1.6}]
 set x0 [expr {$x + $edge}]

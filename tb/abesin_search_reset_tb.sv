@@ -1,16 +1,5 @@
 `timescale 1ns/1ps
-// Reset bench of abesin_search: no X or Z on any output.
-//
-// From power-up the inputs are driven to known values with rst_n low.
-// Every output bit is checked 1 ns after power-up (before any CLK edge,
-// so the asynchronous reset alone must set them), then 1 ns after every
-// CLK edge: 8 clocks in reset, 8 clocks idle after reset, 10 clocks through
-// a search with a known comparator decision, and 4 clocks of a second
-// reset. This is repeated for the comparator held at 0, held at 1 and
-// toggling; the second and third passes start from that second reset. During reset the outputs must also hold the reset state
-// trim = 100000b, cmp_en = 0, done = 0.
-// Each unknown output bit seen counts once in `reset_unknowns`, which is
-// the last line printed; wrong reset values count in `reset_wrong`.
+// Reset test of abesin_search, counting unknown outputs.
 
 module abesin_search_reset_tb;
 
@@ -32,9 +21,9 @@ module abesin_search_reset_tb;
     int reset_unknowns = 0;
     int reset_wrong    = 0;
     int checks         = 0;
-    int mode           = 0;  // 0: cmp held 0, 1: held 1, 2: toggling
+    int mode           = 0;  // cmp held 0, held 1, toggling
 
-    // Count the X or Z bits of the outputs now.
+    // unknown output bits and reset values
     task automatic check_outputs();
         logic [7:0] v;
         v = {trim, cmp_en, done};
@@ -54,7 +43,7 @@ module abesin_search_reset_tb;
         end
     endtask
 
-    // Run the clock for n periods, checking on both edges.
+    // n clock periods, checked at both edges
     task automatic clocks(input int n);
         repeat (n) begin
             #(TCLK / 2.0 - 1.0);
@@ -73,23 +62,28 @@ module abesin_search_reset_tb;
     initial begin
         $timeformat(-9, 0, " ns", 12);
         for (mode = 0; mode < 3; mode++) begin
-            // Power-up: inputs known, reset asserted.
+            // power-up in reset
             clk   = 1'b0;
             rst_n = 1'b0;
             start = 1'b0;
             cmp   = (mode == 1);
+            // Outputs are checked before any CLK edge, so the asynchronous reset alone
+            // must set them.
             #1;
             check_outputs();
             clocks(8);
-            // Out of reset, idle.
+
+            // idle out of reset
             rst_n = 1'b1;
             clocks(8);
-            // A search with a known comparator.
+
+            // search with a known comparator
             start = 1'b1;
             clocks(10);
             start = 1'b0;
             clocks(2);
-            // Reset again, in the middle of the CLK low phase.
+
+            // reset again, mid CLK low
             #(TCLK / 4.0);
             rst_n = 1'b0;
             #1;
@@ -100,7 +94,7 @@ module abesin_search_reset_tb;
         $display("checks = %0d", checks);
         $display("reset_wrong = %0d", reset_wrong);
         $display("reset_unknowns = %0d", reset_unknowns);
-        $finish(0);  // 0: no closing message, so the count is the last line
+        $finish(0);  // no closing message, so the count is the last line
     end
 
 endmodule

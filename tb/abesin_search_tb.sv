@@ -1,31 +1,9 @@
 `timescale 1ns/1ps
 // Self-checking bench of abesin_search.
-//
-// A behavioural comparator stands in for the analog side: it is clocked
-// by CLK AND cmp_en, decides on rising edges and holds its decision
-// otherwise. It answers cmp = 1 while (code - null) < 0, with null the
-// real code at which the shaper output crosses zero. Its output is X
-// from the start of each search until its first decision, so a search
-// that samples cmp too early shows up as a wrong or unknown code.
-//
-// Checked, and counted in `failures`:
-//   - the result is the largest code c in 0..63 with c < null, else 0,
-//     for null = 0.0 .. 63.9 in steps of 0.1 and for -5, 64 and 70;
-//   - done rises within 8 CLK falling edges of a rising start;
-//   - cmp_en is high from the first falling edge after start up to done,
-//     low otherwise, and the comparator decides exactly six times;
-//   - trim, cmp_en and done never move while CLK is high (outside reset),
-//     checked on every output change and on every CLK edge;
-//   - outputs are never X or Z out of reset;
-//   - done and the result hold after the search;
-//   - back-to-back starts, a restart during a search, reset in the middle
-//     of a search at every step and at both CLK phases, and a start held
-//     high across the release of reset.
-// The last line printed is `failures = N`.
 
 module abesin_search_tb;
 
-    localparam real TCLK = 1000.0;  // ns: the macro's 1 MHz CLK
+    localparam real TCLK = 1000.0;  // ns, the macro's 1 MHz CLK
     localparam int  MAX_CLOCKS = 8; // falling edges from start to done
 
     logic       clk = 1'b0;
@@ -46,12 +24,13 @@ module abesin_search_tb;
     int  failures  = 0;
     int  searches  = 0;
     int  decisions = 0;
-    real null_code = 0.0;
-    // Where start rises, as a fraction of a period after a CLK rise.
+    real null_code = 0.0;  // real code where the shaper output crosses zero
+    // start phases after a CLK rise
     real phases [4] = '{0.1, 0.25, 0.6, 0.9};
 
-    // True when some bit is X or Z. (Icarus 13 gives a wrong $isunknown
-    // of a concatenation, so the outputs are gathered into one vector.)
+    // X or Z in any bit
+    // The outputs are gathered into one vector, because Icarus 13 gives a wrong
+    // $isunknown of a concatenation.
     function automatic bit unknown(input logic [7:0] v);
         unknown = ((^v) === 1'bx);
     endfunction
@@ -63,7 +42,7 @@ module abesin_search_tb;
                      $time, what, trim, cmp_en, done, null_code);
     endtask
 
-    // Behavioural comparator, clocked by CLK AND cmp_en.
+    // behavioural comparator, clocked by CLK AND cmp_en
     always @(posedge clk) begin
         if (cmp_en === 1'b1) begin
             cmp <= ((real'(trim) - null_code) < 0.0);
@@ -71,8 +50,7 @@ module abesin_search_tb;
         end
     end
 
-    // The answer a monotonic comparator leads to: the largest code whose
-    // decision is 1, or 0 if there is none.
+    // expected code, the largest one decided 1
     function automatic int expected_code(input real n);
         expected_code = 0;
         for (int c = 0; c < 64; c++)
@@ -80,16 +58,13 @@ module abesin_search_tb;
                 expected_code = c;
     endfunction
 
-    // Outputs move on CLK falling edges only: any change seen while CLK
-    // is high, out of reset, is a failure.
+    // no output change while CLK is high
     always @(trim or cmp_en or done) begin
         if (rst_n === 1'b1 && clk !== 1'b0)
             fail("output moved while CLK high");
     end
 
-    // The same on every CLK edge: what was there at the rising edge is
-    // still there at the next falling edge, before it may move. Outputs
-    // are known at every edge out of reset.
+    // outputs held from rise to fall, and known
     logic [7:0] at_rise;
     logic       rise_seen = 1'b0;
     always @(posedge clk) begin
@@ -112,14 +87,14 @@ module abesin_search_tb;
             fail({"not in reset state: ", where});
     endtask
 
-    // Raise start at `phase` (fraction of a period after a rising edge)
-    // and follow the search to done. Returns the falling edges counted
-    // from start to done, inclusive, or MAX_CLOCKS + 4 on time-out.
+    // one search, falling edges from start to done
     task automatic follow_search(input real phase, input bit hold_start,
                                  output int clocks);
         @(posedge clk);
         #(phase * TCLK);
-        cmp       = 1'bx;  // no decision yet in this search
+        // cmp stays X until the first decision, so a search that samples it too
+        // early ends on a wrong or unknown code.
+        cmp       = 1'bx;
         decisions = 0;
         start     = 1'b1;
         clocks    = 0;
@@ -157,7 +132,7 @@ module abesin_search_tb;
             fail($sformatf("%0d comparator decisions", decisions));
         if (trim !== 6'(want))
             fail($sformatf("code %0d, expected %0d", trim, want));
-        // The result and done hold; the comparator stays idle.
+        // result and done hold
         repeat (3) @(negedge clk);
         #1;
         if (done !== 1'b1 || cmp_en !== 1'b0 || trim !== 6'(want))
@@ -167,8 +142,7 @@ module abesin_search_tb;
         #1;
     endtask
 
-    // Reset asserted after `steps` falling edges of a search, at `phase`
-    // of a period after the next rising edge.
+    // reset after `steps` falling edges of a search
     task automatic reset_mid_search(input int steps, input real phase);
         null_code = 37.3;
         cmp       = 1'bx;
@@ -195,7 +169,7 @@ module abesin_search_tb;
             #1;
             check_reset_state("after reset, start low");
         end
-        // A new search after the reset still finds the right code.
+        // new search after the reset
         search_and_check(37.3, 0.4, 1'b0);
     endtask
 
@@ -215,7 +189,7 @@ module abesin_search_tb;
         #1;
         check_reset_state("idle after reset");
 
-        // The sweep: each search after the first is a start after done.
+        // SWEEP OF THE NULL CODE
         for (int i = 0; i < 640; i++)
             search_and_check(real'(i) / 10.0, phases[i % 4], i[0]);
         search_and_check(-5.0, 0.25, 1'b0);
@@ -224,7 +198,7 @@ module abesin_search_tb;
         search_and_check(63.5, 0.1, 1'b0);
         search_and_check(0.5, 0.1, 1'b1);
 
-        // Back-to-back: start rises again at the first edge after done.
+        // BACK-TO-BACK STARTS
         null_code = 12.6;
         follow_search(0.25, 1'b0, clocks);
         if (trim !== 6'd12)
@@ -249,7 +223,7 @@ module abesin_search_tb;
             fail("second of back-to-back searches");
         repeat (2) @(negedge clk);
 
-        // A rising start during a search restarts it.
+        // RESTART DURING A SEARCH
         null_code = 9.9;
         cmp       = 1'bx;
         @(posedge clk);
@@ -280,13 +254,13 @@ module abesin_search_tb;
             fail("restart during a search");
         repeat (2) @(negedge clk);
 
-        // Reset in the middle of a search, at every step, CLK high and low.
+        // RESET DURING A SEARCH
         for (int s = 0; s <= 7; s++) begin
             reset_mid_search(s, 0.2);  // CLK high
             reset_mid_search(s, 0.7);  // CLK low
         end
 
-        // Start held high while reset is released: taken as a rising start.
+        // START HELD ACROSS RESET
         null_code = 5.5;
         cmp       = 1'bx;
         @(posedge clk);
@@ -315,7 +289,7 @@ module abesin_search_tb;
 
         $display("searches = %0d", searches);
         $display("failures = %0d", failures);
-        $finish(0);  // 0: no closing message, so the count is the last line
+        $finish(0);  // no closing message, so the count is the last line
     end
 
 endmodule
