@@ -120,7 +120,7 @@ def read_wrdata(path):
     if ncol == len(names):
         pass
     elif len(names) > 1 and ncol == 1 + 2 * (len(names) - 1):
-        # One name per complex vector: expand to one name per column.
+        # one name per complex vector, expanded to one per column
         names = [names[0]] + [n for n in names[1:] for _ in (0, 1)]
     else:
         raise MeasureError("%s: header names %d vectors but rows have %d "

@@ -121,8 +121,8 @@ def test_thd_inverted_and_shifted():
     inv = ok("thd", case("thd_synth.txt"), "--signal", "i(vinv)", *args)
     assert inv["peak_ratio"] == pytest.approx(-PEAK_SYN, rel=1e-5)
     assert inv["thd_dbc"] == pytest.approx(THD_SYN, abs=0.1)
-    # delayed by 0.37 of a mean sample: same spectrum, value at the peak
-    # is the delayed waveform's
+    # delayed by 0.37 of a mean sample, same spectrum, the value at the peak
+    # taken from the delayed waveform
     dl = ok("thd", case("thd_synth.txt"), "--signal", "i(vdel)", *args)
     assert dl["thd_dbc"] == pytest.approx(THD_SYN, abs=0.1)
     assert dl["fund_amp"] == pytest.approx(syn.AMP, rel=1e-3)
@@ -141,8 +141,8 @@ def test_thd_function_pure_sine_and_ratio_units():
 
 
 def test_thd_ngspice_output():
-    # cases.sp: out = -2u (sin + 0.03 sin 3th + 0.01 sin 5th), -30 dBc,
-    # -0.98 * 2u at the triangle's peaks; i(vtri) is the triangle inverted
+    # out of cases.sp is -2u (sin + 0.03 sin 3rd + 0.01 sin 5th), -30 dBc and
+    # -0.98 * 2u at the triangle's peaks, and i(vtri) is the triangle inverted
     args = ("thd", case("tran_thd.txt"), "--signal", "v(out)", "--f0", 200e3,
             "--ib", 2e-6)
     a = ok(*args, "--start", 0, "--periods", 2, "--input", "v(tri)")
@@ -215,7 +215,7 @@ def test_four_kt_over_r():
 
 
 def test_noise_ngspice_resistor():
-    # cases.sp: 10k || 1n, 27 degC: 4kTR / (1 + (f/fc)^2), fc = 15.915 kHz
+    # 10k || 1n of cases.sp at 27 degC, 4kTR / (1 + (f/fc)^2) with fc = 15.915 kHz
     r, fc = 1e4, 1 / (2 * math.pi * 1e4 * 1e-9)
     s0 = am.four_kt_over_r(r, 27.0) * r * r
     var = s0 * fc * (math.atan(1e6 / fc) - math.atan(1e3 / fc))
@@ -381,11 +381,11 @@ def test_settle_ringing_last_exit_not_first_entry():
 
 
 def test_settle_ngspice_rc_and_rlc():
-    # RC: tau = 100 ns, 1e-3 band on a 1 V step: tau ln(1000)
+    # RC of tau = 100 ns, 1e-3 band on a 1 V step, settling in tau ln(1000)
     fig = ok("settle", case("tran_settle.txt"), "--signal", "v(rc)",
              "--from", 1e-6, "--band", 1e-3, "--final-window", 0.5e-6)
     assert fig["settle_us"] == pytest.approx(0.1 * math.log(1e3), rel=0.01)
-    # series RLC: 100 ohm, 10 uH, 100 pF
+    # series RLC of 100 ohm, 10 uH and 100 pF
     wn = 1 / math.sqrt(10e-6 * 100e-12)
     zeta = 50 * math.sqrt(100e-12 / 10e-6)
     wd = wn * math.sqrt(1 - zeta ** 2)
