@@ -1,10 +1,3 @@
-"""Tests of measure/abesin_measure.py against inputs with known answers.
-
-Inputs live in tests/cases/measure/: *_synth.txt and ac_onename.txt are
-written by make_synthetic.py (constants imported below), the other .txt
-files by ngspice from cases.sp; the small malformed files are hand-written.
-"""
-
 import contextlib
 import io
 import math
@@ -71,9 +64,7 @@ def fails(*args, match=None, subproc=False):
     return err
 
 
-# --------------------------------------------------------------------------
-# reader
-# --------------------------------------------------------------------------
+# READER
 
 def test_reader_real_and_complex_layouts():
     d = am.read_wrdata(case("ac_bw.txt"))
@@ -102,9 +93,7 @@ def test_sanitise():
     assert am.sanitise("vin#branch") == "vin_branch"
 
 
-# --------------------------------------------------------------------------
-# thd
-# --------------------------------------------------------------------------
+# THD
 
 THD_SYN = 10 * math.log10(syn.H3 ** 2 + syn.H5 ** 2)          # -33.716 dBc
 PEAK_SYN = (syn.AMP * (1 - syn.H3 * math.cos(syn.PH3)
@@ -132,8 +121,8 @@ def test_thd_inverted_and_shifted():
     inv = ok("thd", case("thd_synth.txt"), "--signal", "i(vinv)", *args)
     assert inv["peak_ratio"] == pytest.approx(-PEAK_SYN, rel=1e-5)
     assert inv["thd_dbc"] == pytest.approx(THD_SYN, abs=0.1)
-    # delayed by 0.37 of a mean sample: same spectrum, value at the peak
-    # is the delayed waveform's
+    # delayed by 0.37 of a mean sample, same spectrum, the value at the peak
+    # taken from the delayed waveform
     dl = ok("thd", case("thd_synth.txt"), "--signal", "i(vdel)", *args)
     assert dl["thd_dbc"] == pytest.approx(THD_SYN, abs=0.1)
     assert dl["fund_amp"] == pytest.approx(syn.AMP, rel=1e-3)
@@ -152,8 +141,8 @@ def test_thd_function_pure_sine_and_ratio_units():
 
 
 def test_thd_ngspice_output():
-    # cases.sp: out = -2u (sin + 0.03 sin 3th + 0.01 sin 5th), -30 dBc,
-    # -0.98 * 2u at the triangle's peaks; i(vtri) is the triangle inverted
+    # out of cases.sp is -2u (sin + 0.03 sin 3rd + 0.01 sin 5th), -30 dBc and
+    # -0.98 * 2u at the triangle's peaks, and i(vtri) is the triangle inverted
     args = ("thd", case("tran_thd.txt"), "--signal", "v(out)", "--f0", 200e3,
             "--ib", 2e-6)
     a = ok(*args, "--start", 0, "--periods", 2, "--input", "v(tri)")
@@ -178,9 +167,7 @@ def test_thd_errors():
     fails(*base, "--start", 0, "--periods", 0, match="whole number")
 
 
-# --------------------------------------------------------------------------
-# noise
-# --------------------------------------------------------------------------
+# NOISE
 
 def syn_noise_var(fmin, fmax, white=0.0):
     return ((syn.WHITE + white) * (fmax - fmin)
@@ -228,7 +215,7 @@ def test_four_kt_over_r():
 
 
 def test_noise_ngspice_resistor():
-    # cases.sp: 10k || 1n, 27 degC: 4kTR / (1 + (f/fc)^2), fc = 15.915 kHz
+    # 10k || 1n of cases.sp at 27 degC, 4kTR / (1 + (f/fc)^2) with fc = 15.915 kHz
     r, fc = 1e4, 1 / (2 * math.pi * 1e4 * 1e-9)
     s0 = am.four_kt_over_r(r, 27.0) * r * r
     var = s0 * fc * (math.atan(1e6 / fc) - math.atan(1e3 / fc))
@@ -253,9 +240,7 @@ def test_noise_errors():
           match=">= 0")
 
 
-# --------------------------------------------------------------------------
-# bw
-# --------------------------------------------------------------------------
+# BW
 
 @pytest.mark.parametrize("order", [("h1", "h2"), ("h2", "h1")])
 def test_bw_lowest_in_both_orders(order):
@@ -286,9 +271,7 @@ def test_bw_errors():
           match="same figure name")
 
 
-# --------------------------------------------------------------------------
-# pm
-# --------------------------------------------------------------------------
+# PM
 
 def two_pole_pm(a0, p1, p2):
     """Unity-gain frequency and PM of a0 / ((1 + s/p1)(1 + s/p2))."""
@@ -353,9 +336,7 @@ def test_pm_errors():
           match="tlow")
 
 
-# --------------------------------------------------------------------------
-# zero
-# --------------------------------------------------------------------------
+# ZERO
 
 @pytest.mark.parametrize("col,want", [("rise", 0.4321), ("fall", 0.6),
                                       ("touch", 0.5)])
@@ -379,9 +360,7 @@ def test_zero_errors():
           match="exactly zero")
 
 
-# --------------------------------------------------------------------------
-# settle
-# --------------------------------------------------------------------------
+# SETTLE
 
 def ring_settle(band):
     """Last exit from the band of the synthetic ringing step, and its
@@ -402,11 +381,11 @@ def test_settle_ringing_last_exit_not_first_entry():
 
 
 def test_settle_ngspice_rc_and_rlc():
-    # RC: tau = 100 ns, 1e-3 band on a 1 V step: tau ln(1000)
+    # RC of tau = 100 ns, 1e-3 band on a 1 V step, settling in tau ln(1000)
     fig = ok("settle", case("tran_settle.txt"), "--signal", "v(rc)",
              "--from", 1e-6, "--band", 1e-3, "--final-window", 0.5e-6)
     assert fig["settle_us"] == pytest.approx(0.1 * math.log(1e3), rel=0.01)
-    # series RLC: 100 ohm, 10 uH, 100 pF
+    # series RLC of 100 ohm, 10 uH and 100 pF
     wn = 1 / math.sqrt(10e-6 * 100e-12)
     zeta = 50 * math.sqrt(100e-12 / 10e-6)
     wd = wn * math.sqrt(1 - zeta ** 2)
@@ -432,9 +411,7 @@ def test_settle_errors():
           match="fewer than two points")
 
 
-# --------------------------------------------------------------------------
-# malformed input through the command line
-# --------------------------------------------------------------------------
+# MALFORMED INPUT THROUGH THE COMMAND LINE
 
 @pytest.mark.parametrize("name,match", [
     ("does_not_exist.txt", "cannot read"),
