@@ -78,8 +78,6 @@ XQ4 qc4 qa4 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 XQ5 qc5 qa5 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 XQ6 qc6 qa6 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
-* n+ areas in um2 from the core's schematic
-.param a_vs0=23.2 a_s=11.6 a_n=11.6 a_r=2.9
 BT tk 0 V=temper
 
 .control

@@ -4,10 +4,6 @@
 .include benches/abesin_bench.spice
 .include signoff/scale_code.spice
 
-.param tclk = 1u
-.param t0 = 13u
-.param tper = 5u
-
 * supplies
 * The load and the drivers have supplies of their own, so idd_ua counts the macro alone.
 VDD vdd 0 {vdd}
