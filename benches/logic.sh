@@ -1,8 +1,4 @@
 #!/bin/bash
-# Abesin logic bench (Abesin architecture, bench "logic"): the self-checking bench
-# tb/abesin_search_tb.sv and the reset test tb/abesin_search_reset_tb.sv, in Icarus.
-# Prints failures = N and reset_unknowns = N as each bench counts them; exits non-zero
-# when a bench does not build, does not run, or prints no count.
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"

@@ -1,11 +1,4 @@
-* cmp_block: block bench of abesin_cmp (StrongARM comparator) on the abesin_load pair.
-* Run from the repository root after make netlist:  ngspice -b benches/blocks/cmp_block.sp
-* Prints: os_mv (differential input V(INP)-V(INN) at which CMP first goes high on a slow
-* rising ramp), hyst_mv (flip point on the falling ramp minus os_mv), idle_ua (VDD current
-* with CMP_EN low), iact_ua (mean VDD current clocked at 1 MHz), iin_na (mean current
-* into INP while clocked), and the kickback seen at INP through the 500 kOhm load.
-* Corners and mismatch seeds: benches/blocks/cmp_block/run_corners.sh changes the .lib
-* section, vdd, .temp and the seed in a copy of this deck.
+* abesin_cmp block bench on the abesin_load pair
 
 * Models for hand runs; sign-off benches take theirs from the sign-off tool.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

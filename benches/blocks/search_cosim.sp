@@ -1,22 +1,6 @@
-* search_cosim: abesin_search in Icarus Verilog, run inside ngspice by d_cosim
-*
-* The offset-trim search logic (rtl/abesin_search.sv) runs as an XSPICE
-* d_cosim instance. Analog CLK, rst_n and start sources and the analog
-* comparator output enter through adc bridges; trim, cmp_en and done
-* leave through dac bridges. Two searches run in one transient: the
-* comparator null is 20.4 codes for the first and 41.7 for the second.
-*
-* The comparator here is a behavioural stand-in: a decision
-* cmp = 1 while (code - null) < 0, latched on the rising edges of
-* CLK AND cmp_en. It has no half-code shift, so the expected result is
-* the largest code below the null: 20 and 41.
-*
-* Run from the repository root (the .vvp path below is relative to it):
-*   mkdir -p build/rtl
-*   iverilog -g2012 -o build/rtl/abesin_search.vvp rtl/abesin_search.sv
-*   ngspice -b benches/blocks/search_cosim.sp
-* Prints search_code, search_clocks (first search) and search2_code,
-* search2_clocks (second search).
+* abesin_search through d_cosim with a behavioural comparator
+* The stand-in comparator has no half-code shift, so the searches must end on the largest
+* code below each null (20 and 41).
 
 .param vdd   = 1.8
 .param tclk  = 1u       $ 1 MHz CLK

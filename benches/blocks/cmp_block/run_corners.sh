@@ -1,9 +1,5 @@
 #!/bin/sh
-# Runs benches/blocks/cmp_block.sp at one corner and one mismatch seed.
-#   usage: run_corners.sh SECTION VDD TEMP SEED [OUTDIR]
-#   e.g.   run_corners.sh tt_mm 1.8 27 3
-# Writes a copy of the deck with the .lib section, vdd, .temp and the seed changed
-# and prints one line: section vdd temp seed os_mv hyst_mv idle_ua.
+# usage: run_corners.sh SECTION VDD TEMP SEED [OUTDIR], e.g. run_corners.sh tt_mm 1.8 27 3
 set -e
 sec=$1; vdd=$2; temp=$3; seed=$4
 here=$(cd "$(dirname "$0")" && pwd)

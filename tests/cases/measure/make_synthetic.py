@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthetic wrdata-format inputs of tests/test_measure.py.
-
-Run from anywhere:  python3 tests/cases/measure/make_synthetic.py
-Each file has a known answer; tests/test_measure.py holds the same
-constants and checks the measured figures against them.
-"""
+"""Synthetic wrdata inputs with known answers for tests/test_measure.py."""
 
 import os
 
