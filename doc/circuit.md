@@ -49,7 +49,7 @@ reference of the branch unit gives PB; PC comes from a diode of half the unit's 
 set high enough that the cascodes over D5 and D6 keep about 0.1 V at ss_cold. VS0 is a
 36 kOhm res_high_po carrying the core's constant 4 Ib and the replica's Ib/2, about
 0.33 V. The current into VS0 does not move with the signal (I5 + I6 = 2 Ib), so the node
-needs no low impedance, and a resistor sits 0.1 V lower than the lvt diodes it replaced.
+needs no low impedance, and the resistor sits lower than the lvt diodes it replaced.
 The input bias Ib_in = 1.75 uA comes from long PMOS (3.5/20) on their own line, because
 their mismatch is an input offset that the copies carry at full weight.
 
