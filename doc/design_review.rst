@@ -1,0 +1,184 @@
+Design review
+=============
+
+Abesin's architecture was reviewed before any design work, and the first whole macro was reviewed
+again with a changed architecture. Each finding below gives the failing case, its severity, what
+was done, and the test or run that shows the result. Figures are from the sign-off run
+recorded in runs/signoff_table.md (signoff run signoff/abesin.toml, 2026-12-24, commit d93da26), with the drawn core extracted and
+every other leaf from its schematic, unless the row names another run. "Met" means
+the figure holds at every corner that the run covers.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - Copies of the input without the input signal: the output would be Ib (x + y),
+       peak 0.77 Ib, and OUTN's cascode cut off
+     - serious
+     - A second scaler on the same SCALE bits gives the copies +-k Iin; the DAC feeds the
+       core's input only
+     - sine.peak_ratio 0.266 to 0.308; dc.dac_step_pct 3.23 to 3.29% of Ib per code at the output,
+       twice the code's effect at the input (met)
+   * - R2
+     - The DAC code is seen twice at the output, so a truncating search leaves up to
+       2.5% of Ib
+     - serious
+     - Half a code moved between the sides by CMP_EN, so the search rounds
+     - trim.os_after_pct 1.01 worst over 8 samples a corner; trim.code_error at most 1
+       (met)
+   * - R3
+     - The offset taken where the comparator flips cancels the comparator's own offset
+     - serious
+     - os_after and os_before are the Iin zero of I(OUTP) - I(OUTN) at a fixed code; a
+       bench case adds 160 nA at the comparator's side of OUTP
+     - row offset_known: os_after -3.67% (limits -5.4 to -2.6%), the search itself
+       two codes off the pin-current best (met)
+   * - R4
+     - Comparator offset over budget at ff_hot with 400 kOhm loads
+     - serious
+     - 500 kOhm loads, w = 0.69 um; input pair sized for 5 mV at mean + 3 sigma
+     - cmp.os_pct -0.30% of Ib at 3 sigma of 12 samples (met)
+   * - R5
+     - TRIM moving while the comparator regenerates
+     - serious
+     - The comparator decides on the rising edge; TRIM and CMP_EN move on the falling edge
+     - trim.search_clocks 7 in every sample; logic.failures 0 (met)
+   * - R6
+     - The vertical NPN into the deep n-well is missing from the MOS models
+     - serious
+     - The dc and startup benches add an npn_05v5 estimate scaled by n+ area to I(VDNW)
+     - dc.dnw_leak_pct 0.083% of Ib worst, ff_hot (met)
+   * - R7
+     - The output pole R_L C_out cuts the bandwidth chain below 2 MHz
+     - serious
+     - At most 40 fF a side inside the macro; every pole budgeted at ss_cold
+     - ac.bw_mhz 4.9 MHz worst (met)
+   * - R8
+     - A 20 nA reference cannot charge the DAC's gate line in time
+     - serious
+     - The units hang on an Ib/4 diode through a long-unit ratio
+     - startup.dacb_dev_mv below 0.01 mV at the first decision; trim.code_error (met)
+   * - R9
+     - Clocked offset ramps would take CI past 30 minutes
+     - serious
+     - Offsets from slow ramps at fixed codes; the only clocked runs are the search, the
+       triangle and the comparator's ramp
+     - the CI log's time of make check, 989 s for the spec check of the sign-off run (met)
+
+Lesser findings of the first review:
+
+- L1 (loop margin at the ends of the range) is shown by the loop bench at five points,
+  least margin 62.5 degrees.
+- L2 (headroom over D5 and D6 at ss_cold) is shown by dc.vsd_casc_search_mv and
+  dc.vsd_casc_use_mv, 165 mV at the codes the search visits and 139 mV at the code in
+  use, ss_cold.
+- L3 (body bias during power-up) is shown by startup.vbs_peak_mv, 152 mV.
+- L4 (search after an input overdrive) is shown by the row search_overdrive, code error 0.
+- L5 (supply current) is shown by sine.idd_ua, 35.8 uA at tt.
+- L6 (bench source impedance) is met by 100 MOhm // 0.2 pF on IB and IIN in every bench.
+- L7 (spot noise stretch) is shown by noise.in_100k_pa, 4.7 pA/rtHz, missed (a stretch
+  row).
+
+Second review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 1
+     - A fixed half-LSB only shifts the threshold; the search still truncates
+     - serious
+     - The half unit moves with CMP_EN: to D5 during the search, to D6 in use
+     - row offset_rounded, 1.01% worst (met)
+   * - 2
+     - The copies bypass the core's delay, and the pin current hides a slow core
+     - serious
+     - The ac bench reads the core at its output currents; the copies pass an RC delay
+     - ac.bw_core_mhz, ac.core_copy_delay_ns (see R13)
+   * - 3
+     - The output was inverted against the pin table
+     - serious
+     - PMOS folds source +k Iin into D5 and N1
+     - sine.peak_ratio positive; the planted fault uncrossed_output_gates is caught on the
+       peak row
+
+Review of the first whole macro and the changed architecture
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R10
+     - The search turns output-side offset into core asymmetry: tt sample 4 of the
+       first cut at -25.4 dBc with its output zero within 0.001% of Ib
+     - serious
+     - An offset budget by device group (doc/offset-budget.md); long DC-only devices for
+       the copies' DC and the input bias; three attempts on the input's scalers, diodes
+       and folds (design notes 31 to 34)
+     - runs/budget_tt.txt: e_out R10_EOUT% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
+       (not met); trim.core_null_code and trim.eout_pct in every sample; the thd row,
+       -27.8 dBc worst (pending); runs/mismatch_tt.csv, 30 samples from R10_MM dBc
+   * - R11
+     - Nominal harmonics at -36 dBc leave no room for mismatch
+     - serious
+     - Cascoded diodes and branches (static H2 -51 dBc at 20 kHz), delay-matched copies
+       (H3 and H5 below -44 dBc at tt)
+     - sine.h2_dbc to h7_dbc one by one: H2 -38.3, H3 -44.1, H4 -49.9, H5 -50.9, H6 -55.5, H7 -56.2 dBc at tt; core bench, the extracted core alone
+       on ideal currents: static THD -54.5 dBc. Every harmonic at -42 dBc and H2 at
+       -48 dBc: not met (H2 -38.3 dBc at tt)
+   * - R12
+     - The input node's pole moves with the input current
+     - serious
+     - Ib_in raised to 1.75 uA; an active input (a follower driving the scalers' gates)
+       was tried and set aside (design note 33)
+     - ac.input_pole_mhz 2.9 at tt, 3.9 at ss_cold and 2.2 at ff_hot MHz at Iin = -Ib/2, against 20 MHz at ss_cold in the
+       architecture (not met)
+   * - R13
+     - The core lags the copies by 55 ns of the fundamental
+     - serious
+     - 100 kOhm and 165 fF in the copies' path
+     - row core_copy_delay: -6.5 (ss_cold) to 5.6 (ff_hot) ns (at most 10 either way, met); sine.h3_dbc
+   * - R14
+     - The drawn leaf needs its bias lines as ports, and dummies tied to VSS inside an
+       isolated well would forward-bias
+     - serious
+     - The ports of the architecture; every dummy tied to its own well
+     - signoff/abesin_core.toml: DRC clean, LVS match (PASS); the dc bench's NPN estimate
+       counts 46.4 um2 of n+ a well, the drawn n+ with dummies
+
+Lesser findings of this round:
+
+- L8 (the architecture's text on the half unit) is mended in the architecture.
+- L9 (the start-up bench hid the start-up) is shown by two more cases of the startup bench
+  and their rows. The 1 us ramp is met since the tail got its own slow line (255 mV
+  worst), and IB arriving 5 us late is missed at 639 mV (pending, design note 36).
+- L10 (simulator output committed) is shown by .gitignore and the removed file.
+- L11 (the table's place) is this document.
+- L12 (the scale code picked by supply alone) is shown by signoff/scale_code.spice, which
+  picks by temperature and supply together and refuses a corner with no stored code
+  (runs/crossings.txt, the first case).
+
+The crossings of the specification's ranges (runs/crossings.txt, make crossings) found the
+output pair at 3.5 UT at fast and hot with high resistors. VS0's resistor went from 41 to
+36 kOhm (design note 40), and the rerun is recorded in the same file.

@@ -1,97 +1,112 @@
 # Abesin
 
 Abesin is a SKY130 analog hard macro for the baseband of a sub-GHz FSK transmitter: a
-current-mode triangle-to-sine shaper. A triangular phase current Iin of +-Ib/2 goes in;
-a differential sine current Iout = Ib y(x), y = (x - x^3)/(1 + x^2) ~ 0.3 sin(pi x),
-x = k Iin / Ib, comes out, its peak set by one bias current Ib (2 uA). The shaper is
-the MOS translinear sin(x) loop of six weak-inversion nfet_01v8 whose back gates are
-tied in two isolated p-wells inside one deep n-well. An offset-trim DAC, a StrongARM
-comparator and a SystemVerilog successive-approximation search null its offset; a
-4-bit input-scale code, stored per corner, sets k. One 1.8 V rail (1.62-1.98 V),
--20 to 85 C.
+current-mode triangle-to-sine shaper. A triangular phase current Iin of +-Ib/2 goes in,
+and a differential sine current Iout = Ib y(x) comes out, with y = (x - x^3)/(1 + x^2),
+close to 0.3 sin(pi x), and x = k Iin / Ib. One bias current Ib (2 uA) sets the peak.
+The shaper is the MOS translinear sin(x) loop of six weak-inversion nfet_01v8 whose back
+gates are tied in two isolated p-wells inside one deep n-well. An offset-trim DAC, a
+StrongARM comparator and a SystemVerilog successive-approximation search null its
+offset, and a 4-bit input-scale code, stored per corner, sets k. It runs from one 1.8 V
+rail (1.62 to 1.98 V) at -20 to 85 C.
 
 ```
- IB ->+------------------+ I3 I4, DC of I5 I6 I5' I6', tail 2 Ib, Idc, biases, VS0
-      |  abesin_mirrors  |---------------------------------------------+
-      +------------------+                                             |
- IIN ->+------------------+ I5, I6: +-k Iin +-Idac  +---------------v-+ N1, N2 +-----------------+ OUTP
- SCALE>|   abesin_trim    |------------------------>|   abesin_core   |------->| abesin_outstage |--+--> next stage
- TRIM >| scalers, 6b DAC  |--- I5', I6': +-k Iin -------------------------->  | 2 reg. cascodes |  |  (abesin_load,
-      +------------------+     (no DAC)             | 6 back-gate MOS |        +-----------------+  |  2 x res_high_po)
-             ^ TRIM[5:0]                            +-----------------+                       OUTN |
-      +------+------------+  CMP    +------------+  reads OUTP - OUTN through kit gates            |
-      | abesin_search (SV)|<--------| abesin_cmp |<-------------------------------------------------+
-      | 6-bit SAR         |-CMP_EN->| StrongARM  |<- CLK (1 MHz, from the user)
-      +-------------------+         +------------+
+          +-------------+ PB PC PL NB, NT (the tail's slow line), VS0, VG, BR
+ IB ----->| abesin_bias |---------------------------------------+
+          +-------------+  Ib_in into IIN and RF, DACB          |
+                 |                                              v
+          +-------------+  I5, I6 = DC +-k Iin +-Idac   +----------------+  N1, N2   +-----------------+
+ IIN ---->| abesin_trim |------------------------------>|  abesin_core   |---------->| abesin_outstage |--> OUTP
+ SCALE -->| scalers,    |  copies +-k Iin, through      |  (drawn)       |           | regulated       |--> OUTN
+ TRIM --->| 6-bit DAC   |  100 kOhm / 165 fF ---------->|  six back-gate |           | cascodes        |     |
+ CMP_EN ->+-------------+                               |  MOS, branch   |           +-----------------+     |
+                 ^ TRIM[5:0]                            |  sources, tail |    abesin_wells: B1 B2 BR, DNW    |
+          +-------------------+   CMP   +------------+  +----------------+                                   |
+          | abesin_search (SV)|<--------| abesin_cmp |<-- OUTP - OUTN through transmission gates -------------+
+          | 6-bit SAR         |-CMP_EN->| StrongARM  |<-- CLK (1 MHz, from the user)      (next stage: abesin_load,
+          +-------------------+         +------------+                                     2 x 500 kOhm res_high_po)
 ```
 
 ## Results
 
-Ib = 2 uA, 200 kHz triangle of +-Ib/2 (Abesin specification, section 5). The figures
-below are from transistor schematics (estimated wire loads, junction areas). The core
-leaf is now drawn, and the benches simulate its extracted netlist; the table has not
-been rerun since. At tt the whole macro's THD went from -32.2 to -31.6 dBc on the
-extracted core (design note 25).
+Ib = 2 uA and a 200 kHz triangle of +-Ib/2 (Abesin specification, section 5), with the
+drawn core extracted (capacitance) and every other leaf from its xschem schematic. The
+figures come from `signoff run signoff/abesin.toml` of 2026-12-24 (commit d93da26), worst
+over tt, ss_cold and ff_hot. Rows with samples are fixed-seed mismatch runs. That run's
+whole table is in runs/signoff_table.md, and its last line is `SIGNOFF OPEN`.
 
-Figures from `signoff run signoff/abesin.toml` (2026-12-23), worst over tt, ss_cold and
-ff_hot; rows with samples are fixed-seed mismatch runs. The whole table, as that run
-wrote it: runs/signoff_table.md.
+| Row | Limit | Worst | Where | Margin | Met |
+|---|---|---|---|---|---|
+| THD of harmonics 2 to 7, whole macro at typical | <= -30 dBc | -36.7 dBc | tt | 6.7 dB | yes |
+| THD at every corner, stored scale code | <= -30 dBc | -33.8 dBc | ff_hot | 3.8 dB | yes |
+| THD with mismatch, 4 samples a corner | <= -30 dBc | -27.8 dBc | ff_hot sample 2 | -2.2 dB, 6 of 12 out | no (pending) |
+| THD, stretch | <= -36 dBc | -33.8 dBc | ff_hot | -2.2 dB | stretch missed |
+| Peak output over Ib | 0.24 to 0.36 | 0.266 | ff_hot | 0.026 | yes |
+| Output SNR, 10 kHz to 1 MHz | >= 36 dB | 40.7 dB | ff_hot | 4.7 dB | yes |
+| Spot noise at 100 kHz, stretch | <= 2.5 pA/rtHz | 4.7 pA/rtHz | ss_cold | -2.2 pA/rtHz | stretch missed |
+| Input offset after the search, 8 samples a corner | +-2% of Ib | 1.01% | ff_hot sample 4 | 0.99% | yes |
+| Search clocks, distance from the exhaustive best | <= 12, <= 1 code | 7, 0 | every sample | 5 clocks, 1 code | yes |
+| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 4.9 MHz | ff_hot | 2.9 MHz | yes |
+| Supply current, comparator idle | <= 40 uA | 35.8 uA | tt | 4.2 uA | yes |
+| Body-source forward bias over the input range | <= 300 mV | 252 mV | ff_hot | 48 mV | yes |
+| Deep n-well stray current | <= 1% of Ib | 0.08% | ff_hot | 0.92% | yes |
+| Output-pair headroom | >= 4 UT | 7.8 UT | ff_hot | 3.8 UT | yes |
+| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5% of Ib | -0.30% | ff_hot | 0.20% | yes |
+| Least phase margin of the local loops | >= 45 deg | 62.5 deg | ff_hot | 17.5 deg | yes |
+| Settling after a 10 us supply ramp | <= 20 us | 0.9 us | ss_cold | 19.1 us | yes |
+| Body bias during that ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | | yes |
+| Model THD against the transistors, OpenROAD flow | | not built | | | pending |
 
-| Row (Abesin specification, section 5 and the locked limits) | Limit | Worst | Where | Met |
-|---|---|---|---|---|
-| THD, harmonics 2 to 7, whole macro at typical | <= -30 dBc | -32.2 dBc | tt | yes |
-| THD at every corner (stored scale code) | <= -30 dBc | -31.4 dBc | ff_hot | yes |
-| THD with mismatch, 4 samples a corner | <= -30 dBc | -24.6 dBc | ss_cold sample 4 | no (pending) |
-| Peak output over Ib (signed) | 0.24 to 0.36 | 0.267 | ff_hot | yes |
-| Output SNR 10 kHz to 1 MHz (.noise, loads' 4kT/R added) | >= 36 dB | 40.9 dB | ff_hot | yes |
-| Spot noise at 100 kHz (stretch) | <= 2.5 pA/rtHz | 4.4 pA/rtHz | ss_cold | stretch missed |
-| Input offset after the search, 8 samples a corner | +-2 % of Ib | -1.10 % | ff_hot sample 8 | yes |
-| Search clocks / distance from the exhaustive best | <= 12 / <= 1 code | 7 / 1 | tt | yes |
-| Bandwidth at zero input (lower of pin and core path) | >= 2 MHz | 5.8 MHz | ff_hot | yes |
-| Supply current, comparator idle | <= 40 uA | 34.6 uA | tt | yes |
-| Body-source forward bias, dc / start-up | <= 300 mV | 248 / 146 mV | ff_hot / ss_cold | yes |
-| Deep n-well stray current (npn_05v5 estimate + I(VDNW)) | <= 1 % of Ib | 0.08 % | ff_hot | yes |
-| Output-pair headroom | >= 4 UT | 4.97 UT | ff_hot | yes |
-| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5 % of Ib | -0.29 % | ff_hot | yes |
-| Least phase margin of the local loops | >= 45 deg | 47.2 deg | ss_cold | yes |
-| Start-up settling after the supply ramp | <= 20 us | 0 us | all | yes |
-| Logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | Icarus | yes |
-| Model THD against transistors; OpenROAD flow | | not built | | pending |
+The project's own rows, from the design review, in the same run:
 
+| Row | Limit | Worst | Where | Margin | Met |
+|---|---|---|---|---|---|
+| Offset after the search, half a code and the comparator's share | +-1.3% of Ib | 1.01% | ff_hot sample 4 | 0.29% | yes |
+| A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -3.67% | tt | 1.07% | yes |
+| Search after Iin held at -1.5 uA | <= 1 code | 0 | tt | 1 code | yes |
+| Settling after a 1 us supply ramp | <= 20 us | 10.1 us | ss_cold | 9.9 us | yes |
+| Body bias during a 1 us ramp | <= 300 mV | 255 mV | ff_hot | 45 mV | yes |
+| Settling with IB 5 us after the supply | <= 20 us | 10.9 us | ss_cold | 9.1 us | yes |
+| Body bias with IB 5 us after the supply | <= 300 mV | 639 mV | ss_cold | -339 mV | no (pending) |
+| Core lag behind the copies at 200 kHz | +-10 ns | -6.5 ns | ss_cold | 3.5 ns | yes |
+| Drawn core alone: body bias on its own branch sources | <= 300 mV | 212 mV | ss_cold | 88 mV | yes |
+| Drawn core: DRC, LVS against the xschem netlist | 0 errors, match | 0, match | | | yes |
+
+Everything not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
 The project needs the sign-off command `signoff` (installed on this machine), ngspice 45
-with d_cosim and Icarus, xschem, and the SKY130 kit under `$PDK_ROOT`. Only a run whose
-last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`.
+with d_cosim and Icarus, xschem, Magic, and the SKY130 kit under `$PDK_ROOT`. The last
+line of a sign-off run tells its state, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-- The main bench at typical (the whole macro: the search, then the triangle):
-  `make sine`
-- The tests (what `.ci/run` calls): `make check` (the project's tests, the layout, then
-  `signoff run` on signoff/abesin_core.toml and signoff/abesin.toml, then the pending list)
+- The main bench at typical (the search, then the triangle): `make sine`
+- The tests, which `.ci/run` calls: `make check` (the project's tests, the netlists and
+  the layout, then `signoff run` on signoff/abesin_core.toml and signoff/abesin.toml, then
+  the pending list)
 
-Other targets: `make dc ac trim cmp noise loop startup` (one bench at typical),
-`make netlist` (the xschem cells' netlists), `make scale-sweep` (the recorded scale-code
-sweep, written to runs/), `make layout` (the core leaf's GDS from its Magic script),
-`make layout-png` (doc/abesin_core_layout.png).
+Other targets are `make dc ac trim cmp noise loop startup` (one bench at typical),
+`make netlist` (the xschem leaves' netlists in build/xschem), `make layout` (the core's
+GDS from its Magic script), `make layout-png` (doc/abesin_core_layout.png), and the
+recorded runs outside CI: `make scale-sweep`, `make mismatch`, `make budget` and
+`make crossings`, which write to runs/.
 
-## Layout of the repository
+## Repository
 
-- `spice/abesin.spice`: the top, which joins the leaf cells.
-- `xschem/`: the schematics and symbols of every leaf cell: abesin_core, abesin_bias,
-  abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_cmp,
-  abesin_outstage and the next stage's stand-in abesin_load. `make netlist` writes
-  their netlists to `build/xschem/`, which the benches and the sign-off simulate.
-- `rtl/abesin_search.sv`: the search logic; `tb/`: its self-checking bench and reset test.
-- `benches/`: the ngspice decks and the trim bench's script; `benches/blocks/`: block
-  benches run by hand.
-- `measure/abesin_measure.py`: the measurements the benches use (THD, noise, -3 dB,
-  phase margin, zero crossing, settling); `tests/`: their tests.
-- `signoff/abesin.toml`: the sign-off configuration; `signoff/abesin.limits.toml`: the
-  locked limits; `signoff/scale_code.spice`: the stored scale codes;
-  `signoff/pending`: everything not met or not built yet.
-- `layout/abesin_core.tcl`: the Magic script that draws the core leaf with its branch
-  sources; `signoff/abesin_core.toml`: its DRC, LVS against the xschem netlist, extraction
-  and body-bias row.
-- `doc/`: design notes, the design review table, the layout's PNG.
+- `spice/abesin.spice` is the hand-written top that joins the leaves.
+- `xschem/` holds the schematics and symbols of every leaf: abesin_core, abesin_bias,
+  abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_outstage,
+  abesin_cmp, and abesin_load, which stands for the next stage.
+- `layout/abesin_core.tcl` draws the core leaf with its branch sources in Magic.
+- `rtl/abesin_search.sv` is the search logic, and `tb/` holds its self-checking bench and
+  reset test.
+- `benches/` holds the ngspice decks and the scripts of the command benches, and
+  `measure/abesin_measure.py` the measurements they use, tested in `tests/`.
+- `signoff/` holds the two sign-off configurations, the locked limits, the stored scale
+  codes and the pending list.
+- `doc/` holds the circuit description, the design notes, the offset budget, the design
+  review table (design_review.rst) and the layout's picture.
+- `runs/` holds the recorded runs: the sign-off table, the scale-code sweeps, the
+  30-sample mismatch run, the offset budgets and the crossings.
