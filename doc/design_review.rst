@@ -136,9 +136,9 @@ Review of the first whole macro and the changed architecture
      - An offset budget by device group (doc/offset-budget.md); long DC-only devices for
        the copies' DC and the input bias; three attempts on the input's scalers, diodes
        and folds (design notes 31 to 34)
-     - runs/budget_tt.txt: e_out R10_EOUT% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
+     - runs/budget_tt.txt: e_out 2.69% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
        (not met); trim.core_null_code and trim.eout_pct in every sample; the thd row,
-       -27.8 dBc worst (pending); runs/mismatch_tt.csv, 30 samples from R10_MM dBc
+       -27.8 dBc worst (pending); runs/mismatch_tt.csv, 30 samples at tt from -37.3 to -27.9 dBc, 8 of them above -30 dBc (e_out 2.36% at 1 sigma)
    * - R11
      - Nominal harmonics at -36 dBc leave no room for mismatch
      - serious
@@ -171,8 +171,10 @@ Lesser findings of this round:
 
 - L8 (the architecture's text on the half unit) is mended in the architecture.
 - L9 (the start-up bench hid the start-up) is shown by two more cases of the startup bench
-  and their rows. The 1 us ramp is met since the tail got its own slow line (255 mV
-  worst), and IB arriving 5 us late is missed at 639 mV (pending, design note 36).
+  and their rows. The 1 us ramp is met since the tail got its own slow line and the
+  wells' stand-ins took the drawn areas (235 mV worst at the three corners, 277 mV at
+  slow and cold with 1.98 V; design notes 36 and 41), and IB arriving 5 us late is
+  missed at 631 mV at ss_cold (pending, design note 36; signoff sim startup, 2026-12-24).
 - L10 (simulator output committed) is shown by .gitignore and the removed file.
 - L11 (the table's place) is this document.
 - L12 (the scale code picked by supply alone) is shown by signoff/scale_code.spice, which
@@ -181,4 +183,11 @@ Lesser findings of this round:
 
 The crossings of the specification's ranges (runs/crossings.txt, make crossings) found the
 output pair at 3.5 UT at fast and hot with high resistors. VS0's resistor went from 41 to
-36 kOhm (design note 40), and the rerun is recorded in the same file.
+36 kOhm (design note 40). The rerun (runs/crossings.txt, 2026-12-24) then found the
+wells 301 mV over VS0 during the 1 us ramp at slow and cold with 1.98 V; the wells'
+stand-ins had the planned areas, larger than the drawn ones, and took the drawn areas
+(277 mV, design note 41). That file is the run after this fix. Its only misses are the
+stretch THD at fast and hot (-33.7 and -34.9 dBc; a stretch target, which the ff_hot
+corner misses as well) and IB arriving late (381 to 637 mV, pending); the least margins are body bias over the input range at
+fast and hot with high resistors (292 mV of 300) and the output pair's headroom there
+(5.1 UT of 4).

@@ -9,20 +9,22 @@ T {The MOS models carry no well junctions, and the kit's pw2dn and ps2dn diodes 
 singular on a current-fed well (their series resistance is about 1 nOhm). Each junction is the drain junction
 of a kit nfet held off, with ad scaled by 0.36 to give the pw2dn capacitance at 1.3 V of reverse bias.
 ad, as, pd and ps are set on each instance because the symbol's formula would give a transistor's areas.
-nrd and nrs stay at the kit model's default of 0.14/W, because the symbol's 0.29/W doubles its drain and source resistance.} -420 -250 0 0 0.3 0.3 {}
+nrd and nrs stay at the kit model's default of 0.14/W, because the symbol's 0.29/W doubles its drain and source resistance.
+The areas and perimeters are those of the drawn core (layout/abesin_core.tcl). Magic's extraction of the core adds the wells'
+linear capacitance to VDNW once more (40, 40 and 9 fF), so with the extracted core the wells' coupling to VDNW is counted twice.} -420 -250 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 1 {name=p1 lab=VDNW}
 C {devices/iopin.sym} -400 30 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 60 0 1 {name=p3 lab=B1}
 C {devices/iopin.sym} -400 90 0 1 {name=p4 lab=B2}
 C {devices/iopin.sym} -400 120 0 1 {name=p5 lab=BR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=JW1 L=0.15 W=0.42 nf=1 mult=1 ad=150 as=0 pd=84 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=JW2 L=0.15 W=0.42 nf=1 mult=1 ad=150 as=0 pd=84 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=JWR L=0.15 W=0.42 nf=1 mult=1 ad=43 as=0 pd=44 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=JDN L=0.15 W=0.42 nf=1 mult=1 ad=576 as=0 pd=160 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
-T {p-well B1, 416 um2} 140 -8 0 0 0.25 0.25 {}
-T {p-well B2, 416 um2} 140 192 0 0 0.25 0.25 {}
-T {replica well BR, 120 um2} 140 392 0 0 0.25 0.25 {}
-T {deep n-well with its ring, 40 um x 40 um} 140 592 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=JW1 L=0.15 W=0.42 nf=1 mult=1 ad=108 as=0 pd=99.2 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=JW2 L=0.15 W=0.42 nf=1 mult=1 ad=108 as=0 pd=99.2 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=JWR L=0.15 W=0.42 nf=1 mult=1 ad=21.2 as=0 pd=31.2 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=JDN L=0.15 W=0.42 nf=1 mult=1 ad=448 as=0 pd=193.4 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X}
+T {p-well B1, two drawn islands of 14.28 um x 10.5 um, 300 um2, 99.2 um around} 140 -8 0 0 0.25 0.25 {}
+T {p-well B2, two drawn islands of 14.28 um x 10.5 um, 300 um2, 99.2 um around} 140 192 0 0 0.25 0.25 {}
+T {replica well BR, drawn 9.08 um x 6.5 um, 59 um2, 31.2 um around} 140 392 0 0 0.25 0.25 {}
+T {deep n-well with its n-well edge, drawn 81.4 um x 15.3 um, 1245 um2, 193.4 um around} 140 592 0 0 0.25 0.25 {}
 N 20 -30 20 -50 {}
 N -20 0 -60 0 {}
 N 20 0 60 0 {}

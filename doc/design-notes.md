@@ -254,3 +254,16 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     from 41 to 36 kOhm (L = 110 um), which moves the whole core down by about 45 mV.
     The dc bench gives 5.1 UT there, and the cascodes over D5 and D6 keep 112 mV at
     ss_cold (was 96).
+41. **A 1 us ramp at slow and cold with 1.98 V lifted the wells 301 mV over VS0** (make
+    crossings, ss_cold_hv; the limit is 300 mV). Cause: for the first 0.25 us nothing
+    holds the wells. The followers' sinks hang on IB, whose node takes about 0.2 us to
+    charge its mirrors' gates, so the wells ride the deep n-well's ramp of 2 V/us through
+    the junction capacitance, and the peak comes at VDD = 0.47 V. The junctions' stand-in,
+    abesin_wells, still had the planned areas (416 um2 a core well, 120 um2 for BR, 1600
+    um2 of deep n-well) where the drawn core has 300, 59 and 1245 um2, and the extracted
+    core adds the wells' linear capacitance to VDNW (40, 40 and 9 fF) on top of it.
+    Fix: the stand-ins take the drawn areas and perimeters; the extraction's capacitance
+    stays counted twice, on the safe side. The 1 us ramp now gives 277 mV at ss_cold_hv
+    (make crossings) and 235, 227 and 235 mV at tt, ss_cold and ff_hot (signoff sim
+    startup, 2026-12-24). A bench-side trial that kept the planned areas and took the
+    extraction's three well capacitances out instead gave 285 mV at ss_cold_hv.

@@ -20,7 +20,11 @@ own figures.
 
 ## The budget at tt
 
-From runs/budget_tt.txt (schematic of every leaf, the drawn core's schematic):
+From runs/budget_tt.txt (`make budget`, 2026-12-24: schematic of every leaf, the drawn core's
+schematic, with the tail line NT and the 36 kOhm VS0; the well stand-ins still had the planned
+areas then, which at one operating point only change reverse junction currents of picoamperes).
+The untrimmed offset moved by less than 1 nA in any group from the run before those changes, and
+e_out not at all; ss_cold gives 3.18% and ff_hot 2.29% of Ib in all:
 
 | group | 1 sigma of e_out (nA) | e_out (% of Ib) | core shift after the search (% in x) |
 |---|---|---|---|
@@ -47,8 +51,16 @@ tell it from the signal.
 
 The trim bench prints e_out of each sample directly: the output current at the code that
 nulls the core's own I1 - I2 (core_null_code, beside the searched code). In the 30
-fixed-seed samples of `make mismatch` at tt (runs/mismatch_tt.csv) e_out has a standard
-deviation of 2.28% of Ib, against 2.69% from the budget; with 30 samples the estimate
-itself scatters by about 13%. THD follows |e_out|: below 1% of e_out every sample lies
-between -38.0 and -33.1 dBc, above 3.5% between -31.4 and -28.5 dBc. Four of the 30
-samples are above -30 dBc, and the worst is -28.2 dBc (H2 -28.6 dBc).
+fixed-seed samples of `make mismatch` at tt (runs/mismatch_tt.csv, 2026-12-24, the same
+circuit) e_out has a standard deviation of 2.36% of Ib (2.32% over the 30 as a population)
+and a mean of +0.51%, against 2.69% from the budget; with 30 samples the estimate itself
+scatters by about 13%. THD follows |e_out|: the ten samples with |e_out| below 1% lie
+between -36.4 and -32.1 dBc, the five above 3.5% between -29.9 and -27.85 dBc. Over all 30
+THD runs from -37.3 to -27.85 dBc, median -33.4; 8 of the 30 are above -30 dBc, and the
+worst is sample 8 at -27.85 dBc (e_out +3.24%, H2 -28.1 dBc).
+
+The offset after the search lies between -1.32% and +1.32% of Ib in these 30 samples. Two
+are outside the project's offset_rounded row of +-1.3%, by 0.02% of Ib: sample 16 at
+-1.322% (the search ended one code from the best, 31 against 30) and sample 25 at +1.324%,
+which is its best code itself, so half a DAC step there is 1.32%. The row's own 8 samples
+at each corner meet it. The two are listed in signoff/pending (offset_rounded_30_samples).
