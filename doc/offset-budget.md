@@ -52,7 +52,7 @@ tell it from the signal.
 The trim bench prints e_out of each sample directly: the output current at the code that
 nulls the core's own I1 - I2 (core_null_code, beside the searched code). In the 30
 fixed-seed samples of `make mismatch` at tt (runs/mismatch_tt.csv, 2026-12-24, the same
-circuit) e_out has a standard deviation of 2.36% of Ib (2.32% over the 30 as a population)
+circuit, before the wells' stand-ins took the drawn areas) e_out has a standard deviation of 2.36% of Ib (2.32% over the 30 as a population)
 and a mean of +0.51%, against 2.69% from the budget; with 30 samples the estimate itself
 scatters by about 13%. THD follows |e_out|: the ten samples with |e_out| below 1% lie
 between -36.4 and -32.1 dBc, the five above 3.5% between -29.9 and -27.85 dBc. Over all 30
