@@ -4,7 +4,7 @@ Design review
 Abesin's architecture was reviewed before any design work, and the first whole macro was reviewed
 again with a changed architecture. Each finding below gives the failing case, its severity, what
 was done, and the test or run that shows the result. Figures are from the sign-off run
-recorded in runs/signoff_table.md (signoff run signoff/abesin.toml, 2026-12-24, commit d93da26), with the drawn core extracted and
+recorded in runs/signoff_table.md (signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-24, commit 21c63b8), with the drawn core extracted and
 every other leaf from its schematic, unless the row names another run. "Met" means
 the figure holds at every corner that the run covers.
 
@@ -56,12 +56,12 @@ Findings of the first review
      - The vertical NPN into the deep n-well is missing from the MOS models
      - serious
      - The dc and startup benches add an npn_05v5 estimate scaled by n+ area to I(VDNW)
-     - dc.dnw_leak_pct 0.083% of Ib worst, ff_hot (met)
+     - dc.dnw_leak_pct 0.073% of Ib worst, ff_hot (met)
    * - R7
      - The output pole R_L C_out cuts the bandwidth chain below 2 MHz
      - serious
      - At most 40 fF a side inside the macro; every pole budgeted at ss_cold
-     - ac.bw_mhz 4.9 MHz worst (met)
+     - ac.bw_mhz 4.8 MHz worst (met)
    * - R8
      - A 20 nA reference cannot charge the DAC's gate line in time
      - serious
@@ -144,7 +144,7 @@ Review of the first whole macro and the changed architecture
      - serious
      - Cascoded diodes and branches (static H2 -51 dBc at 20 kHz), delay-matched copies
        (H3 and H5 below -44 dBc at tt)
-     - sine.h2_dbc to h7_dbc one by one: H2 -38.3, H3 -44.1, H4 -49.9, H5 -50.9, H6 -55.5, H7 -56.2 dBc at tt; core bench, the extracted core alone
+     - sine.h2_dbc to h7_dbc one by one: H2 -38.3, H3 -44.1, H4 -49.9, H5 -51.0, H6 -55.5, H7 -56.3 dBc at tt; core bench, the extracted core alone
        on ideal currents: static THD -54.5 dBc. Every harmonic at -42 dBc and H2 at
        -48 dBc: not met (H2 -38.3 dBc at tt)
    * - R12

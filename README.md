@@ -31,7 +31,8 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
 
 Ib = 2 uA and a 200 kHz triangle of +-Ib/2 (Abesin specification, section 5), with the
 drawn core extracted (capacitance) and every other leaf from its xschem schematic. The
-figures come from `signoff run signoff/abesin.toml` of 2026-12-24 (commit d93da26), worst
+figures come from `signoff run signoff/abesin.toml` of 2026-12-24 in `.ci/run` on a clean
+clone (commit 21c63b8), worst
 over tt, ss_cold and ff_hot. Rows with samples are fixed-seed mismatch runs. That run's
 whole table is in runs/signoff_table.md, and its last line is `SIGNOFF OPEN`.
 
@@ -46,10 +47,10 @@ whole table is in runs/signoff_table.md, and its last line is `SIGNOFF OPEN`.
 | Spot noise at 100 kHz, stretch | <= 2.5 pA/rtHz | 4.7 pA/rtHz | ss_cold | -2.2 pA/rtHz | stretch missed |
 | Input offset after the search, 8 samples a corner | +-2% of Ib | 1.01% | ff_hot sample 4 | 0.99% | yes |
 | Search clocks, distance from the exhaustive best | <= 12, <= 1 code | 7, 0 | every sample | 5 clocks, 1 code | yes |
-| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 4.9 MHz | ff_hot | 2.9 MHz | yes |
+| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 4.8 MHz | ff_hot | 2.8 MHz | yes |
 | Supply current, comparator idle | <= 40 uA | 35.8 uA | tt | 4.2 uA | yes |
 | Body-source forward bias over the input range | <= 300 mV | 252 mV | ff_hot | 48 mV | yes |
-| Deep n-well stray current | <= 1% of Ib | 0.08% | ff_hot | 0.92% | yes |
+| Deep n-well stray current | <= 1% of Ib | 0.07% | ff_hot | 0.93% | yes |
 | Output-pair headroom | >= 4 UT | 7.8 UT | ff_hot | 3.8 UT | yes |
 | Comparator offset, mean +- 3 sigma of 12 samples | +-0.5% of Ib | -0.30% | ff_hot | 0.20% | yes |
 | Least phase margin of the local loops | >= 45 deg | 62.5 deg | ff_hot | 17.5 deg | yes |
@@ -65,10 +66,10 @@ The project's own rows, from the design review, in the same run:
 | Offset after the search, half a code and the comparator's share | +-1.3% of Ib | 1.01% | ff_hot sample 4 | 0.29% | yes |
 | A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -3.67% | tt | 1.07% | yes |
 | Search after Iin held at -1.5 uA | <= 1 code | 0 | tt | 1 code | yes |
-| Settling after a 1 us supply ramp | <= 20 us | 10.1 us | ss_cold | 9.9 us | yes |
-| Body bias during a 1 us ramp | <= 300 mV | 255 mV | ff_hot | 45 mV | yes |
+| Settling after a 1 us supply ramp | <= 20 us | 10.05 us | ss_cold | 9.95 us | yes |
+| Body bias during a 1 us ramp | <= 300 mV | 235 mV | ff_hot | 65 mV | yes |
 | Settling with IB 5 us after the supply | <= 20 us | 10.9 us | ss_cold | 9.1 us | yes |
-| Body bias with IB 5 us after the supply | <= 300 mV | 639 mV | ss_cold | -339 mV | no (pending) |
+| Body bias with IB 5 us after the supply | <= 300 mV | 631 mV | ss_cold | -331 mV | no (pending) |
 | Core lag behind the copies at 200 kHz | +-10 ns | -6.5 ns | ss_cold | 3.5 ns | yes |
 | Drawn core alone: body bias on its own branch sources | <= 300 mV | 212 mV | ss_cold | 88 mV | yes |
 | Drawn core: DRC, LVS against the xschem netlist | 0 errors, match | 0, match | | | yes |
