@@ -58,16 +58,22 @@ def leaf_files(root):
     return files
 
 
-def with_gate_sources(text):
-    """Each MOS in a subcircuit gets V__NAME in series with its gate. Returns text and devices."""
-    out, devices, cell = [], [], None
-    text = re.sub(r"\n\+", " ", text)
+def lines_in_cells(text):
+    """Each line of a netlist with the subcircuit it sits in, or None outside one."""
+    cell = None
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1].lower()
         elif words and words[0].lower() == ".ends":
             cell = None
+        yield cell, line
+
+
+def with_gate_sources(text):
+    """Each MOS in a subcircuit gets V__NAME in series with its gate. Returns text and devices."""
+    out, devices = [], []
+    for cell, line in lines_in_cells(re.sub(r"\n\+", " ", text)):
         words = line.split(" $")[0].split()
         if cell and words and words[0][0] in "xX" and len(words) > 5 and words[5] in AVT:
             name, gate = words[0], words[2]
@@ -91,14 +97,9 @@ def instances(root_cells, devices):
         by_cell.setdefault(cell, []).append((name, model, w, l))
     children = {}
     for text in root_cells:
-        cell = None
-        for line in text.splitlines():
+        for cell, line in lines_in_cells(text):
             words = line.split()
-            if words and words[0].lower() == ".subckt":
-                cell = words[1].lower()
-            elif words and words[0].lower() == ".ends":
-                cell = None
-            elif cell and words and words[0][0] in "xX" and words[-1].lower().startswith("abesin"):
+            if cell and words and words[0][0] in "xX" and words[-1].lower().startswith("abesin"):
                 target = [w for w in words[1:] if "=" not in w][-1].lower()
                 children.setdefault(cell, []).append((words[0].lower(), target))
     paths = []

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import abesin_measure as am  # noqa: E402
-from benches import core_devices  # noqa: E402
+from benches import command, core_devices  # noqa: E402
 
 
 def fail(message):
@@ -55,19 +54,10 @@ def margins(path, columns):
 
 def main():
     try:
-        header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        fail(f"{missing} is not set: run this as a signoff command bench")
-    path = os.path.join(folder, "loop.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist))
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "loop.log"), "w") as handle:
-        handle.write(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR)\b|no such|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed (exit {done.returncode}): {bad[:2]}; see {path}")
+        header, netlist, folder = command.environment()
+        log = command.ngspice(deck(header, netlist), "loop", folder)
+    except command.BenchError as error:
+        fail(str(error))
     below = re.search(r"^loops_below_unity\s*=\s*(\S+)", log, re.M)
     if not below:
         fail("the deck printed no loops_below_unity")

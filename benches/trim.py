@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import core_devices  # noqa: E402
+from benches import command, core_devices  # noqa: E402
 
 IB = 2e-6
 
@@ -170,17 +169,10 @@ def core_pair(netlist):
 
 
 def run(deck, name, folder):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {path}")
-    return log
+    try:
+        return command.ngspice(deck, name, folder)
+    except command.BenchError as error:
+        fail(str(error))
 
 
 def env_float(name, default):
@@ -193,9 +185,9 @@ def env_float(name, default):
 
 def main():
     try:
-        header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        fail(f"{missing} is not set: run this as a signoff command bench")
+        header, netlist, folder = command.environment()
+    except command.BenchError as error:
+        fail(str(error))
     root = os.getcwd()
     vdd = env_float("SIGNOFF_VDD", "none")
     # bench cases, comparator-side current and input overdrive

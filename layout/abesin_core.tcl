@@ -52,25 +52,16 @@ proc hline {layer y x1 x2 width} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
-proc mcon {x y} {
-    box_um [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw
+# a contact or via of the kit, half its cut's size either side of (x, y)
+proc cut {kind half x y} {
+    box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
 }
 
-proc via1 {x y} {
-    box_um [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box_um [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box_um [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via3_draw
-}
+proc mcon {x y} { cut mcon 0.085 $x $y }
+proc via1 {x y} { cut via1 0.13 $x $y }
+proc via2 {x y} { cut via2 0.14 $x $y }
+proc via3 {x y} { cut via3 0.16 $x $y }
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
