@@ -197,7 +197,8 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     the budget). After the tail's own line (note 36) and RV of 36 kOhm (note 40), the
     rerun (runs/mismatch_tt.csv, 2026-12-24) gives -37.3 to -27.85 dBc, eight above
     -30 dBc, with e_out of 2.36%. Its limit needs e_out near 1% at 1 sigma, about half
-    of what fast class-A mirrors give at 1.75 uA of DC in this supply budget: the folds alone (A_VT of the lvt PMOS) are about 30 nA.
+    of what fast class-A mirrors give at 1.75 uA of DC in this supply budget: the folds
+    alone (A_VT of the lvt PMOS) are about 30 nA.
 35. **The PMOS cascodes over D5 and D6 had 8 mV at ss_cold.** With VS0 from two lvt
     diodes at 0.49 V, D5 sat near 1.3 V at 1.62 V and -20 C, and the unit and its
     cascode shared 0.27 V (dc bench, 9 mV for the cascode at the code in use over the
