@@ -5,7 +5,9 @@ Abesin's architecture was reviewed before any design work, and the first whole m
 again with a changed architecture. Each finding below gives the failing case, its severity, what
 was done, and the test or run that shows the result. Figures are from the sign-off run
 recorded in runs/signoff_table.md (signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-24, commit 21c63b8), with the drawn core extracted and
-every other leaf from its schematic, unless the row names another run. "Met" means
+every other leaf from its schematic, unless the row names another run. The runs in runs/
+made by signoff sim (make mismatch, make crossings, make scale-sweep) take the extracted core
+as well; make budget and the design notes' figures marked so take the schematic. "Met" means
 the figure holds at every corner that the run covers.
 
 Findings of the first review
@@ -72,7 +74,7 @@ Findings of the first review
      - serious
      - Offsets from slow ramps at fixed codes; the only clocked runs are the search, the
        triangle and the comparator's ramp
-     - the CI log's time of make check, 989 s for the spec check of the sign-off run (met)
+     - the CI log of that run: 910 s for the spec check, 956 s for the whole of .ci/run (met)
 
 Lesser findings of the first review:
 
@@ -136,16 +138,18 @@ Review of the first whole macro and the changed architecture
      - An offset budget by device group (doc/offset-budget.md); long DC-only devices for
        the copies' DC and the input bias; three attempts on the input's scalers, diodes
        and folds (design notes 31 to 34)
-     - runs/budget_tt.txt: e_out 2.69% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
+     - runs/budget_tt.txt (schematic): e_out 2.69% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
        (not met); trim.core_null_code and trim.eout_pct in every sample; the thd row,
        -27.8 dBc worst (pending); runs/mismatch_tt.csv, 30 samples at tt from -37.3 to -27.9 dBc, 8 of them above -30 dBc (e_out 2.36% at 1 sigma)
    * - R11
      - Nominal harmonics at -36 dBc leave no room for mismatch
      - serious
-     - Cascoded diodes and branches (static H2 -51 dBc at 20 kHz), delay-matched copies
+     - Cascoded diodes and branches (static H2 -46 to -51 dBc, design note 32,
+       schematic), delay-matched copies
        (H3 and H5 below -44 dBc at tt)
      - sine.h2_dbc to h7_dbc one by one: H2 -38.3, H3 -44.1, H4 -49.9, H5 -51.0, H6 -55.5, H7 -56.3 dBc at tt; core bench, the extracted core alone
-       on ideal currents: static THD -54.5 dBc. Every harmonic at -42 dBc and H2 at
+       on ideal currents (signoff sim signoff/abesin.toml core --corner tt, 2026-12-24):
+       static THD -54.5 dBc, H2 -81.3 dBc at 200 kHz. Every harmonic at -42 dBc and H2 at
        -48 dBc: not met (H2 -38.3 dBc at tt)
    * - R12
      - The input node's pole moves with the input current

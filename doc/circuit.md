@@ -23,7 +23,7 @@ are subtracted at the output nodes N1 and N2, which leaves Ib y.
 
 - The core devices are 16/1 um. At L = 0.5 um drain-induced barrier lowering took the
   loop's exponent to 1.9; at W = 40 um the well and gate capacitance slowed the core
-  path to 3.6 MHz. At 16/1 they stay in weak to moderate inversion up to the 3.5 uA
+  path to 3.6 MHz (design notes 6 and 7, schematic). At 16/1 they stay in weak to moderate inversion up to the 3.5 uA
   that M1 and M2 carry at x = +-0.47. In the layout each is two 8/1 halves, one in each
   half of its well, on the pattern B1 B2 B2 B1.
 - A replica MR (4/1) at Ib/4 has its own well held 0.15 V above VS0 by a 300 kOhm
@@ -71,12 +71,15 @@ alone. Each drives three scaled branches of k = (32 + SCALE)/40, 0.80 to 1.175 i
 So I5 = DC + k Iin, I6 = DC - k Iin, and the copies get the same +-k Iin; the k Ib_in
 parts cancel at every code because both diodes drive identical branches. Every branch
 and both diodes sit under cascodes on one line, so that each sees the same VDS at every
-current: at L = 2 um a 0.6 V difference of VDS moved a branch by 7%. The folds are
+current: at L = 2 um a 0.6 V difference of VDS moved a branch by 7% (design note 5,
+schematic). The folds are
 high-swing cascoded diodes of lvt 2/4, for the same reason.
 
 The copies pass through 100 kOhm and a 165 fF MIM before N1 and N2. The core lags the
-copies by its bulk loops and its drain nodes; without this delay the lag alone gave
-H3 of -36 dBc at tt. The ac bench prints what is left (core_copy_delay_ns).
+copies by its bulk loops and its drain nodes; without this delay the first whole
+macro's sign-off run gave H3 of -35.9 dBc at tt on the schematic, which the second
+review put down to that lag (Abesin design review, "Review of the first whole macro and
+the changed plan", R13). The ac bench prints what is left (core_copy_delay_ns).
 
 The 6-bit DAC steers code x 20 nA between D5 and D6 only, never the copies, so one code
 moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array of units

@@ -21,8 +21,8 @@ own figures.
 ## The budget at tt
 
 From runs/budget_tt.txt (`make budget`, 2026-12-24: schematic of every leaf, the drawn core's
-schematic, with the tail line NT and the 36 kOhm VS0; the well stand-ins still had the planned
-areas then, which at one operating point only change reverse junction currents of picoamperes).
+schematic, with the tail line NT and the 36 kOhm VS0; `benches/budget.py --corner tt` run again
+after the wells' stand-ins took the drawn areas gave the same figures, 2026-12-24).
 The untrimmed offset moved by less than 1 nA in any group from the run before those changes, and
 e_out not at all; ss_cold gives 3.18% and ff_hot 2.29% of Ib in all:
 
