@@ -2,7 +2,6 @@
 import cmath
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,9 +17,7 @@ def fail(message):
 
 
 def deck(header, netlist):
-    text = open(os.path.join(ROOT, "benches", "ac.sp")).read()
-    text = re.sub(r"^\.include (spice|benches|signoff)/", rf".include {ROOT}/\1/", text, flags=re.M)
-
+    text = command.deck("ac", header, netlist)
     # An extracted core names and splits the output pair otherwise, so its devices are
     # found in the netlist by their nets.
     try:
@@ -30,10 +27,7 @@ def deck(header, netlist):
                 text = text.replace(f"{side}_{what.upper()}", " + ".join(core_devices.probe(n, what) for n in names))
     except core_devices.NotFound as error:
         fail(str(error))
-
-    text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + core_devices.scale_force_line(), text, flags=re.M)
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    return text
 
 
 def at(freq, values, f0):

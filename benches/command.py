@@ -2,6 +2,8 @@ import os
 import re
 import subprocess
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 # lines of an ngspice log that fail a run
 BAD_LINE = r"^\s*(Error|ERROR)\b|no such|simulation\(s\) aborted|Timestep too small|Unable to open"
 
@@ -31,3 +33,25 @@ def ngspice(deck, name, folder):
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {path}")
     return log
+
+
+def scale_force_line():
+    """A command bench's deck includes signoff/scale_code.spice after the header, so its
+    .param scale_force would win over a --at scale_force. This line, placed after that
+    include, gives the value back."""
+    value = os.environ.get("SIGNOFF_SCALE_FORCE")
+    if value is None:
+        return ""
+    float(value)
+    return f".param scale_force = {value}\n"
+
+
+def deck(name, header, netlist):
+    """benches/NAME.sp on signoff's header and netlist: includes made absolute, the load's
+    own include dropped (the netlist brings every cell), a --at scale_force kept."""
+    text = open(os.path.join(ROOT, "benches", name + ".sp")).read()
+    text = re.sub(r"^\.include build/xschem/abesin_load\.spice\n", "", text, flags=re.M)
+    text = re.sub(r"^\.include (spice|benches|signoff)/", rf".include {ROOT}/\1/", text, flags=re.M)
+    text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + scale_force_line(), text, flags=re.M)
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"

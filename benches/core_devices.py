@@ -1,4 +1,3 @@
-import os
 import re
 
 
@@ -31,13 +30,3 @@ def probe(name, what, model="sky130_fd_pr__nfet_01v8"):
     """ngspice's name of an operating-point quantity of a core device inside XDUT."""
     return f"@m.xdut.xcore.{name}.m{model}[{what}]"
 
-
-def scale_force_line():
-    """A command bench's deck includes signoff/scale_code.spice after the header, so its
-    .param scale_force would win over a --at scale_force. This line, placed after that
-    include, gives the value back."""
-    value = os.environ.get("SIGNOFF_SCALE_FORCE")
-    if value is None:
-        return ""
-    float(value)
-    return f".param scale_force = {value}\n"

@@ -22,10 +22,7 @@ def gmbs_sum(netlist, drain):
 
 
 def deck(header, netlist):
-    text = open(os.path.join(ROOT, "benches", "loop.sp")).read()
-    # The load comes with the cells in the netlist, so the deck's own include of it is dropped.
-    text = re.sub(r"^\.include build/xschem/abesin_load\.spice\n", "", text, flags=re.M)
-    text = re.sub(r"^\.include (spice|benches|signoff)/", rf".include {ROOT}/\1/", text, flags=re.M)
+    text = command.deck("loop", header, netlist)
 
     # An extracted core renames M5 and M6 and splits each in halves, so each bulk loop's k
     # is the sum over the halves found by their nets.
@@ -35,10 +32,7 @@ def deck(header, netlist):
         text, count = re.subn(rf"^(\s*let {name} = ).*$", rf"\g<1>{value}", text, flags=re.M)
         if count != 1:
             fail(f"benches/loop.sp has {count} lines setting {name}")
-
-    text = re.sub(r"^(\.include \S*/signoff/scale_code\.spice\n)", lambda m: m.group(1) + core_devices.scale_force_line(), text, flags=re.M)
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    return text
 
 
 def margins(path, columns):

@@ -3,7 +3,10 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import abesin_measure as am  # noqa: E402
 from benches import command, core_devices  # noqa: E402
 
 IB = 2e-6
@@ -21,7 +24,7 @@ def body(root, ioff=0.0):
 .include {root}/spice/abesin.spice
 .include {root}/benches/abesin_bench.spice
 .include {root}/signoff/scale_code.spice
-{core_devices.scale_force_line()}VDD vdd 0 {{vdd}}
+{command.scale_force_line()}VDD vdd 0 {{vdd}}
 VDNW vdnw 0 {{vdd}}
 VDDL vddl 0 {{vdd}}
 VDDD vddd 0 {{vdd}}
@@ -228,14 +231,12 @@ def main():
     if len(ups) > 1:
         fail(f"I(OUTP) - I(OUTN) at Iin = 0 changes sign {len(ups)} times over the codes")
     candidates = [ups[0] - 1, ups[0]] if ups else [0 if diff[0] > 0 else 63]
-    # core null code and e_out
-    core_ups = [c for c in range(1, 64) if (core_diff[c - 1] < 0) != (core_diff[c] < 0)]
-    if len(core_ups) != 1:
-        fail(f"the core's I1 - I2 at Iin = 0 changes sign {len(core_ups)} times over the codes")
-    c1 = core_ups[0]
-    frac = core_diff[c1 - 1] / (core_diff[c1 - 1] - core_diff[c1])
-    core_null = c1 - 1 + frac
-    eout = (diff[c1 - 1] + frac * (diff[c1] - diff[c1 - 1])) / 2
+    # core null code, and e_out the output there
+    try:
+        core_null = am.zero_crossing(np.arange(64.0), np.array(core_diff))
+    except am.MeasureError as error:
+        fail(f"the core's I1 - I2 at Iin = 0 over the codes: {error}")
+    eout = float(np.interp(core_null, np.arange(64.0), diff)) / 2
 
     # SLOW IIN RAMPS AT FIXED CODES
     # The offset is the Iin at the zero of I(OUTP) - I(OUTN), never where the comparator flips,
