@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep mismatch budget crossings logic clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep mismatch budget crossings logic plots clean
 
 all: rtl netlist layout
 
@@ -109,6 +109,21 @@ crossings: rtl netlist layout
 budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
+
+# datasheet plots at typical
+# The transfer curve is drawn last and stops the target with a message until the model has
+# written runs/model_transfer_tt.txt, because no stand-in curve may reach doc/.
+PLOT_SINE  := $(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 --out build/plots/sine
+PLOT_NOISE := $(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise
+plots: rtl netlist layout layout-png
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PLOT_SINE)
+	$(PYTHON) doc/abesin_plots.py spectrum build/plots/sine --run '$(PLOT_SINE)' --out doc/abesin_spectrum_tt.png
+	$(PLOT_NOISE)
+	$(PYTHON) doc/abesin_plots.py noise build/plots/noise --run '$(PLOT_NOISE)' --out doc/abesin_noise_tt.png
+	$(PYTHON) doc/abesin_plots.py thd-scale runs/scale_sweep_tt.txt runs/scale_sweep_ss_cold.txt runs/scale_sweep_ff_hot.txt \
+	  --codes signoff/scale_code.spice --out doc/abesin_thd_scale.png
+	$(PYTHON) doc/abesin_plots.py transfer runs/model_transfer_tt.txt --out doc/abesin_transfer_tt.png
 
 clean:
 	rm -rf build
