@@ -14,7 +14,6 @@ module abesin_model (
     output logic       cmp
 );
 
-    localparam real STEP_NS = 0.5;  // integration step
     localparam int  POINTS = 64;    // most points of a table
 
     // tables over the input's operating points
@@ -61,6 +60,9 @@ module abesin_model (
     real copy_dc_n1 = 1e-6;
     real copy_dc_n2 = 1e-6;
 
+    // integration step; the lags and the input node stay stable at any step
+    real step_ns = 0.5;
+
     // output stage, loads and comparator
     real out_lag = 20e-9;
     real load_r = 500e3;
@@ -92,7 +94,6 @@ module abesin_model (
             dac_bit[D5][b] = 10e-9 * (1 << b);
             dac_bit[D6][b] = -10e-9 * (1 << b);
         end
-        dt = STEP_NS * 1e-9;
         reset_state();
     end
 
@@ -156,6 +157,7 @@ module abesin_model (
     // one step; settle puts every lag at its target
     task automatic step(input logic settle);
         real g, k, i5, i6, i1_target, target;
+        dt = step_ns * 1e-9;
 
         // input node: (C + Cs) dV/dt = Iin - V/Rs - Istatic(V), semi-implicit
         g = slope(v_in, IN_VOLTAGE, IN_CURRENT) + 1.0 / source_r;
@@ -190,7 +192,7 @@ module abesin_model (
         v_outn = vdd - load_r * outn;
     endtask
 
-    always #(STEP_NS) step(1'b0);
+    always #(step_ns) step(1'b0);
 
     // ---- COMPARATOR ----
 
@@ -246,6 +248,7 @@ module abesin_model (
             else if (name == "out_lag") out_lag = number(fd, path, name);
             else if (name == "load_r") load_r = number(fd, path, name);
             else if (name == "cmp_offset") cmp_offset = number(fd, path, name);
+            else if (name == "step_ns") step_ns = number(fd, path, name);
             else $fatal(1, "abesin_model: %s: unknown parameter %s", path, name);
         end
         $fclose(fd);

@@ -13,7 +13,7 @@ module abesin_model_tb;
     // run settings
     string params = "", out = "";
     int    periods = 4, scale_code = -1, trim_code = -1;
-    real   freq = 200e3, amplitude = 1e-6, sample_ns = 5.0, record_us = 18.0;
+    real   freq = 200e3, amplitude = 1e-6, sample_ns = 5.0, record_us = 18.0, step_ns;
 
     abesin_model dut (.vdd(vdd), .ib(ib), .iin(iin), .outp(outp), .outn(outn), .scale(scale),
                       .trim(trim), .clk(clk), .cmp_en(cmp_en), .cmp(cmp));
@@ -67,6 +67,7 @@ module abesin_model_tb;
         void'($value$plusargs("scale=%d", scale_code));
         void'($value$plusargs("trim=%d", trim_code));
         if (params != "") dut.load(params);
+        if ($value$plusargs("step_ns=%f", step_ns)) dut.step_ns = step_ns;
         scale = scale_code >= 0 ? scale_code[3:0] : dut.scale_stored[3:0];
 
         #(12500.0);
