@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep mismatch budget crossings logic clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep mismatch budget crossings logic flow clean
 
 all: rtl netlist layout
 
@@ -109,6 +109,10 @@ crossings: rtl netlist layout
 budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
+
+# search logic through the stock OpenROAD flow
+flow:
+	bash flow/flow.sh
 
 clean:
 	rm -rf build
