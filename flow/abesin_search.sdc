@@ -8,8 +8,8 @@ set_timing_derate -late 1.05
 
 # PORTS
 # The comparator latches cmp on the rising edge of CLK and the macro's controller moves
-# start and rst_n with it, within 200 ns. TRIM and cmp_en, launched on the falling edge,
-# must be stable 400 ns before the next rising edge so the DAC settles for the decision.
+# start and rst_n with it, within 200 ns. Every output moves on the falling edge and must be
+# stable 400 ns before the next rising edge, so that the trim DAC settles for the decision.
 set inputs [get_ports {rst_n start cmp}]
 set outputs [all_outputs]
 

@@ -53,6 +53,7 @@ puts "hold_slack = [worst_slack -min]"
 puts "cells = $cells"
 EOF
 
+number='-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?'
 declare -A setup hold
 for corner in slow fast; do
     case $corner in
@@ -64,7 +65,6 @@ for corner in slow fast; do
         || fail "OpenSTA failed at the $corner corner, see $out/sta_$corner.log"
     ! grep -q '^\[ERROR' "$out/sta_$corner.log" || fail "OpenSTA reported an error at the $corner corner, see $out/sta_$corner.log"
 
-    number='-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?'
     setup[$corner]=$(sed -En "s/^setup_slack = ($number)$/\1/p" "$out/sta_$corner.log")
     hold[$corner]=$(sed -En "s/^hold_slack = ($number)$/\1/p" "$out/sta_$corner.log")
     cells=$(sed -En 's/^cells = ([0-9]+)$/\1/p' "$out/sta_$corner.log")
