@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup scale-sweep mismatch budget crossings logic plots clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model scale-sweep mismatch budget crossings model-records logic flow plots clean
 
 all: rtl netlist layout
 
@@ -60,7 +60,7 @@ check: test netlist layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one bench at typical
-sine trim cmp dc ac noise loop startup: rtl netlist layout
+sine trim cmp dc ac noise loop startup model: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # recorded scale-code sweeps
@@ -110,6 +110,30 @@ budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
 
+# records on the model, too long for CI, failures kept
+# The model bench runs at each corner for its parameters, then the records run on the model.
+# The procedure's check on transistors reads the recorded scale-code sweep of tt, in which
+# every code ran its own search.
+RECORD_CORNERS ?= tt ss_cold ff_hot
+model-records: rtl netlist layout
+	mkdir -p runs build/records
+	for corner in $(RECORD_CORNERS); do \
+	  { echo "# make model-records: signoff sim $(CONFIG) model --corner $$corner, $$(date -u +%F)"; \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/records/$$corner | grep '^model'; \
+	  } > runs/model_bench_$$corner.txt; cat runs/model_bench_$$corner.txt; \
+	  params=build/records/$$corner/spec/model/$$corner/model_params.txt; \
+	  $(PYTHON) benches/model_records.py procedure --params $$params --corner $$corner \
+	    --folder build/records/$$corner/work --out runs/model_trim_procedure_$$corner.txt || exit 1; \
+	  if [ $$corner = tt ]; then \
+	    $(PYTHON) benches/model_records.py transfer --params $$params --corner tt \
+	      --folder build/records/tt/work --out runs/model_transfer_tt.txt || exit 1; \
+	    $(PYTHON) benches/model_records.py spectrum --params $$params --corner tt \
+	      --folder build/records/tt/work --out runs/model_spectrum_tt.txt || exit 1; \
+	  fi; \
+	done
+	$(PYTHON) benches/model_records.py transistors --sweep runs/scale_sweep_tt.txt --corner tt \
+	  --out runs/trim_procedure_transistors_tt.txt
+
 # datasheet plots at typical
 # The transfer curve is drawn last and stops the target with a message until the model has
 # written runs/model_transfer_tt.txt, because no stand-in curve may reach doc/.
@@ -124,6 +148,10 @@ plots: rtl netlist layout layout-png
 	$(PYTHON) doc/abesin_plots.py thd-scale runs/scale_sweep_tt.txt runs/scale_sweep_ss_cold.txt runs/scale_sweep_ff_hot.txt \
 	  --codes signoff/scale_code.spice --out doc/abesin_thd_scale.png
 	$(PYTHON) doc/abesin_plots.py transfer runs/model_transfer_tt.txt --out doc/abesin_transfer_tt.png
+
+# search logic through the stock OpenROAD flow
+flow:
+	bash flow/flow.sh
 
 clean:
 	rm -rf build

@@ -136,14 +136,57 @@ def spectrum(folder, params, corner, command, periods=64):
     return lines
 
 
+# ---- THE PROCEDURE ON TRANSISTORS ----
+
+def transistors(sweep, corner):
+    """The H3 rule applied to a recorded transistor sweep of the sine bench."""
+    rows = {}
+    for line in open(sweep):
+        if not line.startswith("sine "):
+            continue
+        fields = dict(re.findall(r"(\w+)=(-?[\d.e+-]+)", line))
+        try:
+            code = int(float(fields["scale_force"]))
+            rows[code] = {key: float(fields[key]) for key in ("trim_code", "thd_dbc", "h2_dbc", "h3_dbc", "peak_ratio")}
+        except (KeyError, ValueError):
+            fail(f"{sweep}: unparsed line {line.strip()[:80]!r}")
+    if sorted(rows) != list(range(16)):
+        fail(f"{sweep} holds scale codes {sorted(rows)}, need 0 to 15")
+    trims = sorted({int(r["trim_code"]) for r in rows.values()})
+    stored = int(re.search(rf"^\.param scale_{corner} = (\d+)$", open(os.path.join(ROOT, "signoff", "scale_code.spice")).read(), re.M).group(1))
+    chosen = min(rows, key=lambda c: rows[c]["h3_dbc"])
+    lines = [f"# Production trim procedure at {corner}, on transistors (extracted core, the other leaves from their",
+             f"# schematics): the H3 rule applied to {os.path.relpath(sweep, ROOT)}, written by make model-records,",
+             f"# {datetime.date.today().isoformat()}. Each code of that sweep ran its own search; the search codes were",
+             f"# {', '.join(map(str, trims))}, so holding the first search's code gives the same runs.",
+             "scale  trim  thd_dbc  h2_dbc   h3_dbc   peak_ratio"]
+    for code in range(16):
+        r = rows[code]
+        lines.append(f"{code:5d}  {int(r['trim_code']):4d}  {r['thd_dbc']:7.2f}  {r['h2_dbc']:7.2f}  {r['h3_dbc']:7.2f}  {r['peak_ratio']:.4f}")
+    lines += [f"search_code = {int(rows[stored]['trim_code'])}", f"chosen_code = {chosen}", f"stored_code = {stored}",
+              f"thd_chosen_dbc = {rows[chosen]['thd_dbc']:.2f}", f"thd_stored_dbc = {rows[stored]['thd_dbc']:.2f}"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="records on the model too long for CI")
-    parser.add_argument("record", choices=["procedure", "transfer", "spectrum"])
-    parser.add_argument("--params", required=True, help="model_params.txt of a model bench run")
+    parser.add_argument("record", choices=["procedure", "transfer", "spectrum", "transistors"])
+    parser.add_argument("--params", help="model_params.txt of a model bench run")
+    parser.add_argument("--sweep", help="a recorded scale-code sweep, for transistors")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--folder", required=True, help="work folder")
+    parser.add_argument("--folder", help="work folder")
     parser.add_argument("--out", required=True, help="record file")
     args = parser.parse_args()
+    if args.record == "transistors":
+        if not args.sweep or not os.path.isfile(args.sweep):
+            fail(f"the sweep {args.sweep} is missing")
+        lines = transistors(os.path.abspath(args.sweep), args.corner)
+        with open(args.out, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return
+    if not args.params or not args.folder:
+        fail("--params and --folder are needed")
     if not os.path.isfile(args.params):
         fail(f"{args.params} is missing: run the model bench at {args.corner} first")
     os.makedirs(args.folder, exist_ok=True)
