@@ -54,7 +54,6 @@ def harmonics(path, periods, start=18e-6, f0=200e3, top=15):
     spectrum = np.abs(np.fft.rfft(np.interp(grid, t, y)))
     fundamental = spectrum[periods]
     figures["harmonics"] = {h: 20 * math.log10(max(spectrum[h * periods] / fundamental, 1e-10)) for h in range(2, top + 1)}
-    figures["floor"] = 20 * math.log10(max(np.median(np.delete(spectrum[1:128 * periods], [h * periods - 1 for h in range(1, 128)])) / fundamental, 1e-10))
     return figures
 
 
@@ -130,8 +129,8 @@ def spectrum(folder, params, corner, command, periods=64):
     lines = header(f"Output spectrum over {periods} periods", corner, params, command)
     lines += [f"# 200 kHz triangle at +-Ib/2 after the offset search (trim code {search_code(log)}),",
               f"# stored scale code, {periods} whole periods from 18 us, 256 points a period, rectangular window",
-              f"thd_dbc = {figures['thd_dbc']:.2f}", f"peak_ratio = {figures['peak_ratio']:.4f}",
-              f"floor_dbc = {figures['floor']:.1f}"]
+              "# the model is noiseless, so only the harmonics are given",
+              f"thd_dbc = {figures['thd_dbc']:.2f}", f"peak_ratio = {figures['peak_ratio']:.4f}"]
     lines += [f"h{h}_dbc = {v:.2f}" for h, v in figures["harmonics"].items()]
     return lines
 
