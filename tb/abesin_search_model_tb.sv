@@ -1,0 +1,215 @@
+`timescale 1ns/1ps
+// Self-checking bench of abesin_search on the real-number model of the macro.
+
+module abesin_search_model_tb;
+
+    localparam real TCLK = 1000.0;    // ns, CLK rising at 0.5 us + k us
+    localparam int  DONE_CLOCK = 7;   // falling edge that raises done, the one taking start is 1
+    localparam int  DECISIONS = 6;
+    localparam real SETTLE_NS = 300.0;  // input node onto its source's 100 MOhm, 14 time constants
+
+    real vdd = 1.8, ib = 2e-6, iin = 0.0;
+    real outp, outn;
+    logic [3:0] scale;
+    logic [5:0] trim, trim_model;
+    logic       clk = 1'b0, rst_n = 1'b1, start = 1'b0;
+    logic       cmp, cmp_en, cmp_en_model, done;
+
+    abesin_model dut (.vdd(vdd), .ib(ib), .iin(iin), .outp(outp), .outn(outn), .scale(scale),
+                      .trim(trim_model), .clk(clk), .cmp_en(cmp_en_model), .cmp(cmp));
+
+    abesin_search search (.clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp), .trim(trim),
+                          .cmp_en(cmp_en), .done(done));
+
+    // a held code takes the DAC from the search, with the half step off
+    logic       hold = 1'b1;
+    logic [5:0] held_code = 6'd0;
+    assign trim_model = hold ? held_code : trim;
+    assign cmp_en_model = hold ? 1'b0 : cmp_en;
+
+    always #(TCLK / 2.0) clk = ~clk;
+
+    // ---- PLANTED OFFSETS ----
+
+    // A current on one side's DAC zero stands for an input offset. The null moves
+    // about 20 nA a code, and the comparator's threshold about 21 mV a code.
+    localparam int CASES = 26;
+    localparam int D5 = 0;
+    localparam int D6 = 1;
+    int  plant_side [CASES] = '{D5, D5, D5, D6, D5, D5, D5, D6,
+                                D6, D6, D5, D6, D5, D6, D5, D6,
+                                D6, D5, D5, D5, D5, D6, D5, D6,
+                                D5, D6};
+    real plant_na [CASES] = '{0.0, 16.0, 10.0, 10.0, 630.0, 612.0, 900.0, 610.0,
+                              622.0, 900.0, 310.0, 300.0, -470.0, -396.0, 500.0, 122.0,
+                              -233.0, 230.0, 40.0, 612.0, 630.0, 612.0, 4.0, 80.0,
+                              330.0, 612.0};
+    real plant_mv [CASES] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                              0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                              4.0, -6.0, 9.0, -6.0, 6.0, 8.0, -6.0, -9.0,
+                              8.0, -8.0};
+
+    real design_zero [2];
+
+    // ---- COUNTS ----
+
+    int failures = 0;
+    int searches = 0;
+    int decisions = 0;
+    int case_index = -1;
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 20)
+            $display("FAIL at %t, case %0d: %s (trim=%b cmp_en=%b done=%b)",
+                     $time, case_index, what, trim, cmp_en, done);
+    endtask
+
+    // X or Z in any bit
+    // The outputs are gathered into one vector, because Icarus 13 gives a wrong
+    // $isunknown of a concatenation.
+    function automatic bit unknown(input logic [7:0] v);
+        unknown = ((^v) === 1'bx);
+    endfunction
+
+    function automatic real magnitude(input real x);
+        magnitude = x < 0.0 ? -x : x;
+    endfunction
+
+    // ---- TIMING CHECKS ----
+
+    realtime fall_time = -1.0;
+    logic    reset_seen = 1'b0;
+    always @(negedge clk) fall_time = $realtime;
+    always @(negedge rst_n) reset_seen = 1'b1;
+
+    // trim, cmp_en and done move on CLK falling edges only, the reset aside
+    always @(trim or cmp_en or done)
+        if (rst_n === 1'b1 && $realtime != fall_time)
+            fail("output moved off a CLK falling edge");
+
+    // cmp_en never changes while CLK is high
+    always @(cmp_en)
+        if (clk === 1'b1)
+            fail("cmp_en changed while CLK was high");
+
+    // no unknown output at any CLK edge after the first reset
+    always @(clk)
+        if (reset_seen && unknown({trim, cmp_en, done}))
+            fail("unknown output");
+
+    // decisions of the search
+    always @(posedge clk)
+        if (cmp_en === 1'b1)
+            decisions++;
+
+    // ---- EXHAUSTIVE BEST ----
+
+    real held [64];  // V(OUTP) - V(OUTN), each code held with cmp_en low
+
+    // Each code is settled by the model's own step with every lag at its target. The
+    // input node is left as it stands, so it must have settled before.
+    task automatic hold_every_code(output int best, output int threshold_best);
+        for (int c = 0; c < 64; c++) begin
+            held_code = 6'(c);
+            #1;
+            dut.step(1'b1);
+            held[c] = dut.v_outp - dut.v_outn;
+        end
+        best = 0;
+        threshold_best = 0;
+        for (int c = 1; c < 64; c++) begin
+            if (magnitude(held[c]) < magnitude(held[best]))
+                best = c;
+            if (magnitude(held[c] + dut.cmp_offset) < magnitude(held[threshold_best] + dut.cmp_offset))
+                threshold_best = c;
+        end
+    endtask
+
+    // real code where a held output plus shift crosses zero, -1 or 64 when none does
+    function automatic real crossing(input real shift);
+        crossing = held[0] + shift > 0.0 ? 64.0 : -1.0;
+        for (int c = 0; c < 63; c++)
+            if ((held[c] + shift > 0.0) != (held[c+1] + shift > 0.0))
+                crossing = c + (held[c] + shift) / (held[c] - held[c+1]);
+    endfunction
+
+    // ---- ONE SEARCH ----
+
+    // from just after a CLK falling edge to just after the one that follows done
+    task automatic search_case(input int k);
+        int best, threshold_best, clocks;
+        logic [5:0] result;
+        bit accepted;
+
+        // plant and settle with the search in reset
+        case_index = k;
+        hold = 1'b1;
+        rst_n = 1'b0;
+        dut.dac_zero[D5] = design_zero[D5];
+        dut.dac_zero[D6] = design_zero[D6];
+        dut.dac_zero[plant_side[k]] += plant_na[k] * 1e-9;
+        dut.cmp_offset = plant_mv[k] * 1e-3;
+        dut.reset_state();
+        #(SETTLE_NS);
+        hold_every_code(best, threshold_best);
+
+        // reset released, then start, both with CLK low
+        #(0.4 * TCLK - SETTLE_NS - 64.0);
+        hold = 1'b0;
+        rst_n = 1'b1;
+        @(negedge clk);
+        #(0.3 * TCLK);
+        decisions = 0;
+        start = 1'b1;
+
+        // done on the seventh falling edge, cmp_en high until then
+        for (clocks = 1; clocks <= DONE_CLOCK; clocks++) begin
+            @(negedge clk);
+            #1;
+            if (clocks < DONE_CLOCK && (done !== 1'b0 || cmp_en !== 1'b1))
+                fail($sformatf("done=%b cmp_en=%b at falling edge %0d of the search", done, cmp_en, clocks));
+        end
+        if (done !== 1'b1 || cmp_en !== 1'b0)
+            fail($sformatf("no done at falling edge %0d", DONE_CLOCK));
+        // six comparator decisions
+        if (decisions != DECISIONS)
+            fail($sformatf("%0d comparator decisions", decisions));
+        searches++;
+        result = trim;
+
+        // code equal to the exhaustive best
+        // The comparator's offset moves its threshold by a fraction of a code, so the
+        // code nearest that threshold is also taken when it is a neighbour of the best.
+        accepted = result === 6'(best)
+                   || (result === 6'(threshold_best) && (threshold_best - best == 1 || best - threshold_best == 1));
+        if (!accepted)
+            fail($sformatf("code %0d, best %0d, nearest the comparator's threshold %0d", result, best, threshold_best));
+        $display("case %0d: %s %+7.1f nA, comparator %+5.1f mV: null %6.2f, threshold %6.2f, best %0d, search %0d",
+                 k, plant_side[k] == D5 ? "D5" : "D6", plant_na[k], plant_mv[k],
+                 crossing(0.0), crossing(dut.cmp_offset), best, result);
+
+        // code and done held one more clock
+        start = 1'b0;
+        @(negedge clk);
+        #1;
+        if (done !== 1'b1 || cmp_en !== 1'b0 || trim !== result)
+            fail("result did not hold after done");
+    endtask
+
+    initial begin
+        $timeformat(-9, 0, " ns", 12);
+        #1;
+        scale = dut.scale_stored[3:0];
+        design_zero[D5] = dut.dac_zero[D5];
+        design_zero[D6] = dut.dac_zero[D6];
+        @(negedge clk);
+        #1;
+        for (int k = 0; k < CASES; k++)
+            search_case(k);
+        $display("model_searches = %0d", searches);
+        $display("failures = %0d", failures);
+        $finish(0);  // no closing message, so the count is the last line
+    end
+
+endmodule
