@@ -101,8 +101,8 @@ recorded runs outside CI: `make scale-sweep`, `make mismatch`, `make budget` and
   abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_outstage,
   abesin_cmp, and abesin_load, which stands for the next stage.
 - `layout/abesin_core.tcl` draws the core leaf with its branch sources in Magic.
-- `rtl/abesin_search.sv` is the search logic, and `tb/` holds its self-checking bench and
-  reset test.
+- `rtl/abesin_search.sv` is the search logic, and `tb/` holds its reset test and two
+  self-checking benches, one with a behavioural comparator and one on the real-number model.
 - `benches/` holds the ngspice decks and the scripts of the command benches, and
   `measure/abesin_measure.py` the measurements they use, tested in `tests/`.
 - `signoff/` holds the two sign-off configurations, the locked limits, the stored scale
