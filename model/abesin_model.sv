@@ -148,9 +148,11 @@ module abesin_model (
         return core_tail * ratio / (1.0 + ratio);
     endfunction
 
+    // every state at rest for the present inputs; the source's R takes its share of Iin
     task automatic reset_state();
         v_in = lookup(iin, IN_CURRENT, IN_VOLTAGE);
-        i_static = iin;
+        repeat (4) v_in = lookup(iin - v_in / source_r, IN_CURRENT, IN_VOLTAGE);
+        i_static = iin - v_in / source_r;
         step(1'b1);
     endtask
 

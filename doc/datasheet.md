@@ -1,0 +1,178 @@
+# Abesin datasheet
+
+Abesin is a current-mode sine shaper for SKY130. A triangular phase current Iin of
++-Ib/2 goes in, and a differential sine current comes out:
+
+    Iout = Ib y(x),  y = (x - x^3) / (1 + x^2),  x = k Iin / Ib
+
+y lies within 0.85% of 0.3 sin(pi x) over the input range, so the peak output is 0.3 Ib and
+tracks the one bias current Ib (2 uA). The shaper is the back-gate MOS translinear sin(x)
+loop: six nfet_01v8 in weak inversion, in two isolated p-wells inside one deep n-well.
+A 6-bit current DAC trims the input offset, a StrongARM comparator reads the output, and a
+successive-approximation search in SystemVerilog sets the DAC in 7 clocks. A 4-bit scale
+code sets k, and one code a corner is stored by the user. The macro runs from one 1.8 V rail.
+
+![Transfer curve at tt, model](abesin_transfer_tt.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V rail, ground (substrate) |
+| VDNW | supply | deep n-well, tied to VDD by the user |
+| IB | current in | bias Ib = 2 uA into a diode-connected NMOS |
+| IIN | current in | phase current, +-Ib/2, into a low-impedance diode input |
+| OUTP, OUTN | current in | sink Idc + Iout and Idc - Iout, Idc = 1 uA; Iout = (I(OUTP) - I(OUTN))/2 |
+| SCALE[3:0] | digital in | input scale code, k = (32 + SCALE)/40 nominal |
+| TRIM[5:0] | digital in | offset DAC code, from the search logic |
+| CLK | digital in | comparator clock, 1 MHz during the search |
+| CMP_EN | digital in | comparator enable; changes only while CLK is low |
+| CMP | digital out | comparator decision, latched on CLK rising |
+
+The search logic (rtl/abesin_search.sv) sits beside the macro and drives TRIM and CMP_EN
+from CMP. Its ports are clk, rst_n, start, cmp, trim[5:0], cmp_en and done.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Bias current IB | | 2 | | uA |
+| Input current IIN | -1 | | 1 | uA |
+| Input triangle frequency | | 200 | | kHz |
+| CLK during the search | | 1 | | MHz |
+| Load per output (next stage, res_high_po to VDD) | | 500 | | kOhm |
+
+The benches feed IB and IIN through 100 MOhm in parallel with 0.2 pF, and load each
+output with 500 kOhm of res_high_po to VDD, which also sets the comparator's input
+signal. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Results
+
+Every transistor figure is from the whole macro in ngspice, with the drawn core
+extracted (capacitance) and every other leaf from its xschem schematic with junction
+areas. The search logic runs in Icarus through d_cosim in every bench that searches.
+Ranges are over the fixed-seed mismatch samples of a corner. Noise figures are .noise
+estimates at a fixed operating point, with 4kT/R added for each load, because ngspice
+has no periodic noise analysis and the kit's res_high_po is noiseless.
+
+<!-- corner table: begin -->
+The per-corner table is written here by doc/corner_table.py from the values of a whole
+sign-off run (build/signoff/abesin/spec/values.csv). No whole run has been made since the
+model, the flow and the new logic bench were added, so the table is not filled yet. The
+worst figures of the last whole run (commit 21c63b8) are in runs/signoff_table.md and the
+README.
+<!-- corner table: end -->
+
+The logic and its flow are judged once:
+
+| Figure | Limit | Value | From |
+|---|---|---|---|
+| Logic bench failures (behavioural comparator and model) | 0 | 0 | Icarus |
+| Unknown outputs after reset | 0 | 0 | Icarus |
+| Worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 97.4 ns | OpenROAD stock flow, sky130hd, routed |
+| Worst hold slack, same | >= 0 ns | 0.25 ns | same |
+| Routing violations | 0 | 0 | same |
+
+The search logic is 66 cells on a 50 x 50 um die.
+
+### Supply current
+
+The macro draws 35.8 uA at tt with the comparator idle (VDD and VDNW together, the bias,
+input and load currents excluded). The comparator draws current only while CMP_EN is high.
+
+### Spectrum and noise at tt
+
+![Output spectrum at tt](abesin_spectrum_tt.png)
+
+The harmonics at tt, with the search done and SCALE = 8, are H2 -38.3, H3 -44.1,
+H4 -49.9, H5 -51.0, H6 -55.5 and H7 -56.3 dBc. H2 comes from the input node, whose pole
+moves with the input current, and from the PMOS folds that carry I5 against the NMOS
+sinks that carry I6 (doc/design-notes.md, notes 32 to 34).
+
+![Output noise at tt](abesin_noise_tt.png)
+
+## Production trim procedure
+
+The procedure is:
+1. Apply VDD, VDNW and IB, and wait 20 us.
+2. Hold IIN at zero and SCALE at the stored code. Pulse rst_n low, raise start, and run
+   CLK at 1 MHz. The search ends 7 clocks later with done high and TRIM holding its code.
+   During the search the DAC adds half a code, so that the search rounds.
+3. Hold TRIM. Apply the 200 kHz triangle of +-Ib/2 and step SCALE over its 16 codes,
+   reading the third harmonic of Iout at each. Keep the code with the least H3.
+
+The stored codes are those of the least THD in the recorded transistor sweeps
+(make scale-sweep, runs/scale_sweep_*.txt, 2026-12-24), in signoff/scale_code.spice:
+
+| Corner | Stored code | Transistors, least H3 | Model, least H3 | THD at the stored code, transistors / model |
+|---|---|---|---|---|
+| tt | 8 | 8 | 7 | -36.7 / -35.4 dBc |
+| ss_cold | 10 | 10 | 8 | -37.3 / -34.7 dBc |
+| ff_hot | 6 | 6 | 6 | -33.8 / -34.1 dBc |
+
+On transistors the H3 rule picks the stored code at every corner, and the search gave
+code 31 at every scale code, so holding the first search's code changes nothing
+(runs/trim_procedure_transistors_tt.txt, from the tt sweep). On the model the rule is
+one code low at tt and two at ss_cold (runs/model_trim_procedure_*.txt, make
+model-records, 2026-12-24). The model's H3 null lies one or two codes below the
+transistors', so the codes are chosen on transistors.
+
+![THD against the scale code](abesin_thd_scale.png)
+
+## Model
+
+model/abesin_model.sv is a real-number SystemVerilog model of the macro with its loads.
+It follows the circuit's equations: the input node as a capacitance on the diode's
+static curve, each scaler and fold as a cubic in the input current with a lag that moves
+with that current, the DAC as one current a bit plus the half step, the core as
+I1/I2 = c (I5/I6)^n on its tail, the copies, the output stage's pole, the loads and the
+comparator with its offset. The model bench (benches/model.py) takes every parameter from
+block runs on the same netlists at the same corner: the output stage's levels and pole,
+the core's law, DC and lag on bench currents, and the input, scalers, folds, copies and
+DAC on held output nodes. It then runs the model's search and triangle in Icarus and
+compares its THD with the transistors':
+
+| Corner | THD model | THD transistors | Difference | Model's k at the stored code | Core exponent n |
+|---|---|---|---|---|---|
+| tt | -35.4 dBc | -36.7 dBc | 1.4 dB | 0.946 | 1.968 |
+| ss_cold | -34.7 dBc | -37.3 dBc | 2.6 dB | 0.949 | 1.979 |
+| ff_hot | -34.1 dBc | -33.8 dBc | 0.3 dB | see runs/model_bench_ff_hot.txt | |
+
+The row holds the difference to 3 dB at tt alone (runs/model_bench_*.txt, make
+model-records, 2026-12-24). The model carries no noise and no mismatch. Records too long
+for CI run on it: the transfer curve (runs/model_transfer_tt.txt) lies within 0.86% of Ib
+of the best-fit sine over +-Ib/2, and the 64-period spectrum at tt
+(runs/model_spectrum_tt.txt) gives the same harmonics as 4 periods to 0.01 dB.
+
+## Layout
+
+![Core layout](abesin_core_layout.png)
+
+The core and its branch mirrors are drawn in Magic by layout/abesin_core.tcl: one deep
+n-well with its ring, the two core wells split on the pattern B1 B2 B2 B1, the replica's
+well beside them, and the branch sources in common centroid. DRC is clean and LVS matches
+the xschem netlist. The other leaves are not drawn.
+
+## Caveats
+
+- THD with mismatch misses the -30 dBc limit: -27.8 dBc worst, at ff_hot sample 2, with 6
+  of the 12 samples above -30 dBc. The output-side offset (2.7% of Ib at 1 sigma) is
+  nulled by shifting the core, which makes the sine asymmetric. Three recorded attempts
+  did not close it (doc/design-notes.md, notes 32 to 34).
+- With IB arriving 5 us after the supply, the core wells float and reach 631 mV of
+  forward bias at ss_cold (limit 300 mV). Apply IB with the supply. Three recorded
+  attempts did not close it (note 36).
+- The stretch rows are missed: THD -33.8 dBc at ff_hot (stretch -36 dBc) and spot noise
+  4.7 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz).
+- The stray current into the deep n-well is an estimate: the MOS models lack the vertical
+  NPN, so it is scaled from the kit's npn_05v5 at each measured body bias.
+- The flow's Liberty corners (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) are the
+  kit's and lie outside the macro's range on the safe side.
+- The quadrature pair (two cores on one mirror network) is not built.
+- Everything not met or not built is listed, with its reason, in signoff/pending.
+
+The plots are drawn by `make plots` (doc/abesin_plots.py) from the sine and noise benches
+at tt (signoff sim, 2026-12-24), the recorded sweeps and the model's transfer record.
