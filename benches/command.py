@@ -35,6 +35,19 @@ def ngspice(deck, name, folder):
     return log
 
 
+def link_search(folder):
+    """Links the search logic's .vvp into the work folder as search.vvp, because ngspice lowers
+    the case of d_cosim's sim_args and can hang on a missing file."""
+    vvp = os.path.join(ROOT, "build/rtl/abesin_search.vvp")
+    if not os.path.exists(vvp):
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    link = os.path.join(folder, "search.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
+    return "./search.vvp"
+
+
 def scale_force_line():
     """A command bench's deck includes signoff/scale_code.spice after the header, so its
     .param scale_force would win over a --at scale_force. This line, placed after that

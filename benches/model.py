@@ -335,18 +335,12 @@ def sine_thd(path, periods=4, start=18e-6):
 
 
 def transistor_sine(header, netlist, folder):
-    vvp = os.path.join(ROOT, "build/rtl/abesin_search.vvp")
-    if not os.path.exists(vvp):
-        fail(f"{vvp} is missing: run make rtl")
-    link = os.path.join(folder, "search.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(vvp, link)
     try:
+        vvp = command.link_search(folder)
         text = command.deck("sine", header, netlist)
-    except OSError as error:
+    except (command.BenchError, OSError) as error:
         fail(str(error))
-    text = text.replace("$ROOT/build/rtl/abesin_search.vvp", "./search.vvp")
+    text = text.replace("$ROOT/build/rtl/abesin_search.vvp", vvp)
     log = run(text, "sine", folder)
     match = re.search(r"^trim_code\s*=\s*(\S+)", log, re.M)
     if not match:

@@ -196,19 +196,14 @@ def main():
     # bench cases, comparator-side current and input overdrive
     ioff = env_float("SIGNOFF_IOFF", "0")
     overdrive = env_float("SIGNOFF_OVERDRIVE", "0")
-    vvp = os.path.join(root, "build/rtl/abesin_search.vvp")
-    if not os.path.exists(vvp):
-        fail(f"{vvp} is missing: run make rtl")
-    # The .vvp is linked into the work folder, because ngspice lowers the case of sim_args
-    # and can hang on a missing file.
-    link = os.path.join(folder, "search.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(vvp, link)
+    try:
+        vvp = command.link_search(folder)
+    except command.BenchError as error:
+        fail(str(error))
     core = core_pair(netlist)
 
     # SEARCH AT IIN = 0
-    log = run(search_deck(header, netlist, root, "./search.vvp", ioff, overdrive), "search", folder)
+    log = run(search_deck(header, netlist, root, vvp, ioff, overdrive), "search", folder)
     result = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+)", log, re.M)
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\S*\s+\w+\s+(\S+).*failed!|(\w+)\s*=\s*failed)", log)
     if not result or failed:
