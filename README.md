@@ -88,11 +88,16 @@ line of a sign-off run tells its state, and only `SIGNOFF PASS` is signed off.
   the layout, then `signoff run` on signoff/abesin_core.toml and signoff/abesin.toml, then
   the pending list)
 
-Other targets are `make dc ac trim cmp noise loop startup` (one bench at typical),
-`make netlist` (the xschem leaves' netlists in build/xschem), `make layout` (the core's
-GDS from its Magic script), `make layout-png` (doc/abesin_core_layout.png), and the
-recorded runs outside CI: `make scale-sweep`, `make mismatch`, `make budget` and
-`make crossings`, which write to runs/.
+Other targets are `make dc ac trim cmp noise loop startup model` (one bench at typical;
+`model` is the real-number model against the transistors), `make flow` (the stock
+OpenROAD flow on the search logic, sky130hd), `make netlist` (the xschem leaves' netlists
+in build/xschem), `make layout` (the core's GDS from its Magic script), `make layout-png`
+(doc/abesin_core_layout.png), `make plots` (the datasheet's PNGs, from runs/ and a
+bench run at tt; it installs matplotlib), and the recorded runs outside CI:
+`make scale-sweep`, `make mismatch`, `make budget`, `make crossings` and
+`make model-records` (the model's transfer curve, long spectrum and production trim
+procedure at each corner, and that procedure once on transistors at tt), which write
+to runs/.
 
 ## Repository
 
@@ -101,13 +106,19 @@ recorded runs outside CI: `make scale-sweep`, `make mismatch`, `make budget` and
   abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_outstage,
   abesin_cmp, and abesin_load, which stands for the next stage.
 - `layout/abesin_core.tcl` draws the core leaf with its branch sources in Magic.
-- `rtl/abesin_search.sv` is the search logic, and `tb/` holds its reset test and two
-  self-checking benches, one with a behavioural comparator and one on the real-number model.
+- `rtl/abesin_search.sv` is the search logic, and `tb/` holds its reset test, two
+  self-checking benches (one with a behavioural comparator, one around the real-number
+  model) and the model's own bench.
+- `model/abesin_model.sv` is the real-number model of the whole macro; the `model` bench
+  (benches/model.py) takes its parameters from block runs at the same corner.
+- `flow/` holds the OpenROAD flow's configuration, constraints and script for the
+  search logic.
 - `benches/` holds the ngspice decks and the scripts of the command benches, and
   `measure/abesin_measure.py` the measurements they use, tested in `tests/`.
 - `signoff/` holds the two sign-off configurations, the locked limits, the stored scale
   codes and the pending list.
-- `doc/` holds the circuit description, the design notes, the offset budget, the design
-  review table (design_review.rst) and the layout's picture.
+- `doc/` holds the datasheet (datasheet.md) with its plots and their generator
+  (abesin_plots.py), the circuit description, the design notes, the offset budget, the
+  design review table (design_review.rst) and the layout's picture.
 - `runs/` holds the recorded runs: the sign-off table, the scale-code sweeps, the
   30-sample mismatch run, the offset budgets and the crossings.

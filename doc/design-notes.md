@@ -269,3 +269,15 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     (make crossings) and 235, 227 and 235 mV at tt, ss_cold and ff_hot (signoff sim
     startup, 2026-12-24). A bench-side trial that kept the planned areas and took the
     extraction's three well capacitances out instead gave 285 mV at ss_cold_hv.
+
+## The real-number model (model/abesin_model.sv, benches/model.py)
+
+42. **The model's parameter reader in its first form did not work in Icarus 13.** Cause:
+    Icarus mis-compares strings in a `case` statement and takes no unpacked array into a
+    function. Fix: load() takes each name through a chain of `if`s and writes the arrays
+    itself.
+43. **The model's rest state left the input node where no source put it.** Cause:
+    reset_state() solved the input node without the bench's 100 MOhm from IIN, so the
+    model started from another point than the transistors. Fix: the rest state counts
+    the source's resistor; only the start of a run changes (signoff sim model at tt gave
+    a delta of 1.36 dB before and after, 2026-12-24).
