@@ -139,7 +139,7 @@ compares its THD with the transistors':
 |---|---|---|---|---|---|
 | tt | -35.4 dBc | -36.7 dBc | 1.4 dB | 0.946 | 1.968 |
 | ss_cold | -34.7 dBc | -37.3 dBc | 2.6 dB | 0.949 | 1.979 |
-| ff_hot | -34.1 dBc | -33.8 dBc | 0.3 dB | see runs/model_bench_ff_hot.txt | |
+| ff_hot | -34.1 dBc | -33.8 dBc | 0.3 dB | 0.942 | 1.955 |
 
 The row holds the difference to 3 dB at tt alone (runs/model_bench_*.txt, make
 model-records, 2026-12-24). The model carries no noise and no mismatch. Records too long
