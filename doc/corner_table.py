@@ -41,7 +41,7 @@ def read(path):
     try:
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
-                corner = record["where"].split()[0]
+                corner = re.split(r"[ ,]", record["where"])[0]
                 if corner not in CORNERS:
                     continue
                 try:

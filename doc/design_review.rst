@@ -4,7 +4,7 @@ Design review
 Abesin's architecture was reviewed before any design work, and the first whole macro was reviewed
 again with a changed architecture. Each finding below gives the failing case, its severity, what
 was done, and the test or run that shows the result. Figures are from the sign-off run
-recorded in runs/signoff_table.md (signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-24, commit 21c63b8), with the drawn core extracted and
+recorded in runs/signoff_table.md (signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-24, commit aa4c19f), with the drawn core extracted and
 every other leaf from its schematic, unless the row names another run. The runs in runs/
 made by signoff sim (make mismatch, make crossings, make scale-sweep) take the extracted core
 as well; make budget and the design notes' figures marked so take the schematic. "Met" means
@@ -53,7 +53,9 @@ Findings of the first review
      - TRIM moving while the comparator regenerates
      - serious
      - The comparator decides on the rising edge; TRIM and CMP_EN move on the falling edge
-     - trim.search_clocks 7 in every sample; logic.failures 0 (met)
+     - trim.search_clocks 7 in every sample; logic_bench 0 failures (the behavioural
+       comparator's bench and the search around the model with 26 planted offsets) and
+       logic_reset 0 unknowns (met)
    * - R6
      - The vertical NPN into the deep n-well is missing from the MOS models
      - serious
@@ -74,7 +76,8 @@ Findings of the first review
      - serious
      - Offsets from slow ramps at fixed codes; the only clocked runs are the search, the
        triangle and the comparator's ramp
-     - the CI log of that run: 910 s for the spec check, 956 s for the whole of .ci/run (met)
+     - the CI log of that run: 1950 s for the spec check and 2050 s for the whole of .ci/run,
+       with three other simulation jobs sharing the 8 cores (missed in that run)
 
 Lesser findings of the first review:
 

@@ -32,7 +32,7 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
 Ib = 2 uA and a 200 kHz triangle of +-Ib/2 (Abesin specification, section 5), with the
 drawn core extracted (capacitance) and every other leaf from its xschem schematic. The
 figures come from `signoff run signoff/abesin.toml` of 2026-12-24 in `.ci/run` on a clean
-clone (commit 21c63b8), worst
+clone (commit aa4c19f), worst
 over tt, ss_cold and ff_hot. Rows with samples are fixed-seed mismatch runs. That run's
 whole table is in runs/signoff_table.md, and its last line is `SIGNOFF OPEN`.
 
@@ -57,7 +57,8 @@ whole table is in runs/signoff_table.md, and its last line is `SIGNOFF OPEN`.
 | Settling after a 10 us supply ramp | <= 20 us | 0.9 us | ss_cold | 19.1 us | yes |
 | Body bias during that ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | | yes |
-| Model THD against the transistors, OpenROAD flow | | not built | | | pending |
+| Model THD against the transistors, at typical | <= 3 dB | 1.36 dB (model -35.4, transistors -36.7 dBc) | tt | 1.64 dB | yes |
+| Search logic's OpenROAD flow, sky130hd slow and fast, 5% derate, routed | setup, hold >= 0 ns, 0 violations | 97.4 ns, 0.25 ns, 0 | 1 MHz clock | | yes |
 
 The project's own rows, from the design review, in the same run:
 

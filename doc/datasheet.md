@@ -57,13 +57,32 @@ areas. The search logic runs in Icarus through d_cosim in every bench that searc
 Ranges are over the fixed-seed mismatch samples of a corner. Noise figures are .noise
 estimates at a fixed operating point, with 4kT/R added for each load, because ngspice
 has no periodic noise analysis and the kit's res_high_po is noiseless.
+The table is written by doc/corner_table.py from the values of the sign-off run named
+in its first line (build/signoff/abesin/spec/values.csv of that run).
 
 <!-- corner table: begin -->
-The per-corner table is written here by doc/corner_table.py from the values of a whole
-sign-off run (build/signoff/abesin/spec/values.csv). No whole run has been made since the
-model, the flow and the new logic bench were added, so the table is not filled yet. The
-worst figures of the last whole run (commit 21c63b8) are in runs/signoff_table.md and the
-README.
+<!-- written by doc/corner_table.py from signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-24, commit aa4c19f -->
+| Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| THD, H2 to H7, at the stored scale code | <= -30 dBc | -36.7 dBc | -37.3 dBc | -33.8 dBc | extracted core |
+| THD with mismatch, 4 samples | <= -30 dBc | -36.1 to -27.9 dBc | -37.8 to -28.2 dBc | -33.4 to -27.8 dBc | extracted core |
+| Peak output over Ib | 0.24 to 0.36 | 0.286 | 0.308 | 0.266 | extracted core |
+| Output SNR, 10 kHz to 1 MHz (.noise) | >= 36 dB | 40.9 dB | 41.0 dB | 40.7 dB | extracted core |
+| Spot noise at 100 kHz (.noise) | stretch <= 2.5 pA/rtHz | 4.41 pA/rtHz | 4.69 pA/rtHz | 4.13 pA/rtHz | extracted core |
+| Input offset before the search, 8 samples | reported | -6.53 to 7.44 % | -7.13 to 8.41 % | -6.62 to 7.76 % | extracted core |
+| Input offset after the search, 8 samples | +-2% of Ib | -0.86 to 0.83 % | -0.86 to 0.60 % | -0.55 to 1.01 % | extracted core |
+| Search clocks, 8 samples | <= 12 | 7 clocks | 7 clocks | 7 clocks | extracted core |
+| Codes from the exhaustive best, 8 samples | <= 1 | 0 codes | 0 codes | 0 codes | extracted core |
+| Bandwidth at zero input | >= 2 MHz | 5.84 MHz | 7.23 MHz | 4.83 MHz | extracted core |
+| Supply current, comparator idle | <= 40 uA at tt | 35.8 uA | - | - | extracted core |
+| Body-source forward bias | <= 300 mV | 246 mV | 238 mV | 252 mV | extracted core |
+| Deep n-well stray current | <= 1% of Ib | 0.018 % | 0.016 % | 0.073 % | extracted core |
+| Output-pair headroom | >= 4 UT | 10.5 | 13.7 | 7.8 | extracted core |
+| Comparator offset, mean +- 3 sigma of 12 | +-0.5% of Ib | -0.23 to 0.20 % | -0.19 to 0.16 % | -0.30 to 0.26 % | extracted core |
+| Least phase margin of the local loops | >= 45 deg | 66.1 deg | 69.8 deg | 62.5 deg | extracted core |
+| Settling after a 10 us supply ramp | <= 20 us | 0.00 us | 0.89 us | 0.00 us | extracted core |
+| Model THD against the transistors | <= 3 dB at tt | 1.36 dB | - | - | model and extracted core |
+| Model THD | <= -30 dBc at tt | -35.4 dBc | - | - | model |
 <!-- corner table: end -->
 
 The logic and its flow are judged once:

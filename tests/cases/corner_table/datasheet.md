@@ -1,0 +1,6 @@
+# Results
+
+<!-- corner table: begin -->
+<!-- corner table: end -->
+
+Text after the table.
