@@ -281,3 +281,86 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     model started from another point than the transistors. Fix: the rest state counts
     the source's resistor; only the start of a run changes (signoff sim model at tt gave
     a delta of 1.36 dB before and after, 2026-12-24).
+
+## Output noise
+
+The stretch row noise_spot asks for at most 2.5 pA/rtHz of output spot noise at 100 kHz.
+The design gives 4.41, 4.69 and 4.13 pA/rtHz at tt, ss_cold and ff_hot (`signoff sim
+signoff/abesin.toml noise --corner CORNER --samples 0`, extracted core, 2026-12-24), always
+at zero input. The schematic core gives the same figure to 0.01 pA, so the trials below
+were run with `--schematic` and `-j 1`, and each is compared with the schematic's 4.685
+(ss_cold) and 4.134 (ff_hot) pA/rtHz.
+
+44. **Where the noise comes from.** We ran the noise bench's own deck at ss_cold with its
+    control block replaced by `op`, `noise v(nio) IIN lin 1 100k 100k 1` and `print all`.
+    The trim block gives 51% of the noise power, the core 48% and the bias block 0.6%.
+    - M5 and M6 give 1.82 pA each (15% each), of which 1.53 pA is flicker. M1 to M4 give
+      0.94 pA each.
+    - The input and reference diodes NIN and NRF give 1.42 pA each (flicker 1.10,
+      thermal 0.90). The branches B and E, the only scaled branches that reach D5 and D6
+      without a copy to cancel them, give 1.30 pA each.
+    - Without any flicker the devices' thermal and shot noise alone is 2.93 pA at ss_cold
+      (core 1.82, trim 2.27, bias 0.37) and 2.91 pA at ff_hot (core 1.89, trim 2.19).
+
+    Zero input is the worst case because the sine's slope is largest there. At
+    +-Ib/2 the same run gives 2.73 and 2.30 pA/rtHz.
+45. **Attempt 1: core devices at four times the area.** M1 to M6 went from 16/1 to 32/2 and
+    MR from 4/1 to 8/2, so W/L and the weak-inversion operating point stay the same. The
+    well stand-ins in abesin_wells took estimated areas for the larger devices (each core
+    well 640 um2 and 143 um around, BR 106 um2, the deep n-well 2180 um2). The noise fell
+    to 4.09 pA/rtHz at ss_cold and 3.62 at ff_hot, with M5 and M6 at 1.26 pA each. Every
+    locked row that we ran was met (sine at tt, ss_cold and ff_hot with THD -36.6, -37.3
+    and -33.6 dBc, ac with bw 7.1, 10.4 and 5.6 MHz, dc at the three corners, loop and
+    startup at ss_cold). Three things stop it:
+    - The core's lag behind the copies moved by about +9 ns at every corner and reached
+      12.6 ns at ff_hot, beyond the project's 10 ns row (ac bench).
+    - The 1 us supply ramp lifted the wells 307 mV over VS0 at ss_cold, beyond the
+      project's 300 mV row, because the larger wells couple more of the deep n-well's
+      ramp (startup bench).
+    - The least phase margin at ss_cold was 47 deg (loop bench), within the limit of
+      45 deg but far below the 62 deg that the sign-off run gives at every corner.
+
+    The drawn core would also have to be redrawn before LVS could pass. The change was
+    reverted. The trim bench was not run for it.
+46. **Attempt 2: the trim's mirrors at twice the length.** The diodes and the branches B
+    and E cannot be lengthened alone, because a mirror whose devices differ in L does not
+    keep its ratio. B and E at 12.8/4 under 8/2 diodes ran 1.77 uA against 1.21 uA in A
+    and D at ss_cold, and 16/4 diodes under 6.4/2 branches cut every branch by 31%. So
+    NIN, NRF and all six branches (every bit unit included) took twice their W and L.
+    The noise fell to 4.22 pA/rtHz at ss_cold and 3.84 at ff_hot. The gate area on the
+    input node grew four times, as in note 32. At ss_cold, tt and ff_hot the input pole
+    fell from 3.90, 2.94 and 2.18 MHz to 1.39, 1.06 and 0.79 MHz, and bw fell to 3.17,
+    2.67 and 2.23 MHz (still met). THD rose to -33.0, -32.1 and -29.7 dBc at ss_cold, tt
+    and ff_hot, with H2 at -30.5 dBc at ff_hot, so the locked row thd_corners failed. The change was reverted. The dc and trim benches were
+    not run for it.
+47. **Attempt 3: an RC filter on a DC-only gate line.** The one DC-only line that carries
+    a large noise term is RF, which takes NRF's 1.42 pA to the branches D, E and F. In the
+    bench's deck at ss_cold we put an RC between NRF and the gates of D, E and F.
+    - Filtering RF alone raised the noise to 4.70 pA/rtHz. The bias line PI feeds XPI and
+      XPF alike, so its noise cancels at zero input, and a filter on one side only brings
+      it back (1.02 pA from XNREF alone).
+    - With PI filtered too, kit parts (2 MOhm of res_xhigh_po_0p35 and 1.5 pF of MIM on
+      each line) gave 4.48 pA/rtHz. That figure is not real, because the body of the
+      kit's poly resistors is a behavioural resistor that ngspice gives no thermal noise.
+    - With ideal resistors, which carry their 4kTR, a 3 us time constant (1 MOhm, 3 pF)
+      gave 4.85 pA/rtHz at ss_cold and 4.21 at ff_hot, worse than without a filter. The
+      resistor's own noise falls only as 1/(R C^2) above the pole. 10 MOhm with 10 pF
+      gave 4.46 and 3.97 pA/rtHz, but a 100 us time constant cannot meet the 20 us
+      start-up limit.
+
+    No filter went into the schematics, and no locked bench was run for one.
+48. **The row is out of reach at this bias current.** The thermal and shot noise of the
+    core's six weak-inversion devices is set by their currents, not by their size, and
+    comes to 1.82 pA/rtHz at ss_cold and 1.89 at ff_hot. Below 2.5 pA/rtHz that leaves
+    1.71 pA at ss_cold for everything else, while the trim's thermal noise alone is
+    2.27 pA. That noise is set by the gm of the input diode, the reference diode and the
+    branches, and a lower gm lowers the input pole, which notes 32 to 34 already hold at
+    the limit of H2. Attempt 2 shows the cost. Even with no flicker at all the design would give
+    2.93 pA/rtHz at ss_cold. The best figures therefore stay those of the design as it
+    is: 4.41, 4.69 and 4.13 pA/rtHz at tt, ss_cold and ff_hot.
+49. **The noise bench leaves out the tail line's resistor.** RT (2 MOhm of
+    res_xhigh_po_0p35 from IB to NT) has no thermal noise in ngspice, for the reason given
+    in note 47. With an ideal 2 MOhm in its place in the bench's deck at ss_cold, the
+    noise at zero input stays 4.686 pA/rtHz, because the tail noise is common mode there.
+    At +Ib/2 and -Ib/2 it rises from 2.73 to 3.15 and from 2.29 to 2.78 pA/rtHz. Both are
+    still below the zero-input figure, so in_100k_pa and snr_db do not change.
