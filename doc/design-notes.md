@@ -331,8 +331,8 @@ were run with `--schematic` and `-j 1`, and each is compared with the schematic'
     input node grew four times, as in note 32. At ss_cold, tt and ff_hot the input pole
     fell from 3.90, 2.94 and 2.18 MHz to 1.39, 1.06 and 0.79 MHz, and bw fell to 3.17,
     2.67 and 2.23 MHz (still met). THD rose to -33.0, -32.1 and -29.7 dBc at ss_cold, tt
-    and ff_hot, with H2 at -30.5 dBc at ff_hot, so the locked row thd_corners failed. The change was reverted. The dc and trim benches were
-    not run for it.
+    and ff_hot, with H2 at -30.5 dBc at ff_hot, so the locked row thd_corners failed.
+    The change was reverted. The dc and trim benches were not run for it.
 47. **Attempt 3: an RC filter on a DC-only gate line.** The one DC-only line that carries
     a large noise term is RF, which takes NRF's 1.42 pA to the branches D, E and F. In the
     bench's deck at ss_cold we put an RC between NRF and the gates of D, E and F.
@@ -355,9 +355,9 @@ were run with `--schematic` and `-j 1`, and each is compared with the schematic'
     1.71 pA at ss_cold for everything else, while the trim's thermal noise alone is
     2.27 pA. That noise is set by the gm of the input diode, the reference diode and the
     branches, and a lower gm lowers the input pole, which notes 32 to 34 already hold at
-    the limit of H2. Attempt 2 shows the cost. Even with no flicker at all the design would give
-    2.93 pA/rtHz at ss_cold. The best figures therefore stay those of the design as it
-    is: 4.41, 4.69 and 4.13 pA/rtHz at tt, ss_cold and ff_hot.
+    the limit of H2. Attempt 2 shows the cost. Even with no flicker at all the design
+    would give 2.93 pA/rtHz at ss_cold. The best figures therefore stay those of the
+    design as it is: 4.41, 4.69 and 4.13 pA/rtHz at tt, ss_cold and ff_hot.
 49. **The noise bench leaves out the tail line's resistor.** RT (2 MOhm of
     res_xhigh_po_0p35 from IB to NT) has no thermal noise in ngspice, for the reason given
     in note 47. With an ideal 2 MOhm in its place in the bench's deck at ss_cold, the
