@@ -56,7 +56,10 @@ extracted (capacitance) and every other leaf from its xschem schematic with junc
 areas. The search logic runs in Icarus through d_cosim in every bench that searches.
 Ranges are over the fixed-seed mismatch samples of a corner. Noise figures are .noise
 estimates at a fixed operating point, with 4kT/R added for each load, because ngspice
-has no periodic noise analysis and the kit's res_high_po is noiseless.
+has no periodic noise analysis and the kit's res_high_po is noiseless. The tail line's
+2 MOhm of res_xhigh_po is noiseless in ngspice too and is not added. Its noise is common
+mode at zero input, the worst case, and adds about 0.4 pA/rtHz at +-Ib/2 (design notes,
+note 49).
 The table is written by doc/corner_table.py from the values of the sign-off run named
 in its first line (build/signoff/abesin/spec/values.csv of that run).
 
@@ -185,7 +188,9 @@ the xschem netlist. The other leaves are not drawn.
   forward bias at ss_cold (limit 300 mV). Apply IB with the supply. Three recorded
   attempts did not close it (note 36).
 - The stretch rows are missed: THD -33.8 dBc at ff_hot (stretch -36 dBc) and spot noise
-  4.7 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz).
+  4.7 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz). The spot noise is out of reach at this
+  bias current, because the core's and the trim's thermal noise alone come to 2.9 pA/rtHz
+  at ss_cold (notes 44 to 48).
 - The stray current into the deep n-well is an estimate: the MOS models lack the vertical
   NPN, so it is scaled from the kit's npn_05v5 at each measured body bias.
 - The flow's Liberty corners (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) are the
