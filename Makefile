@@ -5,25 +5,32 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model scale-sweep mismatch budget crossings model-records logic flow plots clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad scale-sweep mismatch budget crossings model-records logic flow plots clean
 
 all: rtl netlist layout
 
 .DELETE_ON_ERROR:
 
 # search logic for d_cosim
-rtl: build/rtl/abesin_search.vvp
+rtl: build/rtl/abesin_search.vvp build/rtl/abesin_search_pair.vvp
 
 build/rtl/abesin_search.vvp: rtl/abesin_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# both searches of the quadrature pair in one Icarus run
+# A second d_cosim instance of the same Icarus design stops with "This VVP simulation has
+# already run and can not be reused".
+build/rtl/abesin_search_pair.vvp: rtl/abesin_search.sv benches/abesin_search_pair.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # xschem leaf netlists
 # The cells are netlisted without lvs_netlist, because it drops the junction areas.
 # HOME/.xschem is made first, because xschem needs it and CI runs with an empty HOME.
 # xschem exits 0 on a missing symbol, so each netlist is searched for the comment left in
 # its place, for open pins and for unnamed nets (every net here is labelled).
-XSCHEM_CELLS := abesin_core abesin_cmp abesin_outstage abesin_load abesin_bias abesin_wells abesin_trim
+XSCHEM_CELLS := abesin_core abesin_cmp abesin_outstage abesin_load abesin_bias abesin_feed abesin_wells abesin_trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 netlist: $(XSCHEM_CELLS:%=build/xschem/%.spice)
@@ -60,7 +67,7 @@ check: test netlist layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one bench at typical
-sine trim cmp dc ac noise loop startup model: rtl netlist layout
+sine trim cmp dc ac noise loop startup model quad: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # recorded scale-code sweeps

@@ -257,6 +257,47 @@ def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
     return out
 
 
+# QUADRATURE PAIR
+
+def fundamental(t, y, f0, start, periods):
+    """Complex amplitude of y at f0 over `periods` whole periods from
+    `start`, on the grid of thd(); call it after thd() has checked the
+    window."""
+    t, y = _drop_repeated_times(t, y)
+    m = SAMPLES_PER_PERIOD * int(periods)
+    tu = start + np.arange(m) * (1.0 / f0 / SAMPLES_PER_PERIOD)
+    return 2 * np.fft.rfft(np.interp(tu, t, y))[int(periods)] / m
+
+
+def quadrature(t, yi, yq, f0, start, periods, xi=None, xq=None, ib=None,
+               max_step=None):
+    """THD of each channel of an I/Q pair (and peak over ib where its
+    input is given), the difference of the fundamentals over their mean
+    (%, I less Q), and the phase of Q's fundamental behind I's (degrees,
+    in (-180, 180], +90 for Q a quarter period later)."""
+    if (xi is None) != (xq is None):
+        raise MeasureError("both inputs or none")
+    out = {}
+    for name, y, x in (("i", yi, xi), ("q", yq, xq)):
+        try:
+            one = thd(t, y, f0, start, periods, x=x, ib=ib,
+                      max_step=max_step)
+        except MeasureError as exc:
+            raise MeasureError("channel %s: %s" % (name.upper(), exc))
+        out["thd_%s_dbc" % name] = one["thd_dbc"]
+        for h in (2, 3):
+            out["h%d_%s_dbc" % (h, name)] = one["h%d_dbc" % h]
+        if x is not None:
+            out["peak_%s" % name] = one["peak_ratio"]
+    ai = fundamental(t, yi, f0, start, periods)
+    aq = fundamental(t, yq, f0, start, periods)
+    out["amplitude_match_pct"] = (200 * (abs(ai) - abs(aq))
+                                  / (abs(ai) + abs(aq)))
+    lag = math.degrees(np.angle(ai / aq))
+    out["phase_deg"] = 180.0 if lag == -180.0 else lag
+    return out
+
+
 # INTEGRATED OUTPUT NOISE
 
 def four_kt_over_r(r_ohm, temp_c=27.0):
@@ -513,6 +554,19 @@ def _cmd_thd(a):
                max_step=a.max_step)
 
 
+def _cmd_quad(a):
+    d = read_wrdata(a.file)
+    if (a.input_i is None) != (a.ib is None) or \
+            (a.input_q is None) != (a.ib is None):
+        raise MeasureError("--input-i, --input-q and --ib go together")
+    t = d.real(a.time)
+    xi = d.real(a.input_i) if a.input_i is not None else None
+    xq = d.real(a.input_q) if a.input_q is not None else None
+    return quadrature(t, d.real(a.signal_i), d.real(a.signal_q), a.f0,
+                      a.start, a.periods, xi=xi, xq=xq, ib=a.ib,
+                      max_step=a.max_step)
+
+
 def _cmd_noise(a):
     d = read_wrdata(a.file)
     white = list(a.add_white or [])
@@ -601,6 +655,24 @@ def _parser():
                    help="coarsest accepted time step, s (default period/%d)"
                    % DEFAULT_STEP_FRACTION)
     s.set_defaults(run=_cmd_thd)
+
+    s = sub.add_parser("quad", help="THD, match and phase of an I/Q pair")
+    s.add_argument("file")
+    s.add_argument("--time", default="time", help="time column")
+    s.add_argument("--signal-i", required=True, help="channel I's output")
+    s.add_argument("--signal-q", required=True, help="channel Q's output")
+    s.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
+    s.add_argument("--start", type=float, required=True,
+                   help="window start, s")
+    s.add_argument("--periods", type=int, required=True,
+                   help="whole periods in the window")
+    s.add_argument("--input-i", help="channel I's input, for peak_i")
+    s.add_argument("--input-q", help="channel Q's input, for peak_q")
+    s.add_argument("--ib", type=float, help="divisor of the peaks, A")
+    s.add_argument("--max-step", type=float,
+                   help="coarsest accepted time step, s (default period/%d)"
+                   % DEFAULT_STEP_FRACTION)
+    s.set_defaults(run=_cmd_quad)
 
     s = sub.add_parser("noise", help="integrated output noise")
     s.add_argument("file")

@@ -411,6 +411,91 @@ def test_settle_errors():
           match="fewer than two points")
 
 
+# QUADRATURE PAIR
+
+QF0 = 200e3
+QT = 1 / QF0
+QAMP = 0.6e-6
+QIB = 2e-6
+
+
+def quad_pair(lag_deg, gain_q=0.96, t=None):
+    """I: a sine with 3% third harmonic; Q: gain_q of a sine with 1% third,
+    lag_deg behind I. Inputs are sines that peak where their outputs do."""
+    if t is None:
+        t = np.linspace(0, 4.5 * QT, 4501)
+    w = 2 * np.pi * QF0
+    lag = math.radians(lag_deg)
+    xi = np.sin(w * t)
+    xq = np.sin(w * t - lag)
+    yi = QAMP * (np.sin(w * t) + 0.03 * np.sin(3 * w * t))
+    yq = gain_q * QAMP * (np.sin(w * t - lag) + 0.01 * np.sin(3 * (w * t - lag)))
+    return t, xi, xq, yi, yq
+
+
+def write_pair(path, t, xi, xq, yi, yq):
+    with open(path, "w") as fh:
+        fh.write("time iin_i iin_q iout_i iout_q\n")
+        for row in zip(t, xi, xq, yi, yq):
+            fh.write(" ".join("%.12e" % v for v in row) + "\n")
+    return str(path)
+
+
+def test_quadrature_known_pair(tmp_path):
+    f = write_pair(tmp_path / "quad.txt", *quad_pair(90.0))
+    fig = ok("quad", f, "--signal-i", "iout_i", "--signal-q", "iout_q",
+             "--input-i", "iin_i", "--input-q", "iin_q", "--ib", QIB,
+             "--f0", QF0, "--start", 0.25 * QT, "--periods", 4)
+    assert fig["thd_i_dbc"] == pytest.approx(20 * math.log10(0.03), abs=0.05)
+    assert fig["thd_q_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert fig["h3_i_dbc"] == pytest.approx(20 * math.log10(0.03), abs=0.05)
+    assert fig["h2_q_dbc"] < -100
+    assert fig["peak_i"] == pytest.approx(QAMP * 0.97 / QIB, rel=1e-3)
+    assert fig["peak_q"] == pytest.approx(0.96 * QAMP * 0.99 / QIB, rel=1e-3)
+    # difference over the mean, not over either one
+    assert fig["amplitude_match_pct"] == pytest.approx(100 * 0.04 / 0.98,
+                                                       abs=1e-3)
+    assert fig["phase_deg"] == pytest.approx(90.0, abs=0.01)
+
+
+def test_quadrature_both_orders_and_signs():
+    t, xi, xq, yi, yq = quad_pair(90.0)
+    a = am.quadrature(t, yi, yq, QF0, 0.0, 4)
+    b = am.quadrature(t, yq, yi, QF0, 0.0, 4)
+    assert a["phase_deg"] == pytest.approx(90.0, abs=0.01)
+    assert b["phase_deg"] == pytest.approx(-90.0, abs=0.01)
+    assert a["amplitude_match_pct"] == pytest.approx(
+        -b["amplitude_match_pct"], rel=1e-9)
+    assert a["amplitude_match_pct"] > 0
+    assert a["thd_i_dbc"] == pytest.approx(b["thd_q_dbc"], abs=1e-9)
+    # Q's output inverted
+    c = am.quadrature(t, yi, -yq, QF0, 0.0, 4)
+    assert c["phase_deg"] == pytest.approx(-90.0, abs=0.01)
+    # half the lag, and a lag past 180 degrees wraps to a lead
+    for lag, want in ((45.0, 45.0), (200.0, -160.0)):
+        t, xi, xq, yi, yq = quad_pair(lag)
+        d = am.quadrature(t, yi, yq, QF0, 0.0, 4)
+        assert d["phase_deg"] == pytest.approx(want, abs=0.01)
+
+
+def test_quadrature_errors(tmp_path):
+    t, xi, xq, yi, yq = quad_pair(90.0)
+    f = write_pair(tmp_path / "quad.txt", t, xi, xq, yi, yq)
+    base = ("quad", f, "--signal-i", "iout_i", "--f0", QF0,
+            "--periods", 4)
+    fails(*base, "--signal-q", "iout_x", "--start", 0, match="no column",
+          subproc=True)
+    fails(*base, "--signal-q", "iout_q", "--start", 0, "--input-i", "iin_i",
+          "--ib", QIB, match="go together")
+    fails(*base, "--signal-q", "iout_q", "--start", 0, "--input-i", "iin_i",
+          "--input-q", "iin_q", match="go together")
+    fails(*base, "--signal-q", "iout_q", "--start", 0.6 * QT, match="ends")
+    with pytest.raises(am.MeasureError, match="channel Q: fundamental is zero"):
+        am.quadrature(t, yi, 0 * yq, QF0, 0.0, 4)
+    with pytest.raises(am.MeasureError, match="both inputs"):
+        am.quadrature(t, yi, yq, QF0, 0.0, 4, xi=xi, ib=QIB)
+
+
 # MALFORMED INPUT THROUGH THE COMMAND LINE
 
 @pytest.mark.parametrize("name,match", [
