@@ -281,3 +281,61 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     model started from another point than the transistors. Fix: the rest state counts
     the source's resistor; only the start of a run changes (signoff sim model at tt gave
     a delta of 1.36 dB before and after, 2026-12-24).
+
+## The quadrature pair
+
+The pair (spice/abesin_quad.spice) holds one abesin_bias and two channels, each with its own
+core, wells, trim, output stage and comparator. The channels share IB and the mirror lines PB,
+PC, PL and NT. Channel Q takes its own VS0, VG and BR feeds, Ib_in and DAC bias from
+abesin_feed, which repeats the sizes of abesin_bias. SCALE and CLK are common, and each channel
+has its own TRIM, CMP_EN and CMP. The bench benches/quad.sp runs both searches at Iin = 0, then
+drives Q with the triangle of I a quarter period (1.25 us) later.
+
+56. **Nominal figures at tt** (`signoff sim signoff/abesin.toml quad --corner tt --samples 0`):
+
+    | figure | I | Q |
+    |---|---|---|
+    | THD, harmonics 2 to 7 | -36.73 dBc | -36.74 dBc |
+    | H2 | -38.23 dBc | -38.25 dBc |
+    | H3 | -44.09 dBc | -44.08 dBc |
+    | peak over Ib | 0.2862 | 0.2863 |
+    | searched code | 31 | 31 |
+
+    The amplitude match is -0.0001% and the phase of Q behind I is 90.000 deg. With no mismatch
+    the two channels are one netlist, so these two figures only show that the bench and its
+    measurement are right. Channel I lies within 0.02 dB and 0.06% of the single macro's sine
+    bench at tt (-36.744 dBc, peak 0.28639). The pair draws 66.7 uA, against 71.6 uA for two
+    macros. The specification's 40 uA is for one macro, and the pair has no limit of its own.
+57. **Two d_cosim instances of one .vvp do not run.** In a test deck, the second instance of
+    build/rtl/abesin_search.vvp stopped with "This VVP simulation has already run and can not be
+    reused". Fix: benches/abesin_search_pair.sv holds both searches in one Icarus design
+    (build/rtl/abesin_search_pair.vvp from make rtl), on one CLK with each channel's own CMP,
+    TRIM and CMP_EN. Both searches are done by 12.5 us.
+58. **The feed in [library] would have failed every sign-off run.** The first cut listed
+    abesin_feed among the library cells of signoff/abesin.toml. signoff holds each library cell
+    to the library's bench (dc), which must instantiate it, and the dc bench has one channel, so
+    the item abesin_feed/bench of the logic check could never pass. This was read from the
+    check and not run, because signoff run is left to CI. Fix: abesin_feed stays out of
+    [library], and benches/quad.sp includes its netlist. After the change the sine bench at tt
+    printed the figures of the previous commit and wrote the same waveform file (-36.7443 dBc,
+    peak 0.286387, 35.77744 uA; `signoff sim signoff/abesin.toml sine --corner tt --samples 0`
+    here and on an export of the previous commit).
+59. **The amplitude match is 5% at 1 sigma with mismatch.** Over 8 fixed-seed samples at tt
+    (`signoff sim benches/quad_samples.toml quad core --corner tt --samples 8`, a configuration
+    outside CI), amplitude_match_pct runs from -11.4% to +4.2% (sigma 5.3%), and 4 samples miss
+    the 2% we would expect of a pair. The bench was left as it is. Cause: the pin current is the
+    core's Ib (x + y) less the copies' Ib x, and the fundamental of the x term (0.38 Ib at
+    x = 0.472) is 1.3 times that of the sine (0.29 Ib). A gain error g of a core's output pair
+    (its tail against its own I5 and I6 sources) therefore reaches the fundamental about twice
+    over. In the core bench of the same run, which feeds the extracted leaf exact copies, the
+    gain at zero input runs from 1.944 to 2.092 against the ideal 2 (sigma 2.5%, row core_gain),
+    and the fundamental follows it with a slope of 1.9 (r = 0.99) and a spread of 4.7% at
+    1 sigma. Each channel thus carries about 4% on its own (3.95% over the 30 samples of make
+    mismatch, runs/mismatch_tt.csv), and the pair's difference is about 1.4 times that. The
+    shared lines remove only the reference's share. A 2% match needs a gain trim for each
+    channel or larger tail and branch-source units. Neither was tried.
+60. **The phase holds with mismatch, and what was not run.** The same samples give 89.84 to
+    90.09 deg (sigma 0.08 deg), so the two channels' delays differ by 2.2 ns at most. Sample 4
+    reaches -27.9 dBc on Q, the known miss of the thd row with mismatch (note 34). Not run for
+    the pair: the corners ss_cold and ff_hot, start-up with both cores on the shared lines, the
+    loop, dc, ac and noise benches, and the crossings.
