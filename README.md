@@ -89,8 +89,8 @@ line of a sign-off run tells its state, and only `SIGNOFF PASS` is signed off.
   the layout, then `signoff run` on signoff/abesin_core.toml and signoff/abesin.toml, then
   the pending list)
 
-Other targets are `make dc ac trim cmp noise loop startup model` (one bench at typical;
-`model` is the real-number model against the transistors), `make flow` (the stock
+Other targets are `make dc ac trim cmp noise loop startup model quad` (one bench at typical;
+`model` is the real-number model against the transistors, `quad` the quadrature pair), `make flow` (the stock
 OpenROAD flow on the search logic, sky130hd), `make netlist` (the xschem leaves' netlists
 in build/xschem), `make layout` (the core's GDS from its Magic script), `make layout-png`
 (doc/abesin_core_layout.png), `make plots` (the datasheet's PNGs, from runs/ and a
@@ -103,6 +103,8 @@ to runs/.
 ## Repository
 
 - `spice/abesin.spice` is the hand-written top that joins the leaves.
+- `spice/abesin_quad.spice` is the quadrature pair: two channels on one bias and mirror
+  network, the second channel's feeds from xschem/abesin_feed.
 - `xschem/` holds the schematics and symbols of every leaf: abesin_core, abesin_bias,
   abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_outstage,
   abesin_cmp, and abesin_load, which stands for the next stage.

@@ -169,6 +169,27 @@ for CI run on it: the transfer curve (runs/model_transfer_tt.txt) lies within 0.
 of the best-fit sine over +-Ib/2, and the 64-period spectrum at tt
 (runs/model_spectrum_tt.txt) gives the same harmonics as 4 periods to 0.01 dB.
 
+## Quadrature pair
+
+spice/abesin_quad.spice holds two channels on one bias block and one mirror network (IB,
+PB, PC, PL and NT are shared). Each channel has its own core, wells, trim, output stage and
+comparator, and the second channel takes its own VS0, VG, BR, Ib_in and DAC bias from
+abesin_feed. SCALE and CLK are common. The bench (benches/quad.sp, `make quad`) runs both
+searches, then drives Q with the triangle of I a quarter period later:
+
+| Corner | THD I / Q | Peak I / Q | Amplitude match | Phase of Q behind I | Supply current |
+|---|---|---|---|---|---|
+| tt | -36.73 / -36.74 dBc | 0.286 / 0.286 | 0.000% | 90.00 deg | 66.7 uA |
+| ss_cold | -37.32 / -37.35 dBc | 0.308 / 0.308 | 0.000% | 90.00 deg | 67.1 uA |
+| ff_hot | -33.79 / -33.79 dBc | 0.266 / 0.266 | 0.000% | 90.00 deg | 66.9 uA |
+
+These are without mismatch (`signoff sim signoff/abesin.toml quad --corner CORNER
+--samples 0`, 2026-12-24). Over 8 fixed-seed mismatch samples at tt (`signoff sim
+benches/quad_samples.toml quad core --corner tt --samples 8`) the amplitude match runs
+from -11.4% to +4.2% and the phase from 89.84 to 90.09 deg. The shared lines remove only
+the reference's share of the gain error, and each channel's gain follows its own core's
+output pair (design notes, note 59).
+
 ## Layout
 
 ![Core layout](abesin_core_layout.png)
@@ -195,7 +216,10 @@ the xschem netlist. The other leaves are not drawn.
   NPN, so it is scaled from the kit's npn_05v5 at each measured body bias.
 - The flow's Liberty corners (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) are the
   kit's and lie outside the macro's range on the safe side.
-- The quadrature pair (two cores on one mirror network) is not built.
+- The quadrature pair matches its amplitudes to 5.3% at 1 sigma with mismatch (8 samples
+  at tt), because each channel's gain follows its own core's output pair. It has been
+  run at the three corners without mismatch and at tt with it, and not through start-up,
+  the loop, dc, ac or noise benches.
 - Everything not met or not built is listed, with its reason, in signoff/pending.
 
 The plots are drawn by `make plots` (doc/abesin_plots.py) from the sine and noise benches

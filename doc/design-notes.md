@@ -419,6 +419,10 @@ drives Q with the triangle of I a quarter period (1.25 us) later.
     channel or larger tail and branch-source units. Neither was tried.
 60. **The phase holds with mismatch, and what was not run.** The same samples give 89.84 to
     90.09 deg (sigma 0.08 deg), so the two channels' delays differ by 2.2 ns at most. Sample 4
-    reaches -27.9 dBc on Q, the known miss of the thd row with mismatch (note 34). Not run for
-    the pair: the corners ss_cold and ff_hot, start-up with both cores on the shared lines, the
-    loop, dc, ac and noise benches, and the crossings.
+    reaches -27.9 dBc on Q, the known miss of the thd row with mismatch (note 34). With no
+    mismatch at ss_cold and ff_hot (`signoff sim signoff/abesin.toml quad --corner CORNER
+    --samples 0`) the channels give -37.32 / -37.35 dBc and -33.79 / -33.79 dBc, peaks
+    0.3077 and 0.2656, both searches at code 31, 67.1 and 66.9 uA, and 90.000 deg, each
+    within 0.03 dB of the single macro's sine bench at that corner. Not run for the pair:
+    start-up with both cores on the shared lines, the loop, dc, ac and noise benches, and
+    the crossings.
