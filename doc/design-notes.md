@@ -281,3 +281,68 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     model started from another point than the transistors. Fix: the rest state counts
     the source's resistor; only the start of a run changes (signoff sim model at tt gave
     a delta of 1.36 dB before and after, 2026-12-24).
+
+## Rounded offset over many samples
+
+The row offset_rounded holds the offset after the search to +-1.3% of Ib, which is half a
+code (about 1.05% at tt) plus the comparator's share. Its 8 samples a corner meet it, but
+`signoff sim signoff/abesin.toml trim --corner tt --samples 30` (2026-12-24, schematic)
+gives 2 of 30 outside: sample 25 at +1.324% at its best code and sample 16 at -1.322%, one
+code from the best. Over the 30 the offset after the search has a mean of -0.18%, with 19
+samples below zero.
+
+50. **Sample 25: the step at the mid-scale carry was 1.7 codes.** We printed each sample's
+    DAC steps as the change of the core's own I1 - I2 from code to code at Iin = 0 (core.txt
+    of the trim bench's code run). Sample 25 steps by 134 nA from 31 to 32, where its
+    neighbouring steps are 79 to 81 nA, so half its step is 1.7% of Ib at the input. Sample
+    13 steps by 29 nA there. Over the 30 samples that carry's step, against the mean of its
+    four neighbours, lies between -0.65 and +0.67 codes from nominal, 0.33 codes at 1 sigma.
+    Cause: the carry from 31 to 32 swaps 63 units for 32 others, and a 0.5/12.5 unit
+    mismatches by 3.7% (the kit's 3.356 mV um over the root of its area, times 1.455 for
+    W = 0.5 um, is 1.97 mV, at a gm/Id of 18.8 per volt), which gives 0.29 codes. The
+    search code has a sigma of only 2.1 codes (28 to 37), so nearly every part trims across
+    that carry. The half unit is not at fault: the two stacked units give 0.504 of a unit
+    (a bench-side .op at tt), and sample 16's own step from 30 to 31 is 84 nA, 4.5% over the mean.
+51. **Attempt: units of 0.8/20.** Every DAC unit, the half unit's pair and the 64 return
+    units at W/L = 0.8/20 um (2.56 times the area, 1.06 mV), NDB at W = 3.13 um for the
+    same LSB (dac_step_pct 3.2937 against 3.2935 at tt, dc bench). W = 0.8 um was chosen
+    over 1/20 because its current follows the NDB diode over the corners as closely as the
+    old unit (within 3%), where a 1/20 unit moved +3.5% at ss and -5.4% at ff from a fixed
+    0.5 uA (bench-side .op). The carry's step fell to -0.38 to +0.35 codes (0.18 at 1 sigma) and sample
+    25 to +0.994%, but sample 16 moved to -1.378%, still one code from its best, so the 30
+    samples gave 1 outside and a worst of 1.378% (`signoff sim signoff/abesin.toml trim
+    --corner tt --samples 30`). Every locked row of trim (8 samples), dc, ac and sine held
+    at tt, ss_cold and ff_hot: the input pole 2.94, 3.90 and 2.18 MHz, bw 5.80, 7.22 and
+    4.79 MHz, core_copy_delay -0.14, -6.50 and +6.22 ns, vds_endcode_min_ut 8.85, 4.29 and
+    6.34, vsd_casc_min_mv 294, 111 and 493, offset_rounded -1.007 to 0.531% (ss_cold) and
+    -0.947 to 0.713% (ff_hot). Reverted, because the worst of the 30 grew and note 52 shows
+    that the rest of the misses do not come from the DAC.
+52. **Sample 16: the search rounds about a pin current of -5.8 nA.** We saved the output at
+    each decision of sample 16's search. At its last trial (31 with the half unit on D5)
+    I(OUTP) - I(OUTN) was +3.4 nA and V(OUTP) - V(OUTN) -0.34 mV, so the comparator and the
+    loads decided a near tie. The half unit moved the output by 40.6 nA against a step of
+    84.6 nA, so it rounds as designed. Cause: the bench's 100 MOhm source draws 5.8 nA from
+    the 0.58 V input node, so the search nulls the output at a pin current of -5.8 nA
+    (-0.29% of Ib), while os_after is read at the pin. The window of the rounding is then
+    -1.34% to +0.76% at a 2.1% step, and the row's budget (half a code and the comparator)
+    has no room for it. A bench-side trial with the source at +5.78 nA during the search, so
+    that the pin current is zero, turns sample 16 to code 30 and +0.80%. Over the 30
+    samples that trial (the search deck's IIN changed by hand, not kept) puts every search
+    on its best code, moves the mean offset after the search from -0.18% to -0.04%, and
+    leaves sample 25 alone outside, at +1.324%.
+53. **Both causes removed together.** The same bench-side trial on the units of note 51
+    gives -0.847% to +1.074% over the 30 samples at tt, every one inside the row, the worst
+    being sample 18, one code from its best. The row thus needs the DAC of note 51 and a
+    search that rounds about zero pin current. The second is a matter of how the row
+    treats the source's 5.8 nA, which only a lower input node voltage would reduce. The
+    DAC change was not kept alone, because alone it did not lower the worst of the 30.
+54. **Not built: a segmented MSB.** A thermometer for the top three bits would make the
+    worst carry swap 15 units in place of 63, which halves its error as note 51 does. It
+    needs a decoder of seven lines in abesin_trim, and after note 51 the misses come from
+    the window of note 52, which no DAC changes. A half unit enlarged by 0.14 codes would centre
+    that window on the bench's 100 MOhm source alone, so it was not tried.
+55. **A trim deck run by hand disagreed with its own run by 25 nA.** Sample 16's search
+    deck, run again outside signoff, held the output at code 31 at +19.3 nA, where the bench
+    had +44.0 nA. Cause: signoff starts ngspice with its own start-up file, which sets
+    ngbehavior=hsa for the kit's models. Fix: such reruns take SPICE_USERINIT_DIR from the
+    run's spice folder, and then agree with the bench.

@@ -62,5 +62,10 @@ worst is sample 8 at -27.85 dBc (e_out +3.24%, H2 -28.1 dBc).
 The offset after the search lies between -1.32% and +1.32% of Ib in these 30 samples. Two
 are outside the project's offset_rounded row of +-1.3%, by 0.02% of Ib: sample 16 at
 -1.322% (the search ended one code from the best, 31 against 30) and sample 25 at +1.324%,
-which is its best code itself, so half a DAC step there is 1.32%. The row's own 8 samples
-at each corner meet it. The two are listed in signoff/pending (offset_rounded_30_samples).
+which is its best code itself, because its step from 31 to 32 is 1.7 codes. The row's own
+8 samples at each corner meet it. The two are listed in signoff/pending
+(offset_rounded_30_samples). Two causes were found (Abesin design notes, "Rounded offset
+over many samples"). The DAC's units mismatch by 3.7%, so the mid-scale carry, where nearly
+every part trims, steps by 1 code +-0.33 at 1 sigma. The search also rounds about a pin
+current of -5.8 nA, the current that the bench's 100 MOhm source draws from the input
+node, so the offset after the search is centred near -0.29% of Ib and not at zero.
