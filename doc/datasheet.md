@@ -220,6 +220,11 @@ the xschem netlist. The other leaves are not drawn.
   at tt), because each channel's gain follows its own core's output pair. It has been
   run at the three corners without mismatch and at tt with it, and not through start-up,
   the loop, dc, ac or noise benches.
+- The search nulls the output with IIN held by the user's source, so the current that the
+  source's own resistance draws from the input node (5.8 nA, 0.29% of Ib, for the
+  benches' 100 MOhm at 0.58 V) shifts the trimmed offset. Over 30 mismatch samples at tt
+  the offset after the search reaches 1.324%, two samples beyond the project's 1.3% row
+  (design notes, notes 50 to 54).
 - Everything not met or not built is listed, with its reason, in signoff/pending.
 
 The plots are drawn by `make plots` (doc/abesin_plots.py) from the sine and noise benches
