@@ -633,6 +633,19 @@ def _cmd_settle(a):
     return {"settle_us": ts * 1e6}
 
 
+def _periods_window(s):
+    s.add_argument("file")
+    s.add_argument("--time", default="time", help="time column")
+    s.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
+    s.add_argument("--start", type=float, required=True,
+                   help="window start, s")
+    s.add_argument("--periods", type=int, required=True,
+                   help="whole periods in the window")
+    s.add_argument("--max-step", type=float,
+                   help="coarsest accepted time step, s (default period/%d)"
+                   % DEFAULT_STEP_FRACTION)
+
+
 def _parser():
     p = argparse.ArgumentParser(
         prog="abesin_measure.py",
@@ -641,37 +654,19 @@ def _parser():
     sub = p.add_subparsers(dest="cmd", required=True)
 
     s = sub.add_parser("thd", help="THD over whole periods")
-    s.add_argument("file")
-    s.add_argument("--time", default="time", help="time column")
+    _periods_window(s)
     s.add_argument("--signal", required=True, help="output column")
-    s.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
-    s.add_argument("--start", type=float, required=True,
-                   help="window start, s")
-    s.add_argument("--periods", type=int, required=True,
-                   help="whole periods in the window")
     s.add_argument("--input", help="input column for peak_ratio")
     s.add_argument("--ib", type=float, help="divisor of peak_ratio, A")
-    s.add_argument("--max-step", type=float,
-                   help="coarsest accepted time step, s (default period/%d)"
-                   % DEFAULT_STEP_FRACTION)
     s.set_defaults(run=_cmd_thd)
 
     s = sub.add_parser("quad", help="THD, match and phase of an I/Q pair")
-    s.add_argument("file")
-    s.add_argument("--time", default="time", help="time column")
+    _periods_window(s)
     s.add_argument("--signal-i", required=True, help="channel I's output")
     s.add_argument("--signal-q", required=True, help="channel Q's output")
-    s.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
-    s.add_argument("--start", type=float, required=True,
-                   help="window start, s")
-    s.add_argument("--periods", type=int, required=True,
-                   help="whole periods in the window")
     s.add_argument("--input-i", help="channel I's input, for peak_i")
     s.add_argument("--input-q", help="channel Q's input, for peak_q")
     s.add_argument("--ib", type=float, help="divisor of the peaks, A")
-    s.add_argument("--max-step", type=float,
-                   help="coarsest accepted time step, s (default period/%d)"
-                   % DEFAULT_STEP_FRACTION)
     s.set_defaults(run=_cmd_quad)
 
     s = sub.add_parser("noise", help="integrated output noise")
