@@ -76,8 +76,9 @@ Findings of the first review
      - serious
      - Offsets from slow ramps at fixed codes; the only clocked runs are the search, the
        triangle and the comparator's ramp
-     - the CI log of that run: 1950 s for the spec check and 2050 s for the whole of .ci/run,
-       with three other simulation jobs sharing the 8 cores (missed in that run)
+     - .ci/run alone on a clean clone of commit 368d7fe, empty HOME, 2026-12-24: 1231 s for
+       the spec check and 1342 s for the whole of .ci/run (met). The run of commit aa4c19f took
+       2050 s with three other simulation jobs sharing the 8 cores
 
 Lesser findings of the first review:
 
