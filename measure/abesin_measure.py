@@ -184,6 +184,11 @@ def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
     the instants where x peaks positive (one per period), divided by ib,
     sign kept.  Returns a dict of figures.
     """
+    return _thd(t, y, f0, start, periods, x, ib, max_step)[0]
+
+
+def _thd(t, y, f0, start, periods, x, ib, max_step):
+    """thd()'s figures and the complex amplitude of the fundamental."""
     _positive(f0, "f0")
     if int(periods) != periods or periods < 1:
         raise MeasureError("periods must be a whole number >= 1, got %r"
@@ -254,19 +259,10 @@ def thd(t, y, f0, start, periods, x=None, ib=None, max_step=None):
             j = sel[np.argmax(x[sel])]
             at_peak.append(y[j])
         out["peak_ratio"] = float(np.mean(at_peak)) / ib
-    return out
+    return out, 2 * spec[periods] / m
 
 
 # QUADRATURE PAIR
-
-def fundamental(t, y, f0, start, periods):
-    """Complex amplitude of y at f0 over `periods` whole periods from
-    `start`, on the grid of thd(); call it after thd() has checked the
-    window."""
-    t, y = _drop_repeated_times(t, y)
-    m = SAMPLES_PER_PERIOD * int(periods)
-    tu = start + np.arange(m) * (1.0 / f0 / SAMPLES_PER_PERIOD)
-    return 2 * np.fft.rfft(np.interp(tu, t, y))[int(periods)] / m
 
 
 def quadrature(t, yi, yq, f0, start, periods, xi=None, xq=None, ib=None,
@@ -278,10 +274,11 @@ def quadrature(t, yi, yq, f0, start, periods, xi=None, xq=None, ib=None,
     if (xi is None) != (xq is None):
         raise MeasureError("both inputs or none")
     out = {}
+    amplitude = {}
     for name, y, x in (("i", yi, xi), ("q", yq, xq)):
         try:
-            one = thd(t, y, f0, start, periods, x=x, ib=ib,
-                      max_step=max_step)
+            one, amplitude[name] = _thd(t, y, f0, start, periods, x, ib,
+                                        max_step)
         except MeasureError as exc:
             raise MeasureError("channel %s: %s" % (name.upper(), exc))
         out["thd_%s_dbc" % name] = one["thd_dbc"]
@@ -289,8 +286,7 @@ def quadrature(t, yi, yq, f0, start, periods, xi=None, xq=None, ib=None,
             out["h%d_%s_dbc" % (h, name)] = one["h%d_dbc" % h]
         if x is not None:
             out["peak_%s" % name] = one["peak_ratio"]
-    ai = fundamental(t, yi, f0, start, periods)
-    aq = fundamental(t, yq, f0, start, periods)
+    ai, aq = amplitude["i"], amplitude["q"]
     out["amplitude_match_pct"] = (200 * (abs(ai) - abs(aq))
                                   / (abs(ai) + abs(aq)))
     lag = math.degrees(np.angle(ai / aq))
