@@ -183,8 +183,8 @@ searches, then drives Q with the triangle of I a quarter period later:
 | ss_cold | -37.32 / -37.35 dBc | 0.308 / 0.308 | 0.000% | 90.00 deg | 67.1 uA |
 | ff_hot | -33.79 / -33.79 dBc | 0.266 / 0.266 | 0.000% | 90.00 deg | 66.9 uA |
 
-These are without mismatch (`signoff sim signoff/abesin.toml quad --corner CORNER
---samples 0`, 2026-12-24). Over 8 fixed-seed mismatch samples at tt (`signoff sim
+These are without mismatch, with both drawn cores extracted (`signoff sim
+signoff/abesin.toml quad --corner CORNER --samples 0`, 2026-12-24). Over 8 fixed-seed mismatch samples at tt (`signoff sim
 benches/quad_samples.toml quad core --corner tt --samples 8`) the amplitude match runs
 from -11.4% to +4.2% and the phase from 89.84 to 90.09 deg. The shared lines remove only
 the reference's share of the gain error, and each channel's gain follows its own core's

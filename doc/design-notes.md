@@ -431,7 +431,7 @@ drives Q with the triangle of I a quarter period (1.25 us) later.
 
 The row offset_rounded holds the offset after the search to +-1.3% of Ib, which is half a
 code (about 1.05% at tt) plus the comparator's share. Its 8 samples a corner meet it, but
-`signoff sim signoff/abesin.toml trim --corner tt --samples 30` (2026-12-24, schematic)
+`signoff sim signoff/abesin.toml trim --corner tt --samples 30` (2026-12-24, extracted core)
 gives 2 of 30 outside: sample 25 at +1.324% at its best code and sample 16 at -1.322%, one
 code from the best. Over the 30 the offset after the search has a mean of -0.18%, with 19
 samples below zero.
