@@ -491,3 +491,10 @@ samples below zero.
     had +44.0 nA. Cause: signoff starts ngspice with its own start-up file, which sets
     ngbehavior=hsa for the kit's models. Fix: such reruns take SPICE_USERINIT_DIR from the
     run's spice folder, and then agree with the bench.
+
+## Datasheet
+
+61. **The per-corner table stopped on the comparator's rows** ("the run has no figure of
+    the row cmp_offset"). Cause: doc/corner_table.py took the corner as the first word of
+    values.csv's where column, and the comparator's rows read "tt, 3sigma of 12 samples".
+    Fix: the corner ends at a space or a comma; tests/test_corner_table.py holds the case.
