@@ -50,7 +50,8 @@ XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 cka ck abesin_drive
 XD12 vddd 0 ena en abesin_drive
 
-XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+XCOPY vddd 0 c4 c3 c2 c1 c0 park abesin_copy_mid
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
 CCMP cmp 0 5f
 
 .control

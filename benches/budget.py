@@ -159,7 +159,13 @@ VT1 t1 0 0
 VT0 t0 0 0
 VCK ck 0 0
 VEN en 0 0
-XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+VC4 c4 0 {vdd}
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+VPARK park 0 0
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
 """
 
 

@@ -73,8 +73,11 @@ XD16 vddd 0 q1a q1 abesin_drive
 XD17 vddd 0 q0a q0 abesin_drive
 XD18 vddd 0 enqa enq abesin_drive
 
+XCOPYI vddd 0 ci4 ci3 ci2 ci1 ci0 parki abesin_copy_mid
+XCOPYQ vddd 0 cq4 cq3 cq2 cq1 cq0 parkq abesin_copy_mid
 XDUT vdd 0 vdnw ib iini iinq outpi outni outpq outnq s3 s2 s1 s0
-+ i5 i4 i3 i2 i1 i0 q5 q4 q3 q2 q1 q0 ck eni enq cmpi cmpq abesin_quad
++ i5 i4 i3 i2 i1 i0 q5 q4 q3 q2 q1 q0 ci4 ci3 ci2 ci1 ci0 parki cq4 cq3 cq2 cq1 cq0 parkq
++ ck eni enq cmpi cmpq abesin_quad
 
 .control
 set wr_singlescale

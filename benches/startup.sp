@@ -60,7 +60,8 @@ XD12 vddd 0 ena en abesin_drive
 
 * gate load on CMP
 CCMP cmp 0 5f
-XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+XCOPY vddd 0 c4 c3 c2 c1 c0 park abesin_copy_mid
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
 
 * NPN ESTIMATE
 * One kit npn_05v5 per n+ region, as in the dc bench. The collectors sit at vdd from

@@ -52,7 +52,8 @@ XD8 vddd 0 t2a t2 abesin_drive
 XD9 vddd 0 t1a t1 abesin_drive
 XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 ena en abesin_drive
-XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 ck en cmp abesin
+XCOPY vddd 0 c4 c3 c2 c1 c0 park abesin_copy_mid
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
 """
 
 
