@@ -2,6 +2,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -10,14 +11,39 @@ from measure import abesin_measure as am  # noqa: E402
 from benches import command, core_devices  # noqa: E402
 
 F_DELAY = 200e3
+INPUTS = ("xn", "x0", "xp")  # Iin = -Ib/2, 0, +Ib/2
 
 
 def fail(message):
     sys.exit(f"ac: {message}")
 
 
+def probed_top():
+    """The top as abesin_probed, with D5 and D6 split at abesin_core's pins by the
+    ammeters VM5 and VM6, which read the currents from abesin_trim into the core."""
+    text = open(os.path.join(ROOT, "spice/abesin.spice")).read()
+    match = re.search(r"^\.subckt\s+abesin\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        fail("spice/abesin.spice holds no subcircuit abesin")
+    lines = re.sub(r"\n\+", " ", match.group(0)).split("\n")
+    cores = [k for k, line in enumerate(lines) if line.split() and line.split()[-1].lower() == "abesin_core"]
+    if len(cores) != 1:
+        fail(f"the top holds {len(cores)} instances of abesin_core")
+    words = lines[cores[0]].split()
+    nets = [w.lower() for w in words[1:-1]]
+    for net in ("d5", "d6"):
+        if nets.count(net) != 1:
+            fail(f"abesin_core's instance in the top has {nets.count(net)} pins on {net.upper()}")
+    words = [w + "_CORE" if w.lower() in ("d5", "d6") else w for w in words]
+    lines[cores[0]] = " ".join(words)
+    lines[0] = re.sub(r"^(\.subckt\s+)abesin\b", r"\g<1>abesin_probed", lines[0], flags=re.I)
+    lines[-1:-1] = ["VM5 D5 D5_CORE 0", "VM6 D6 D6_CORE 0"]
+    return "\n".join(lines).replace(".ends abesin", ".ends abesin_probed") + "\n"
+
+
 def deck(header, netlist):
     text = command.deck("ac", header, netlist)
+    text = text.replace("\n.control\n", "\n" + probed_top() + "\n.control\n", 1)
     # An extracted core names and splits the output pair otherwise, so its devices are
     # found in the netlist by their nets.
     try:
@@ -53,6 +79,14 @@ def main():
         bw_core = am.bandwidth(freq, core)
         zin = am.read_wrdata(os.path.join(folder, "zin.txt"))
         input_pole = am.bandwidth(zin.real("frequency"), zin.complex("zin"))
+
+        # delays from the IIN source to I5 and I6 at Iin = 0 and +-Ib/2
+        # The source is the reference, so the bench's 0.2 pF on IIN is counted.
+        delays = {}
+        for point in INPUTS:
+            branch = am.read_wrdata(os.path.join(folder, f"branch_{point}.txt"))
+            for side in ("i5", "i6"):
+                delays[side, point] = am.delay(branch.real("frequency"), branch.complex(side), F_DELAY)
     except am.MeasureError as error:
         fail(str(error))
     # core lag behind the copies at 200 kHz
@@ -62,6 +96,12 @@ def main():
     print(f"bw_core_mhz = {bw_core / 1e6:.4f}")
     print(f"core_copy_delay_ns = {lag * 1e9:.3f}")
     print(f"input_pole_mhz = {input_pole / 1e6:.4f}")
+    for (side, point), value in delays.items():
+        print(f"{side}_delay_{point}_ns = {value * 1e9:.3f}")
+    spread = max(max(delays[side, p] for p in INPUTS) - min(delays[side, p] for p in INPUTS) for side in ("i5", "i6"))
+    skew = max(abs(delays["i5", p] - delays["i6", p]) for p in INPUTS)
+    print(f"input_delay_spread_ns = {spread * 1e9:.3f}")
+    print(f"i5_i6_delay_ns = {skew * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -51,7 +51,10 @@ XD11 vddd 0 cka ck abesin_drive
 XD12 vddd 0 ena en abesin_drive
 
 XCOPY vddd 0 c4 c3 c2 c1 c0 park abesin_copy_mid
-XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
+* the top with ammeters on D5 and D6
+* ac.py adds abesin_probed, the top with D5 and D6 split between abesin_trim and
+* abesin_core, so that the branch currents I5 and I6 are read where they enter the core.
+XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin_probed
 CCMP cmp 0 5f
 
 .control
@@ -93,6 +96,11 @@ let core = (i1 - i2)/2
 let copy = core - iout
 wrdata ac.txt iout core copy
 
+* branch delays at zero input
+let i5 = i(v.xdut.vm5)
+let i6 = i(v.xdut.vm6)
+wrdata branch_x0.txt i5 i6
+
 * input pole
 * The input node is taken at Iin = -Ib/2, where the input diode carries the least current.
 alter IIN dc = -1u
@@ -100,5 +108,16 @@ op
 ac dec 40 1k 1g
 let zin = v(iin)
 wrdata zin.txt zin
+let i5 = i(v.xdut.vm5)
+let i6 = i(v.xdut.vm6)
+wrdata branch_xn.txt i5 i6
+
+* branch delays at Iin = +Ib/2
+alter IIN dc = 1u
+op
+ac dec 40 10k 10meg
+let i5 = i(v.xdut.vm5)
+let i6 = i(v.xdut.vm6)
+wrdata branch_xp.txt i5 i6
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import cmath
 import math
 import re
 import sys
@@ -414,6 +415,20 @@ def bandwidth(f, h):
                            "(%g .. %g Hz)" % (f[0], f[-1]))
     i = int(below[0]) - 1
     return _log_crossing(f, db, target, i)
+
+
+def delay(f, h, f0):
+    """Delay -phase/(2 pi f0) of the complex response h at f0, interpolated in log
+    frequency. The phase is taken against the sign of h at the lowest frequency, so an
+    inverting path reads as its delay and not as half a period."""
+    _check_sweep(f)
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError("%g Hz is outside the sweep (%g .. %g Hz)" % (f0, f[0], f[-1]))
+    if h[0].real == 0:
+        raise MeasureError("response has no sign at the lowest frequency")
+    logf = np.log(f)
+    value = complex(np.interp(math.log(f0), logf, h.real), np.interp(math.log(f0), logf, h.imag))
+    return -cmath.phase(value * np.sign(h[0].real)) / (2 * math.pi * f0)
 
 
 PHASE0_MIN, PHASE0_MAX = -135.0, 60.0   # accepted phase of T at sweep start

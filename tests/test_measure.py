@@ -411,6 +411,27 @@ def test_settle_errors():
           match="fewer than two points")
 
 
+# DELAY
+
+@pytest.mark.parametrize("gain", [0.93, -0.94])
+def test_delay_pure_and_one_pole(gain):
+    f = np.logspace(3, 9, 241)
+    w = 2 * math.pi * f
+    tau, pole = 40e-9, 3e6
+    assert am.delay(f, gain * np.exp(-1j * w * tau), 200e3) == pytest.approx(tau, rel=1e-3)
+    one_pole = gain / (1 + 1j * f / pole)
+    want = math.atan(200e3 / pole) / (2 * math.pi * 200e3)
+    assert am.delay(f, one_pole, 200e3) == pytest.approx(want, rel=1e-3)
+
+
+def test_delay_errors():
+    f = np.logspace(3, 6, 121)
+    with pytest.raises(am.MeasureError, match="outside the sweep"):
+        am.delay(f, np.ones(f.size, complex), 2e6)
+    with pytest.raises(am.MeasureError, match="no sign"):
+        am.delay(f, 1j * np.ones(f.size), 200e3)
+
+
 # QUADRATURE PAIR
 
 QF0 = 200e3
