@@ -81,6 +81,14 @@ macro's sign-off run gave H3 of -35.9 dBc at tt on the schematic, which the seco
 review put down to that lag (Abesin design review, "Review of the first whole macro and
 the changed plan", R13). The ac bench prints what is left (core_copy_delay_ns).
 
+The gates of the two I6 scalers (XBRB into D6, XBRC into the copies' N2C) hang on IIN
+through RG6, 190 kOhm of res_high_po. With their own gate capacitance it delays I6 and
+I6' by about 42 ns at zero input, past the 21 ns that the PMOS fold adds to I5. The
+common-mode step that the core then sees as the input's slope turns cancels most of the
+H2 of the input node's moving pole (design notes 63 and 64). The ac bench prints the
+delays from IIN to I5 and to I6 at Iin = 0 and +-Ib/2 (input_delay_spread_ns,
+i5_i6_delay_ns).
+
 The 6-bit DAC steers code x 20 nA between D5 and D6 only, never the copies, so one code
 moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array of units
 (0.5/12.5 um) on a line biased from an Ib/4 diode, never from a 20 nA one that would have

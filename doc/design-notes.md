@@ -207,6 +207,63 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     the unit's W/L: 96 mV at the code in use and 120 mV at the codes the search visits,
     ss_cold. Wider bulk followers would have given 45 mV more, but they sit in the drawn
     leaf.
+62. **The I5 path lagged the I6 path by 10 to 51 ns.** The ac bench now reads the branch
+    currents where they enter the core, with ammeters on D5 and D6 in its own copy of the
+    top, and takes each delay as -phase/(2 pi f) at 200 kHz, where it is flat within
+    0.1 ns from 20 kHz up. On the circuit of aa54ede:
+
+    | corner | I5 at -Ib/2, 0, +Ib/2 (ns) | I6 (ns) | input_delay_spread_ns | i5_i6_delay_ns |
+    |---|---|---|---|---|
+    | tt | 100.0, 44.5, 31.4 | 59.3, 23.5, 20.9 | 68.6 | 40.7 |
+    | ss_cold | 71.4, 35.9, 28.4 | 45.3, 19.3, 14.9 | 43.0 | 26.1 |
+    | ff_hot | 131.8, 53.7, 38.3 | 80.5, 29.3, 24.0 | 93.5 | 51.2 |
+
+    The budget is 10 and 3 ns at every corner. The input node's pole moves I6 by 38 ns
+    at tt, and the PMOS fold adds 21 ns to I5 at zero input, 41 ns at -Ib/2.
+63. **The nominal H2 at 200 kHz was mostly dynamic, and the skew can cancel it.** We split H2
+    into the part in phase with a static curve and the part in quadrature, which a
+    delay that moves with x gives. On aa54ede the quadrature part is -39.3, -39.8 and
+    -36.6 dBc (tt, ss_cold, ff_hot) and the part in phase -45.0, -42.6 and -46.8 dBc. At
+    20 kHz H2 lies within 8 degrees of the static phase. Bench-side trials with ideal
+    unity buffers (no current drawn) showed where the quadrature part comes from: the
+    scalers' gates taken off IIN gave -40.5 dBc at tt, the fold's mirror gates off its
+    diode -41.5 dBc, both -44.2 dBc, because the bench's 0.2 pF, the diodes' own gates
+    and half the skew remain. A fixed delay added to I6 alone gave -46.3 dBc at once. The
+    skew leaves a common-mode step at the core's input as the slope turns, which the
+    copies do not subtract, and a skew of the opposite sign cancels the H2 of the moving
+    pole as well.
+64. **Attempt 1, kept: RG6 on the I6 scalers' gate line.** A 190 kOhm res_high_po
+    (0.35/185) from IIN to the gates of XBRB (D6) and XBRC (the copies' N2C) delays I6
+    and I6' by about 42 ns at zero input with the gates' own capacitance. Both scalers
+    take it, so the core-to-copy delay stays where it was. The sine and ac benches, no
+    mismatch:
+
+    | corner | H2 (dBc) | in phase / quadrature | H3 | THD | bw_mhz | core_copy_delay_ns |
+    |---|---|---|---|---|---|---|
+    | tt | -46.3 (-38.3) | -46.7 / -57.7 | -43.5 | -40.8 (-36.7) | 3.70 (5.84) | -0.2 |
+    | ss_cold | -43.0 (-37.9) | -44.2 / -49.2 | -56.0 | -42.0 (-37.3) | 3.78 (7.23) | -6.2 |
+    | ff_hot | -45.1 (-36.2) | -48.0 / -48.3 | -39.0 | -37.1 (-33.8) | 3.50 (4.83) | 5.7 |
+
+    The figures in brackets are those of aa54ede. The quadrature part is at -48 dBc or
+    below at every corner, so what is left is static: at 20 kHz H2 is -45.6, -43.0 and
+    -48.1 dBc. idd_ua and the dc bench do not move, and pm_min_deg is 66.3, 69.9 and
+    62.7 deg. Four mismatch samples at ff_hot give -36.3 to -28.5 dBc (aa54ede -33.6 to
+    -27.4), but the added resistor changes every sample's draw. The cost is
+    bandwidth, RG6's noise (4.79 against 4.69 pA/rtHz at 100 kHz at ss_cold, SNR 40.58
+    dB at ff_hot) and a slightly lower input_pole_mhz (2.67 at tt). The delay budget is
+    not met (spread 69.2, 43.0 and 94.3 ns, I5 against I6 33.3, 34.2 and 25.0 ns),
+    because the skew is cancelled, not removed. The resistor's corner runs against the
+    MOS delays (res high at ss_cold), so the length was chosen for the weaker of ss_cold
+    and ff_hot. The crossed corners were not run.
+65. **Attempt 2, not kept: folds at 2/2 with RG6 at 100 kOhm.** The faster fold needs less
+    delay on I6, and the quadrature part falls to -79.1 and -66.2 dBc at tt and ss_cold
+    but only to -47.6 dBc at ff_hot. The part in phase moved to -45.2, -43.6 and
+    -45.5 dBc, so H2 is -45.2, -43.6 and -43.4 dBc, worse than attempt 1 at tt and
+    ff_hot. The folds' current mismatch doubles at half the area and 1.4 times the gm/I.
+66. **Attempt 3, not kept: Ib_in 2.0 uA with RG6 at 155 kOhm.** XPI and XPF at 4/20 narrow
+    the diode's range to 1 to 3 uA. idd_ua rose to 37.3 at tt. H2 is -46.2, -41.9 and
+    -46.9 dBc, so ss_cold misses -42 dBc (in phase -42.6), and the quadrature part gains
+    only 1 to 2 dB on attempt 1.
 
 ## Start-up
 
