@@ -260,10 +260,12 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     but only to -47.6 dBc at ff_hot. The part in phase moved to -45.2, -43.6 and
     -45.5 dBc, so H2 is -45.2, -43.6 and -43.4 dBc, worse than attempt 1 at tt and
     ff_hot. The folds' current mismatch doubles at half the area and 1.4 times the gm/I.
+    The delay spread is 59.7, 38.0 and 83.1 ns and I5 against I6 22.5, 21.6 and 17.5 ns.
 66. **Attempt 3, not kept: Ib_in 2.0 uA with RG6 at 155 kOhm.** XPI and XPF at 4/20 narrow
     the diode's range to 1 to 3 uA. idd_ua rose to 37.3 at tt. H2 is -46.2, -41.9 and
     -46.9 dBc, so ss_cold misses -42 dBc (in phase -42.6), and the quadrature part gains
-    only 1 to 2 dB on attempt 1.
+    only 1 to 2 dB on attempt 1. The delay spread is 49.9, 29.0 and 65.1 ns and I5
+    against I6 25.5, 25.3 and 18.1 ns.
 
 ## Start-up
 
