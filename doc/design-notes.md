@@ -254,7 +254,9 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     not met (spread 69.2, 43.0 and 94.3 ns, I5 against I6 33.3, 34.2 and 25.0 ns),
     because the skew is cancelled, not removed. The resistor's corner runs against the
     MOS delays (res high at ss_cold), so the length was chosen for the weaker of ss_cold
-    and ff_hot. The crossed corners were not run.
+    and ff_hot. At the crossings (benches/crossings/abesin_crossings.toml, each at its
+    corner's stored code) H2 is -43.3 dBc at ss_cold_rlow and -49.8 dBc at ff_hot_rhigh,
+    against -38.1 and -36.2 dBc on aa54ede, with bw_mhz 4.52 and 3.03.
 65. **Attempt 2, not kept: folds at 2/2 with RG6 at 100 kOhm.** The faster fold needs less
     delay on I6, and the quadrature part falls to -79.1 and -66.2 dBc at tt and ss_cold
     but only to -47.6 dBc at ff_hot. The part in phase moved to -45.2, -43.6 and
