@@ -52,7 +52,12 @@ XD8 vddd 0 t2a t2 abesin_drive
 XD9 vddd 0 t1a t1 abesin_drive
 XD10 vddd 0 t0a t0 abesin_drive
 XD11 vddd 0 ena en abesin_drive
-XCOPY vddd 0 c4 c3 c2 c1 c0 park abesin_copy_mid
+XD12 vddd 0 c4a c4 abesin_drive
+XD13 vddd 0 c3a c3 abesin_drive
+XD14 vddd 0 c2a c2 abesin_drive
+XD15 vddd 0 c1a c1 abesin_drive
+XD16 vddd 0 c0a c0 abesin_drive
+XD17 vddd 0 parka park abesin_drive
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
 """
 
@@ -70,29 +75,32 @@ def search_deck(header, netlist, root, vvp, ioff, overdrive):
 .include {header}
 .include {netlist}
 {body(root, ioff).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl([(0, 0), (0.3e-6, 0), (0.35e-6, -overdrive), (2.3e-6, -overdrive), (2.35e-6, 0)]))}
-{clock_pwl(12)}
+{clock_pwl(16)}
 VRST rst_n 0 PWL(0 {{vdd}} 20n {{vdd}} 25n 0 2.3u 0 2.305u {{vdd}})
 VSTART start 0 PWL(0 0 3.3u 0 3.305u {{vdd}})
 Ain [ck rst_n start cmp] [d_clk d_rst_n d_start d_cmp] to_digital
 .model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n
-Asearch [d_clk d_rst_n d_start d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_done] search_rtl
+Asearch [d_clk d_rst_n d_start d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_c4 d_c3 d_c2 d_c1 d_c0 d_park d_en d_done] search_rtl
 .model search_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]
-Aout [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_done] [t5a t4a t3a t2a t1a t0a ena done] to_analog
+Aout [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_c4 d_c3 d_c2 d_c1 d_c0 d_park d_en d_done] [t5a t4a t3a t2a t1a t0a c4a c3a c2a c1a c0a parka ena done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=2n t_fall=2n
 .control
-save v(t5a) v(t4a) v(t3a) v(t2a) v(t1a) v(t0a) v(done) v(start) v(ck) v(scode)
-tran 5n 12.5u 0 10n
+save v(t5a) v(t4a) v(t3a) v(t2a) v(t1a) v(t0a) v(c4a) v(c3a) v(c2a) v(c1a) v(c0a) v(parka) v(done) v(start) v(ck) v(scode)
+tran 5n 16.5u 0 10n
 let scale_code = vecmin(v(scode))
 if scale_code < 0
   echo "Error: no stored scale code for this corner"
   quit
 end
 let code = 32*(v(t5a) gt 0.8) + 16*(v(t4a) gt 0.8) + 8*(v(t3a) gt 0.8) + 4*(v(t2a) gt 0.8) + 2*(v(t1a) gt 0.8) + (v(t0a) gt 0.8)
-meas tran search_code_v find code at=12.4u
+let copy = 16*(v(c4a) gt 0.8) + 8*(v(c3a) gt 0.8) + 4*(v(c2a) gt 0.8) + 2*(v(c1a) gt 0.8) + (v(c0a) gt 0.8)
+meas tran search_code_v find code at=16.4u
+meas tran copy_code_v find copy at=16.4u
+meas tran park_v find v(parka) at=16.4u
 meas tran t_start when v(start)=0.8 rise=1
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_first when v(ck)=0.8 fall=1 td=t_start
-echo "RESULT $&search_code_v $&t_start $&t_done $&t_first"
+echo "RESULT $&search_code_v $&copy_code_v $&park_v $&t_start $&t_done $&t_first"
 .endc
 .end
 """
@@ -102,13 +110,11 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def step_deck(header, netlist, root, vdd, segments, iin_points, stop, ioff, core=()):
-    """TRIM and Iin from bench PWL sources. segments is [(t_from, code)], all bits held between.
-    core holds the drain-current probes of the core's output pair, (I1 side, I2 side)."""
-    lines = ["* trim bench: codes and slow Iin ramps, transient (TRIM from bench sources)",
-             f".include {header}", f".include {netlist}", body(root, ioff).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl(iin_points)),
-             "VCK cka 0 0", "VEN ena 0 0"]
-    for b in range(6):
+def bit_sources(nodes, segments, vdd):
+    """PWL sources that hold a code's bits, bit b on nodes[b], between the times of segments,
+    [(t_from, code)]."""
+    lines = []
+    for b, node in enumerate(nodes):
         points, level = [], None
         for t, code in segments:
             new = vdd if code >> b & 1 else 0.0
@@ -117,7 +123,20 @@ def step_deck(header, netlist, root, vdd, segments, iin_points, stop, ioff, core
             elif new != level:
                 points += [(t, level), (t + 5e-9, new)]
             level = new
-        lines.append(f"VT{b} t{b}a 0 " + pwl(points))
+        lines.append(f"V{node} {node} 0 " + pwl(points))
+    return lines
+
+
+def step_deck(header, netlist, root, vdd, trims, copies, parks, iin_points, stop, ioff, core=()):
+    """TRIM, COPY_TRIM, COPY_PARK and Iin from bench PWL sources, each code list [(t_from, code)].
+    CMP_EN stays low, so the copy DAC's half unit sits on its use side throughout. core holds the
+    drain-current probes of the core's output pair, (I1 side, I2 side)."""
+    lines = ["* trim bench: codes and slow Iin ramps, transient (codes from bench sources)",
+             f".include {header}", f".include {netlist}", body(root, ioff).replace("IIN 0 iin_s dc 0", "IIN 0 iin_s " + pwl(iin_points)),
+             "VCK cka 0 0", "VEN ena 0 0"]
+    lines += bit_sources([f"t{b}a" for b in range(6)], trims, vdd)
+    lines += bit_sources([f"c{b}a" for b in range(5)], copies, vdd)
+    lines += bit_sources(["parka"], parks, vdd)
     probes = [p for side in core for p in side]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save i(VMP) i(VMN) i(VMI) " + " ".join(probes),
               f"tran 10n {stop:.6g} 0 20n", "let d = i(VMP) - i(VMN)", "let iin = i(VMI)", "wrdata steps.txt iin d"]
@@ -187,6 +206,33 @@ def env_float(name, default):
         fail(f"{name} = {value!r} is not a number")
 
 
+def sar_code(out):
+    """The code an ideal comparator leaves on a rising sweep: the last code whose output is
+    below zero (CMP = 1 keeps a bit), or 0."""
+    below = [c for c in range(len(out)) if out[c] < 0]
+    ups = [c for c in range(1, len(out)) if (out[c - 1] < 0) != (out[c] < 0)]
+    if len(ups) > 1:
+        fail(f"the output changes sign {len(ups)} times over the codes")
+    return max(below) if below else 0
+
+
+def nearest_code(out):
+    """The code whose output is nearest zero on a rising sweep, which must cross zero once at most."""
+    ups = [c for c in range(1, len(out)) if (out[c - 1] < 0) != (out[c] < 0)]
+    if len(ups) > 1:
+        fail(f"the output changes sign {len(ups)} times over the codes")
+    return min(range(len(out)), key=lambda c: abs(out[c]))
+
+
+def code_steps(core):
+    """Steps of the core's own I1 - I2 between adjacent codes, in mean steps, and the mean step."""
+    steps = np.diff(np.asarray(core, dtype=float))
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        fail("the core's I1 - I2 does not rise with the input code")
+    return steps / mean, mean
+
+
 def main():
     try:
         header, netlist, folder = command.environment()
@@ -203,66 +249,85 @@ def main():
         fail(str(error))
     core = core_pair(netlist)
 
-    # SEARCH AT IIN = 0
+    # TWO-PHASE SEARCH AT IIN = 0
     log = run(search_deck(header, netlist, root, vvp, ioff, overdrive), "search", folder)
-    result = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+)", log, re.M)
+    result = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", log, re.M)
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\S*\s+\w+\s+(\S+).*failed!|(\w+)\s*=\s*failed)", log)
     if not result or failed:
         fail(f"the search run printed no result or a measure failed ({failed}): no start, done or code")
-    code_v, t_start, t_done, t_first = map(float, result.groups())
-    searched = int(round(code_v))
+    code_v, copy_v, park_v, t_start, t_done, t_first = map(float, result.groups())
+    if park_v > vdd / 2:
+        fail("COPY_PARK is still high after done")
+    searched, copy_searched = int(round(code_v)), int(round(copy_v))
     clocks = int(round((t_done - t_first) / 1e-6)) + 1
 
-    # ALL 64 CODES AT IIN = 0
-    # Each code is held 0.5 us, and the DAC settles in R_L C in about 50 ns.
+    # EVERY CODE AT IIN = 0, ONE TRANSIENT
+    # The 64 input codes with the copies parked (the input DAC's half unit in its search
+    # position), then COPY_PARK low and the 32 copy codes at the searched input code. Each
+    # code is held 0.5 us, as long as the search gives a decision.
     dwell = 0.5e-6
-    run(step_deck(header, netlist, root, vdd, [(k * dwell, k) for k in range(64)], [(0, 0)], 64 * dwell, ioff, core), "codes", folder)
+    turn = 64 * dwell
+    trims = [(k * dwell, k) for k in range(64)] + [(turn, searched)]
+    copies = [(0.0, 16)] + [(turn + k * dwell, k) for k in range(32)]
+    run(step_deck(header, netlist, root, vdd, trims, copies, [(0.0, 1), (turn, 0)], [(0, 0)], turn + 32 * dwell, ioff, core),
+        "codes", folder)
     rows = read_steps(folder)
-    diff = [at(rows, (k + 0.9) * dwell) for k in range(64)]
+    parked = [at(rows, (k + 0.9) * dwell) for k in range(64)]
+    copied = [at(rows, turn + (k + 0.9) * dwell) for k in range(32)]
     core_rows = read_steps(folder, "core.txt")
-    core_diff = [at(core_rows, (k + 0.9) * dwell) for k in range(64)]
-    # The output current rises with the code, so I(OUTP) - I(OUTN) rises too. The exhaustive
-    # best is one of the two codes around its sign change.
-    ups = [c for c in range(1, 64) if (diff[c - 1] < 0) != (diff[c] < 0)]
-    if len(ups) > 1:
-        fail(f"I(OUTP) - I(OUTN) at Iin = 0 changes sign {len(ups)} times over the codes")
-    candidates = [ups[0] - 1, ups[0]] if ups else [0 if diff[0] > 0 else 63]
-    # core null code, and e_out the output there
+    core_parked = [at(core_rows, (k + 0.9) * dwell) for k in range(64)]
+    core_final = float(np.mean([at(core_rows, turn + (k + 0.9) * dwell) for k in range(32)]))
+
+    # phase 1 against its own exhaustive best, phase 2 likewise
+    best = sar_code(parked)
+    copy_best = nearest_code(copied)
+    error_trim, error_copy = abs(searched - best), abs(copy_searched - copy_best)
+
+    # core shift left by the search, and the DAC's steps
+    # One input code moves x by 1%, so the core's I1 - I2 in mean steps is its shift in % of x.
+    steps, mean_step = code_steps(core_parked)
+    shift = core_final / mean_step
     try:
-        core_null = am.zero_crossing(np.arange(64.0), np.array(core_diff))
+        core_null = am.zero_crossing(np.arange(64.0), np.array(core_parked))
     except am.MeasureError as error:
         fail(f"the core's I1 - I2 at Iin = 0 over the codes: {error}")
-    eout = float(np.interp(core_null, np.arange(64.0), diff)) / 2
+    # e_o: the output side's own offset, the output with the copies parked where the core's is zero
+    eout = float(np.interp(core_null, np.arange(64.0), parked)) / 2
 
     # SLOW IIN RAMPS AT FIXED CODES
     # The offset is the Iin at the zero of I(OUTP) - I(OUTN), never where the comparator flips,
     # because the flip would cancel the comparator's own offset, which the row includes.
-    # 100000b is ramped over +-40% of Ib and the other codes over +-8%, slow against a path
-    # delay under 0.1 us.
-    codes = [32, searched] + candidates
-    spans = [(0.8e-6, 32e-6)] + [(0.16e-6, 8e-6)] * (len(codes) - 1)
-    segments, iin, windows, t = [], [(0, 0)], [], 0.0
-    for code, (half, length) in zip(codes, spans):
-        segments.append((t, code))
+    # Before: both DACs at their first trial codes (100000b, 10000b), the copies in use and both
+    # half units on their use sides. After: the searched codes in the same state. The first is
+    # ramped over +-40% of Ib and the second over +-8%, slow against a path delay under 0.1 us.
+    codes = [(32, 16), (searched, copy_searched)]
+    spans = [(0.8e-6, 32e-6), (0.16e-6, 8e-6)]
+    trims, copies, iin, windows, t = [], [], [(0, 0)], [], 0.0
+    for (code, copy), (half, length) in zip(codes, spans):
+        trims.append((t, code))
+        copies.append((t, copy))
         iin += [(t + 1e-6, 0), (t + 2e-6, -half), (t + 2e-6 + length, half), (t + 3e-6 + length, 0)]
         windows.append((t + 2e-6, t + 2e-6 + length))
         t += 3e-6 + length
-    run(step_deck(header, netlist, root, vdd, segments, iin, t, ioff), "offsets", folder)
+    run(step_deck(header, netlist, root, vdd, trims, copies, [(0.0, 0)], iin, t, ioff), "offsets", folder)
     rows = read_steps(folder)
-    zeros = [zero_in(rows, a, b, f"code {c}") for c, (a, b) in zip(codes, windows)]
-    before, after = zeros[0], zeros[1]
-    offsets = dict(zip(candidates, zeros[2:]))
-    best = min(offsets, key=lambda c: abs(offsets[c]))
+    before, after = (zero_in(rows, a, b, f"codes {c}") for c, (a, b) in zip(codes, windows))
 
     print(f"os_before_pct = {before / IB * 100:.4f}")
     print(f"os_after_pct = {after / IB * 100:.4f}")
     print(f"search_clocks = {clocks}")
-    print(f"code_error = {abs(searched - best)}")
+    print(f"code_error = {max(error_trim, error_copy)}")
+    print(f"code_error_trim = {error_trim}")
+    print(f"code_error_copy = {error_copy}")
     print(f"search_code = {searched}")
     print(f"best_code = {best}")
-    print(f"best_os_pct = {offsets[best] / IB * 100:.4f}")
+    print(f"copy_code = {copy_searched}")
+    print(f"copy_best_code = {copy_best}")
+    print(f"core_shift_pct = {shift:.4f}")
+    print(f"step_max_codes = {float(np.max(steps)):.4f}")
+    print(f"step_min_codes = {float(np.min(steps)):.4f}")
     print(f"core_null_code = {core_null:.3f}")
-    print(f"eout_pct = {eout / IB * 100:.4f}")
+    print(f"eo_pct = {eout / IB * 100:.4f}")
 
 
 if __name__ == "__main__":

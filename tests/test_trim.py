@@ -67,3 +67,34 @@ def test_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(SystemExit):
         trim.main()
+
+
+def test_sar_code_is_the_last_below_zero():
+    out = [c - 20.3 for c in range(64)]
+    assert trim.sar_code(out) == 20
+    assert trim.sar_code([c + 1.0 for c in range(64)]) == 0
+    assert trim.sar_code([c - 100.0 for c in range(64)]) == 63
+
+
+def test_nearest_code():
+    assert trim.nearest_code([c - 7.6 for c in range(32)]) == 8
+    assert trim.nearest_code([c - 7.4 for c in range(32)]) == 7
+    assert trim.nearest_code([c + 3.0 for c in range(32)]) == 0
+
+
+def test_codes_crossing_twice_fail():
+    out = [1.0, -1.0, 1.0, 2.0]
+    with pytest.raises(SystemExit):
+        trim.sar_code(out)
+    with pytest.raises(SystemExit):
+        trim.nearest_code(out)
+
+
+def test_code_steps_in_mean_steps():
+    core = [80.0 * c for c in range(64)]
+    core[32:] = [v + 40.0 for v in core[32:]]
+    steps, mean = trim.code_steps(core)
+    assert mean == pytest.approx((80.0 * 63 + 40.0) / 63)
+    assert max(steps) == pytest.approx(120.0 / mean)
+    with pytest.raises(SystemExit):
+        trim.code_steps([-c for c in range(64)])
