@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad scale-sweep mismatch budget crossings model-records logic flow plots clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad scale-sweep mismatch mismatch-corners budget crossings model-records logic flow plots clean
 
 all: rtl netlist layout
 
@@ -90,6 +90,16 @@ mismatch: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) sine trim --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch | tee build/mismatch.log
 	{ echo "# make mismatch: signoff sim $(CONFIG) sine trim --corner tt --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
 	  $(PYTHON) benches/samples.py build/mismatch sine trim; } > runs/mismatch_tt.csv
+
+# the sine bench at ff_hot and the trim bench at ss_cold with SCALE 15, 30 samples each
+mismatch-corners: rtl netlist layout
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) sine --corner ff_hot --samples $(MISMATCH_SAMPLES) --out build/mismatch_ff_hot | tee build/mismatch_ff_hot.log
+	{ echo "# make mismatch-corners: signoff sim $(CONFIG) sine --corner ff_hot --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
+	  $(PYTHON) benches/samples.py build/mismatch_ff_hot sine; } > runs/mismatch_ff_hot.csv
+	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold --samples $(MISMATCH_SAMPLES) --at scale_force=15 --out build/copy_range | tee build/copy_range.log
+	{ echo "# make mismatch-corners: signoff sim $(CONFIG) trim --corner ss_cold --samples $(MISMATCH_SAMPLES) --at scale_force=15, $$(date -u +%F), written by benches/samples.py"; \
+	  $(PYTHON) benches/samples.py build/copy_range trim; } > runs/copy_range_ss_cold.csv
 
 # crossings of the ranges, outside CI
 # A crossing has no stored scale code, so each runs at the code of the corner with its

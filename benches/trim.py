@@ -10,6 +10,7 @@ from measure import abesin_measure as am  # noqa: E402
 from benches import command, core_devices  # noqa: E402
 
 IB = 2e-6
+STEP_CODES = (8, 55)  # steps from code 8 to 9 up to 54 to 55
 
 
 def fail(message):
@@ -127,7 +128,7 @@ def bit_sources(nodes, segments, vdd):
     return lines
 
 
-def step_deck(header, netlist, root, vdd, trims, copies, parks, iin_points, stop, ioff, core=()):
+def step_deck(header, netlist, root, vdd, trims, copies, parks, iin_points, stop, ioff, name, core=()):
     """TRIM, COPY_TRIM, COPY_PARK and Iin from bench PWL sources, each code list [(t_from, code)].
     CMP_EN stays low, so the copy DAC's half unit sits on its use side throughout. core holds the
     drain-current probes of the core's output pair, (I1 side, I2 side)."""
@@ -139,14 +140,14 @@ def step_deck(header, netlist, root, vdd, trims, copies, parks, iin_points, stop
     lines += bit_sources(["parka"], parks, vdd)
     probes = [p for side in core for p in side]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save i(VMP) i(VMN) i(VMI) " + " ".join(probes),
-              f"tran 10n {stop:.6g} 0 20n", "let d = i(VMP) - i(VMN)", "let iin = i(VMI)", "wrdata steps.txt iin d"]
+              f"tran 10n {stop:.6g} 0 20n", "let d = i(VMP) - i(VMN)", "let iin = i(VMI)", f"wrdata {name}.txt iin d"]
     if core:
-        lines += ["let dcore = (" + " + ".join(core[0]) + ") - (" + " + ".join(core[1]) + ")", "wrdata core.txt iin dcore"]
+        lines += ["let dcore = (" + " + ".join(core[0]) + ") - (" + " + ".join(core[1]) + ")", f"wrdata {name}_core.txt iin dcore"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_steps(folder, name="steps.txt"):
+def read_steps(folder, name):
     path = os.path.join(folder, name)
     rows = []
     with open(path) as handle:
@@ -225,12 +226,13 @@ def nearest_code(out):
 
 
 def code_steps(core):
-    """Steps of the core's own I1 - I2 between adjacent codes, in mean steps, and the mean step."""
+    """Steps of the core's own I1 - I2 between adjacent codes, each against the mean of the
+    (up to) four steps around it, which follows the core's own curve, and those means."""
     steps = np.diff(np.asarray(core, dtype=float))
-    mean = float(np.mean(steps))
-    if mean <= 0:
+    local = np.array([np.mean(np.delete(steps[max(k - 2, 0):k + 3], min(k, 2))) for k in range(len(steps))])
+    if np.min(local) <= 0:
         fail("the core's I1 - I2 does not rise with the input code")
-    return steps / mean, mean
+    return steps / local, local
 
 
 def main():
@@ -264,18 +266,19 @@ def main():
     # EVERY CODE AT IIN = 0, ONE TRANSIENT
     # The 64 input codes with the copies parked (the input DAC's half unit in its search
     # position), then COPY_PARK low and the 32 copy codes at the searched input code. Each
-    # code is held 0.5 us, as long as the search gives a decision.
-    dwell = 0.5e-6
-    turn = 64 * dwell
-    trims = [(k * dwell, k) for k in range(64)] + [(turn, searched)]
+    # code is held 0.5 us, as long as the search gives a decision. The first code is held
+    # 4 us more, because the tail's slow line is still settling from the operating point.
+    dwell, lead = 0.5e-6, 4e-6
+    turn = lead + 64 * dwell
+    trims = [(0.0, 0)] + [(lead + k * dwell, k) for k in range(1, 64)] + [(turn, searched)]
     copies = [(0.0, 16)] + [(turn + k * dwell, k) for k in range(32)]
-    run(step_deck(header, netlist, root, vdd, trims, copies, [(0.0, 1), (turn, 0)], [(0, 0)], turn + 32 * dwell, ioff, core),
-        "codes", folder)
-    rows = read_steps(folder)
-    parked = [at(rows, (k + 0.9) * dwell) for k in range(64)]
+    run(step_deck(header, netlist, root, vdd, trims, copies, [(0.0, 1), (turn, 0)], [(0, 0)], turn + 32 * dwell, ioff,
+                  "codes", core), "codes", folder)
+    rows = read_steps(folder, "codes.txt")
+    parked = [at(rows, lead + (k + 0.9) * dwell) for k in range(64)]
     copied = [at(rows, turn + (k + 0.9) * dwell) for k in range(32)]
-    core_rows = read_steps(folder, "core.txt")
-    core_parked = [at(core_rows, (k + 0.9) * dwell) for k in range(64)]
+    core_rows = read_steps(folder, "codes_core.txt")
+    core_parked = [at(core_rows, lead + (k + 0.9) * dwell) for k in range(64)]
     core_final = float(np.mean([at(core_rows, turn + (k + 0.9) * dwell) for k in range(32)]))
 
     # phase 1 against its own exhaustive best, phase 2 likewise
@@ -284,9 +287,12 @@ def main():
     error_trim, error_copy = abs(searched - best), abs(copy_searched - copy_best)
 
     # core shift left by the search, and the DAC's steps
-    # One input code moves x by 1%, so the core's I1 - I2 in mean steps is its shift in % of x.
-    steps, mean_step = code_steps(core_parked)
-    shift = core_final / mean_step
+    # One input code moves x by 1%, so the core's I1 - I2 in local steps is its shift in % of x.
+    # The steps are judged from code 8 to code 55, because further out the output stage clips
+    # with the copies parked and the core's drains move with it.
+    steps, local = code_steps(core_parked)
+    shift = core_final / local[min(searched, len(local) - 1)]
+    inner = steps[STEP_CODES[0]:STEP_CODES[1]]
     try:
         core_null = am.zero_crossing(np.arange(64.0), np.array(core_parked))
     except am.MeasureError as error:
@@ -309,8 +315,8 @@ def main():
         iin += [(t + 1e-6, 0), (t + 2e-6, -half), (t + 2e-6 + length, half), (t + 3e-6 + length, 0)]
         windows.append((t + 2e-6, t + 2e-6 + length))
         t += 3e-6 + length
-    run(step_deck(header, netlist, root, vdd, trims, copies, [(0.0, 0)], iin, t, ioff), "offsets", folder)
-    rows = read_steps(folder)
+    run(step_deck(header, netlist, root, vdd, trims, copies, [(0.0, 0)], iin, t, ioff, "offsets"), "offsets", folder)
+    rows = read_steps(folder, "offsets.txt")
     before, after = (zero_in(rows, a, b, f"codes {c}") for c, (a, b) in zip(codes, windows))
 
     print(f"os_before_pct = {before / IB * 100:.4f}")
@@ -324,8 +330,8 @@ def main():
     print(f"copy_code = {copy_searched}")
     print(f"copy_best_code = {copy_best}")
     print(f"core_shift_pct = {shift:.4f}")
-    print(f"step_max_codes = {float(np.max(steps)):.4f}")
-    print(f"step_min_codes = {float(np.min(steps)):.4f}")
+    print(f"step_max_codes = {float(np.max(inner)):.4f}")
+    print(f"step_min_codes = {float(np.min(inner)):.4f}")
     print(f"core_null_code = {core_null:.3f}")
     print(f"eo_pct = {eout / IB * 100:.4f}")
 

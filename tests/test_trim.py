@@ -52,14 +52,14 @@ def test_value_at_time_interpolates_and_ends():
 
 @pytest.mark.parametrize("name", ["steps_garbled.txt", "steps_short.txt"])
 def test_garbled_steps_file_fails(tmp_path, name):
-    shutil.copy(os.path.join(CASES, name), tmp_path / "steps.txt")
+    shutil.copy(os.path.join(CASES, name), tmp_path / "codes.txt")
     with pytest.raises(SystemExit):
-        trim.read_steps(str(tmp_path))
+        trim.read_steps(str(tmp_path), "codes.txt")
 
 
 def test_missing_steps_file_fails(tmp_path):
     with pytest.raises((SystemExit, OSError)):
-        trim.read_steps(str(tmp_path))
+        trim.read_steps(str(tmp_path), "codes.txt")
 
 
 def test_outside_signoff_fails(monkeypatch):
@@ -90,11 +90,14 @@ def test_codes_crossing_twice_fail():
         trim.nearest_code(out)
 
 
-def test_code_steps_in_mean_steps():
-    core = [80.0 * c for c in range(64)]
-    core[32:] = [v + 40.0 for v in core[32:]]
-    steps, mean = trim.code_steps(core)
-    assert mean == pytest.approx((80.0 * 63 + 40.0) / 63)
-    assert max(steps) == pytest.approx(120.0 / mean)
+def test_code_steps_against_the_core_curve():
+    # a core curve that flattens at both ends, with one step 0.5 codes long at the carry
+    x = [(c - 31.5) / 100 for c in range(64)]
+    core = [8e-6 * (v - v ** 3 / 3) for v in x]
+    core[32:] = [v + 40e-9 for v in core[32:]]
+    steps, local = trim.code_steps(core)
+    assert max(steps) == pytest.approx(1.5, abs=0.01)
+    assert local[31] == pytest.approx(80e-9, rel=0.02)
+    assert min(steps) > 0.8
     with pytest.raises(SystemExit):
         trim.code_steps([-c for c in range(64)])
