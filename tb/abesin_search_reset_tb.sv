@@ -10,12 +10,15 @@ module abesin_search_reset_tb;
     logic       start;
     logic       cmp;
     logic [5:0] trim;
+    logic [4:0] copy_trim;
+    logic       copy_park;
     logic       cmp_en;
     logic       done;
 
     abesin_search dut (
         .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
-        .trim(trim), .cmp_en(cmp_en), .done(done)
+        .trim(trim), .copy_trim(copy_trim), .copy_park(copy_park),
+        .cmp_en(cmp_en), .done(done)
     );
 
     int reset_unknowns = 0;
@@ -25,17 +28,17 @@ module abesin_search_reset_tb;
 
     // unknown output bits and reset values
     task automatic check_outputs();
-        logic [7:0] v;
-        v = {trim, cmp_en, done};
+        logic [13:0] v;
+        v = {trim, copy_trim, copy_park, cmp_en, done};
         checks++;
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 14; i++)
             if (v[i] !== 1'b0 && v[i] !== 1'b1) begin
                 reset_unknowns++;
                 if (reset_unknowns <= 10)
                     $display("unknown output bit %0d at %t (mode %0d): %b",
                              i, $time, mode, v);
             end
-        if (rst_n === 1'b0 && v !== 8'b100000_0_0) begin
+        if (rst_n === 1'b0 && v !== 14'b100000_10000_0_0_0) begin
             reset_wrong++;
             if (reset_wrong <= 10)
                 $display("not in reset state at %t (mode %0d): %b",
@@ -79,7 +82,7 @@ module abesin_search_reset_tb;
 
             // search with a known comparator
             start = 1'b1;
-            clocks(10);
+            clocks(16);
             start = 1'b0;
             clocks(2);
 
