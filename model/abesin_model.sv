@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Real-number model of the Abesin sine shaper, its offset DAC, output stage, loads and comparator.
+// Real-number model of the Abesin sine shaper, its two offset DACs, output stage, loads and comparator.
 
 module abesin_model (
     input  real        vdd,    // V
@@ -9,6 +9,8 @@ module abesin_model (
     output real        outn,   // A into OUTN
     input  logic [3:0] scale,
     input  logic [5:0] trim,
+    input  logic [4:0] copy_trim,
+    input  logic       copy_park,
     input  logic       clk,
     input  logic       cmp_en,
     output logic       cmp
@@ -45,7 +47,7 @@ module abesin_model (
     real scale_gain [0:4] = '{0.8, 0.2, 0.1, 0.05, 0.025};
     int  scale_stored = 8;
 
-    // offset DAC into D5 and D6: code 0, each bit, and the half step while cmp_en is high
+    // offset DAC into D5 and D6: code 0, each bit, and the half step while copy_park is high
     real dac_zero [0:1] = '{-315e-9, 315e-9};
     real dac_bit [0:1][0:5];
     real dac_search [0:1] = '{-5e-9, 5e-9};
@@ -59,6 +61,11 @@ module abesin_model (
     real core_lag = 10e-9;
     real copy_dc_n1 = 1e-6;
     real copy_dc_n2 = 1e-6;
+
+    // copies' own offset at the output while in use, and the copy DAC
+    real copy_offset = 0.0;
+    localparam real COPY_UNIT = 20e-9;
+    localparam real COPY_HALF = 10e-9;
 
     // integration step; the lags and the input node stay stable at any step
     real step_ns = 0.5;
@@ -127,10 +134,17 @@ module abesin_model (
     endfunction
 
     function automatic real dac(input int side);
-        real i = dac_zero[side] + (cmp_en === 1'b1 ? dac_search[side] : 0.0);
+        real i = dac_zero[side] + (copy_park === 1'b1 ? dac_search[side] : 0.0);
         for (int b = 0; b < 6; b++)
             if (trim[b] === 1'b1) i += dac_bit[side][b];
         return i;
+    endfunction
+
+    // copy DAC at the output, rising with its code as the input DAC's output does
+    // The half unit lowers the output while cmp_en is high, so that phase 2 rounds.
+    function automatic real copy_dac();
+        real i = (real'(copy_trim) - 15.5) * COPY_UNIT;
+        return cmp_en === 1'b1 ? i - COPY_HALF : i;
     endfunction
 
     // first-order lag over one step
@@ -158,7 +172,7 @@ module abesin_model (
 
     // one step; settle puts every lag at its target
     task automatic step(input logic settle);
-        real g, k, i5, i6, i1_target, target;
+        real g, k, i5, i6, i1_target, target, copies_n1, copies_n2;
         dt = step_ns * 1e-9;
 
         // input node: (C + Cs) dV/dt = Iin - V/Rs - Istatic(V), semi-implicit
@@ -181,10 +195,18 @@ module abesin_model (
         i1_target = core_i1(i5, i6);
         i1 = settle ? i1_target : follow(i1, i1_target, core_lag);
 
+        // copies, none while parked
+        copies_n1 = 0.0;
+        copies_n2 = 0.0;
+        if (copy_park !== 1'b1) begin
+            copies_n1 = i_branch[N1] - copy_dac() - copy_offset;
+            copies_n2 = i_branch[N2] + copy_dac() + copy_offset;
+        end
+
         // N1 and N2 pass to the pins through the regulated cascodes
-        target = i1 - copy_dc_n1 - i_branch[N1];
+        target = i1 - copy_dc_n1 - copies_n1;
         ip = settle ? target : follow(ip, target, out_lag);
-        target = (core_tail - i1) - copy_dc_n2 - i_branch[N2];
+        target = (core_tail - i1) - copy_dc_n2 - copies_n2;
         in_ = settle ? target : follow(in_, target, out_lag);
         outp = ip;
         outn = in_;
@@ -247,6 +269,7 @@ module abesin_model (
             else if (name == "core_lag") core_lag = number(fd, path, name);
             else if (name == "copy_dc_n1") copy_dc_n1 = number(fd, path, name);
             else if (name == "copy_dc_n2") copy_dc_n2 = number(fd, path, name);
+            else if (name == "copy_offset") copy_offset = number(fd, path, name);
             else if (name == "out_lag") out_lag = number(fd, path, name);
             else if (name == "load_r") load_r = number(fd, path, name);
             else if (name == "cmp_offset") cmp_offset = number(fd, path, name);
