@@ -214,7 +214,9 @@ def trim(header, netlist, folder, vdd, levels, code):
              f"VN1 n1 0 {levels['vn1']:.6g}", f"VN2 n2 0 {levels['vn2']:.6g}"]
     lines += [f"VS{b} s{b} 0 {vdd * on:g}" for b, on in enumerate(bits(code, 4))]
     lines += [f"VT{b} t{b} 0 0" for b in range(6)] + ["VEN en 0 0"]
-    lines += ["XTRIM vdd 0 iin rf dacb pb pc d5 d6 n1 n2 s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 en abesin_trim",
+    # copy code at its first trial, copies in use
+    lines += [f"VC{b} c{b} 0 {vdd * on:g}" for b, on in enumerate(bits(0b10000, 5))] + ["VPARK park 0 0"]
+    lines += ["XTRIM vdd 0 iin rf dacb pb pc d5 d6 n1 n2 s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 en c4 c3 c2 c1 c0 park abesin_trim",
               ".control", "set wr_singlescale", "set wr_vecnames"]
     # static curves at TRIM = 0
     lines += [f"dc IIN {GRID[0]:.4g} {GRID[-1]:.4g} {GRID[1] - GRID[0]:.4g}",
@@ -229,11 +231,12 @@ def trim(header, netlist, folder, vdd, levels, code):
     def operating_point(key):
         return ["op", "let a5 = i(VD5)", "let a6 = i(VD6)", f'echo "{key} $&a5 $&a6"']
 
-    # DAC: code 0, each bit alone, then the search's half step
+    # DAC: code 0, each bit alone, then the half unit in its search position
+    # The input DAC's half unit moves with COPY_PARK, so the copies are parked for this one point.
     lines += operating_point("DAC")
     for b in range(6):
         lines += [f"alter @VT{b}[dc] = {vdd:g}"] + operating_point("DAC") + [f"alter @VT{b}[dc] = 0"]
-    lines += [f"alter @VEN[dc] = {vdd:g}"] + operating_point("DAC") + ["alter @VEN[dc] = 0"]
+    lines += [f"alter @VPARK[dc] = {vdd:g}"] + operating_point("DAC") + ["alter @VPARK[dc] = 0"]
     # scale gain at codes 0, 1, 2, 4, 8
     for scale in (0, 1, 2, 4, 8):
         lines += [f"alter @VS{b}[dc] = {vdd * on:g}" for b, on in enumerate(bits(scale, 4))]
@@ -326,7 +329,7 @@ def model_run(folder, params, name, extra=()):
     return log, wave
 
 
-def sine_thd(path, periods=4, start=18e-6):
+def sine_thd(path, periods=4, start=21e-6):
     try:
         data = am.read_wrdata(path)
         return am.thd(data.real("time"), data.real("iout"), 200e3, start, periods, x=data.real("iin"), ib=IB)
@@ -342,10 +345,13 @@ def transistor_sine(header, netlist, folder):
         fail(str(error))
     text = text.replace("$ROOT/build/rtl/abesin_search.vvp", vvp)
     log = run(text, "sine", folder)
-    match = re.search(r"^trim_code\s*=\s*(\S+)", log, re.M)
-    if not match:
-        fail("the transistor sine run printed no trim_code")
-    return sine_thd(os.path.join(folder, "sine.txt")), int(round(float(match.group(1))))
+    codes = []
+    for name in ("trim_code", "copy_code"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            fail(f"the transistor sine run printed no {name}")
+        codes.append(int(round(float(match.group(1)))))
+    return sine_thd(os.path.join(folder, "sine.txt")), codes
 
 
 def parameters(header, netlist, folder, vdd, corner):
@@ -382,12 +388,13 @@ def main():
     # MODEL, SEARCH AND TRIANGLE
     log, wave = model_run(folder, params, "model_sine")
     match = re.search(r"^search_code = (\d+)$", log, re.M)
-    if not match or not re.search(r"^search_done = 1$", log, re.M):
+    copy_match = re.search(r"^search_copy_code = (\d+)$", log, re.M)
+    if not match or not copy_match or not re.search(r"^search_done = 1$", log, re.M):
         fail("the model's search did not finish")
     model = sine_thd(wave)
 
     # TRANSISTORS
-    transistors, transistor_code = transistor_sine(header, netlist, folder)
+    transistors, (transistor_code, transistor_copy_code) = transistor_sine(header, netlist, folder)
 
     print(f"thd_model_dbc = {model['thd_dbc']:.3f}")
     print(f"thd_transistor_dbc = {transistors['thd_dbc']:.3f}")
@@ -399,6 +406,8 @@ def main():
     print(f"peak_transistor = {transistors['peak_ratio']:.4f}")
     print(f"search_code_model = {match.group(1)}")
     print(f"search_code_transistor = {transistor_code}")
+    print(f"search_copy_code_model = {copy_match.group(1)}")
+    print(f"search_copy_code_transistor = {transistor_copy_code}")
     gains = trim_fit["scale_gain"]
     print(f"k_stored = {gains[0] + sum(g for b, g in enumerate(gains[1:]) if stored_code() >> b & 1):.4f}")
     print(f"dac_lsb_na = {(trim_fit['dac_bit'][0][0] - trim_fit['dac_bit'][1][0]) / 2 * 1e9:.3f}")

@@ -34,14 +34,14 @@ def gain(params, code):
     return k[0] + sum(k[b + 1] for b in range(4) if code >> b & 1)
 
 
-def search_code(log):
-    match = re.search(r"^search_code = (\d+)$", log, re.M)
+def search_code(log, name="search_code"):
+    match = re.search(rf"^{name} = (\d+)$", log, re.M)
     if not match or not re.search(r"^search_done = 1$", log, re.M):
         fail("the model's search did not finish")
     return int(match.group(1))
 
 
-def harmonics(path, periods, start=18e-6, f0=200e3, top=15):
+def harmonics(path, periods, start=21e-6, f0=200e3, top=15):
     """THD over H2 to H7, and each harmonic to `top`, over whole periods."""
     try:
         data = am.read_wrdata(path)
@@ -68,24 +68,26 @@ def header(what, corner, params, command):
 def procedure(folder, params, corner, command):
     """Offset search at the stored scale code, then every scale code with the trim held, watching H3."""
     stored = int(parameter(params, "scale_stored")[0])
-    log, _ = model.model_run(folder, params, "procedure_search", ["+record_us=13", "+periods=1"])
+    log, _ = model.model_run(folder, params, "procedure_search", ["+record_us=16", "+periods=1"])
     trim = search_code(log)
+    copy = search_code(log, "search_copy_code")
 
     def one(code):
-        _, wave = model.model_run(folder, params, f"procedure_scale{code}", [f"+scale={code}", f"+trim={trim}"])
+        _, wave = model.model_run(folder, params, f"procedure_scale{code}",
+                                  [f"+scale={code}", f"+trim={trim}", f"+copy_trim={copy}"])
         return code, harmonics(wave, 4)
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         runs = dict(pool.map(one, range(16)))
     chosen = min(runs, key=lambda c: runs[c]["h3_dbc"])
     lines = header("Production trim procedure", corner, params, command)
-    lines += [f"# offset search at the stored scale code {stored}: trim code {trim}, then each scale code with",
-              "# that trim code held, 4 periods of the 200 kHz triangle at +-Ib/2",
+    lines += [f"# offset search at the stored scale code {stored}: trim code {trim}, copy code {copy}, then each",
+              "# scale code with both codes held, 4 periods of the 200 kHz triangle at +-Ib/2",
               "scale  k       thd_dbc  h2_dbc   h3_dbc   peak_ratio"]
     for code in range(16):
         r = runs[code]
         lines.append(f"{code:5d}  {gain(params, code):.4f}  {r['thd_dbc']:7.2f}  {r['h2_dbc']:7.2f}  {r['h3_dbc']:7.2f}  {r['peak_ratio']:.4f}")
-    lines += [f"search_code = {trim}", f"chosen_code = {chosen}", f"stored_code = {stored}",
+    lines += [f"search_code = {trim}", f"search_copy_code = {copy}", f"chosen_code = {chosen}", f"stored_code = {stored}",
               f"thd_chosen_dbc = {runs[chosen]['thd_dbc']:.2f}", f"thd_stored_dbc = {runs[stored]['thd_dbc']:.2f}"]
     return lines
 
@@ -95,7 +97,7 @@ def procedure(folder, params, corner, command):
 def transfer(folder, params, corner, command):
     """Quasi-static transfer over +-Ib/2, from a 1 kHz triangle a tenth wider, after the search."""
     _, wave = model.model_run(folder, params, "transfer", ["+freq=1e3", "+periods=1", "+sample_ns=500", "+amplitude=1.1e-6",
-                                                           "+record_us=13", "+step_ns=10"])
+                                                           "+record_us=16", "+step_ns=10"])
     try:
         data = am.read_wrdata(wave)
         iin, iout = data.real("iin"), data.real("iout")
@@ -128,7 +130,7 @@ def spectrum(folder, params, corner, command, periods=64):
     figures = harmonics(wave, periods)
     lines = header(f"Output spectrum over {periods} periods", corner, params, command)
     lines += [f"# 200 kHz triangle at +-Ib/2 after the offset search (trim code {search_code(log)}),",
-              f"# stored scale code, {periods} whole periods from 18 us, 256 points a period, rectangular window",
+              f"# stored scale code, {periods} whole periods from 21 us, 256 points a period, rectangular window",
               "# the model is noiseless, so only the harmonics are given",
               f"thd_dbc = {figures['thd_dbc']:.2f}", f"peak_ratio = {figures['peak_ratio']:.4f}"]
     lines += [f"h{h}_dbc = {v:.2f}" for h, v in figures["harmonics"].items()]
