@@ -103,6 +103,21 @@ CLK is low and the comparator is enabled; idle, it is reset and draws no current
 
 ## Search (rtl/abesin_search.sv)
 
-A 6-bit successive approximation from 100000b. The comparator decides on the rising edge
-of CLK; the search takes the decision and moves TRIM and CMP_EN on the falling edge, which
-leaves half a period for the output to settle. It ends after 7 clocks of the 1 MHz clock.
+A successive approximation in two phases. In the first, COPY_PARK is high, the copies are
+parked and six decisions set TRIM from 100000b, which nulls the core's own output. The
+falling edge that sets TRIM's last bit also lowers COPY_PARK, and five decisions then set
+COPY_TRIM from 10000b with the copies in use and the core in its final state. The
+comparator decides on the rising edge of CLK; the search takes the decision and moves
+TRIM, COPY_TRIM, COPY_PARK and CMP_EN on the falling edge, which leaves half a period for
+the output to settle. CMP = 1 keeps the bit on trial in both phases. Done rises 12 clocks
+after start, with CMP_EN low and the copies in use, and a new start repeats both phases.
+
+| Port | Direction | Reset | Function |
+|---|---|---|---|
+| clk, rst_n, start | in | | CLK, asynchronous reset (active low), start (its rise is taken on the next falling edge of CLK) |
+| cmp | in | | comparator decision |
+| trim[5:0] | out | 100000b | input DAC code |
+| copy_trim[4:0] | out | 10000b | copy DAC code |
+| copy_park | out | 0 | copies parked, input DAC's half unit in its search position |
+| cmp_en | out | 0 | high from start to done |
+| done | out | 0 | both codes final |
