@@ -39,6 +39,12 @@ VT1 t1a 0 0
 VT0 t0a 0 0
 VCK cka 0 0
 VEN ena 0 0
+VK4 k4a 0 0
+VK3 k3a 0 0
+VK2 k2a 0 0
+VK1 k1a 0 0
+VK0 k0a 0 0
+VPARK parka 0 0
 XD1 vdd 0 s3a s3 abesin_drive
 XD2 vdd 0 s2a s2 abesin_drive
 XD3 vdd 0 s1a s1 abesin_drive
@@ -51,7 +57,12 @@ XD9 vdd 0 t1a t1 abesin_drive
 XD10 vdd 0 t0a t0 abesin_drive
 XD11 vdd 0 cka ck abesin_drive
 XD12 vdd 0 ena en abesin_drive
-XCOPY vddd 0 c4 c3 c2 c1 c0 park abesin_copy_mid
+XD13 vdd 0 k4a c4 abesin_drive
+XD14 vdd 0 k3a c3 abesin_drive
+XD15 vdd 0 k2a c2 abesin_drive
+XD16 vdd 0 k1a c1 abesin_drive
+XD17 vdd 0 k0a c0 abesin_drive
+XD18 vdd 0 parka park abesin_drive
 XDUT vdd 0 vdnw ib iin outp outn s3 s2 s1 s0 t5 t4 t3 t2 t1 t0 c4 c3 c2 c1 c0 park ck en cmp abesin
 CCMP cmp 0 5f
 
@@ -82,24 +93,33 @@ XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 BT tk 0 V=temper
 
 .control
-* TRIM = 000000b
+* TRIM = 000000b, COPY_TRIM = 00000b
 dc IIN -1u 1u 0.05u
 
-* TRIM = 111111b
+* TRIM = 111111b, COPY_TRIM = 11111b
 alter VT5 dc = {vdd}
 alter VT4 dc = {vdd}
 alter VT3 dc = {vdd}
 alter VT2 dc = {vdd}
 alter VT1 dc = {vdd}
 alter VT0 dc = {vdd}
+alter VK4 dc = {vdd}
+alter VK3 dc = {vdd}
+alter VK2 dc = {vdd}
+alter VK1 dc = {vdd}
+alter VK0 dc = {vdd}
 dc IIN -1u 1u 0.05u
 
-* TRIM = 100000b
+* TRIM = 100000b, COPY_TRIM = 10000b
 alter VT4 dc = 0
 alter VT3 dc = 0
 alter VT2 dc = 0
 alter VT1 dc = 0
 alter VT0 dc = 0
+alter VK3 dc = 0
+alter VK2 dc = 0
+alter VK1 dc = 0
+alter VK0 dc = 0
 dc IIN -1u 1u 0.05u
 
 * body bias and headroom
