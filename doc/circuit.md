@@ -75,7 +75,8 @@ current: at L = 2 um a 0.6 V difference of VDS moved a branch by 7% (design note
 schematic). The folds are
 high-swing cascoded diodes of lvt 2/4, for the same reason.
 
-The copies pass through 100 kOhm and a 165 fF MIM before N1 and N2. The core lags the
+The copies pass through 100 kOhm and a 105 fF MIM before N1 and N2, which with the
+copy DAC's 60 fF on N1C and N2C make the same 16 ns as before that DAC. The core lags the
 copies by its bulk loops and its drain nodes; without this delay the first whole
 macro's sign-off run gave H3 of -35.9 dBc at tt on the schematic, which the second
 review put down to that lag (Abesin design review, "Review of the first whole macro and
@@ -83,10 +84,34 @@ the changed plan", R13). The ac bench prints what is left (core_copy_delay_ns).
 
 The 6-bit DAC steers code x 20 nA between D5 and D6 only, never the copies, so one code
 moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array of units
-(0.5/12.5 um) on a line biased from an Ib/4 diode, never from a 20 nA one that would have
-to charge the whole gate line. A half unit moves 10 nA from D5 during the search to D6 in
-use, so the search rounds instead of truncating. The DAC's common mode is returned by 64
-more units folded into D5 and D6.
+(0.8/20 um) on a line biased from an Ib/4 diode, never from a 20 nA one that would have
+to charge the whole gate line. The unit's 2% mismatch at 1 sigma keeps the step at the
+31-32 carry within 1 +- 0.6 codes at 3 sigma (design note 51). A half unit moves 10 nA
+from D5 while COPY_PARK is high to D6 after it, so the first phase of the search rounds
+instead of truncating. The DAC's common mode is returned by 64 more units folded into D5
+and D6.
+
+The 5-bit copy DAC is built from the same unit on the same line. It steers
+(code - 15.5) x 20 nA between N1C and N2C, and a higher code raises I(OUTP) - I(OUTN) as
+a higher TRIM code does. Its own half unit sinks from N2C while CMP_EN is high and from
+N1C after, which lowers the output in the search as the input DAC's half unit does. Its
+common mode is returned by 32 units folded into N1C and N2C.
+
+While COPY_PARK is high the copies are parked:
+
+- the gate lines of the copy legs' cascodes (PCC for PFA1C and PFD2C, NCC for CC and CF)
+  are pulled to VDD and VSS, and follow PC and NCAS through minimum switches after it;
+- the PMOS legs also pass NMOS switches (PS1, PS2), because an off lvt PMOS cascode leaks
+  73 nA at ff_hot (design note 62);
+- the copy DAC's bits and half unit sink from VDD and its return sources into VSS, so
+  that every current keeps flowing and un-parking moves no node much.
+
+| figure, Iin = 0, TRIM = 100000b | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| copy DAC step at the pins (nA a code) | 38.9 | 37.1 | 39.3 |
+| TRIM step at the pins (nA a code) | 78.7 | 77.0 | 76.2 |
+| leak into N1C while parked (nA) | -0.005 | -0.003 | -0.12 |
+| output 0.5 us after COPY_PARK falls, from its final value (nA) | -0.03 | 0.00 | -0.05 |
 
 ## Output stage (abesin_outstage) and loads (abesin_load)
 

@@ -498,3 +498,17 @@ samples below zero.
     the row cmp_offset"). Cause: doc/corner_table.py took the corner as the first word of
     values.csv's where column, and the comparator's rows read "tt, 3sigma of 12 samples".
     Fix: the corner ends at a space or a comma; tests/test_corner_table.py holds the case.
+
+## Copy DAC and park
+
+62. **The parked copies leaked 73 nA into N1C and N2C at ff_hot.** With their gate line at
+    VDD, the lvt cascodes PFA1C and PFD2C still see VGS = 0, and at ff, 1.98 V and 85 C
+    each leaks 73 nA (0.27 nA at tt). Fix: the PMOS legs reach N1C and N2C through NMOS
+    switches PS1 and PS2, whose gates sit at VSS, 0.56 V below their sources, while
+    parked. The leak is then -0.12 nA at ff_hot, that of the off NMOS cascodes.
+63. **The copy DAC delayed the copies by 6.4 ns.** Its switches and the drains of its units
+    add about 60 fF to N1C and N2C behind the 100 kOhm of RD1 and RD2, and
+    core_copy_delay_ns went from -0.40 to -6.77 at tt (ac bench; -0.97 with the DAC cut
+    off from N1C and N2C). Fix: CD1 and CD2 from 9 x 9 um to 7.1 x 7.1 um, which gives
+    -0.16, -5.38 and +5.61 ns at tt, ss_cold and ff_hot.
+
