@@ -88,19 +88,22 @@ moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array o
 to charge the whole gate line. The unit's 2% mismatch at 1 sigma keeps the step at the
 31-32 carry within 1 +- 0.6 codes at 3 sigma (design note 51). A half unit moves 10 nA
 from D5 while COPY_PARK is high to D6 after it, so the first phase of the search rounds
-instead of truncating. The DAC's common mode is returned by 64 more units folded into D5
-and D6.
+instead of truncating. The DAC's common mode is returned by 16 more units into a PMOS
+diode, whose four copies fold 1.28 uA into D5 and D6. Only 16 units feed it, because the
+0.5 uA on DACB charges the gate of every unit in the start-up.
 
 The 5-bit copy DAC is built from the same unit on the same line. It steers
 (code - 15.5) x 20 nA between N1C and N2C, and a higher code raises I(OUTP) - I(OUTN) as
 a higher TRIM code does. Its own half unit sinks from N2C while CMP_EN is high and from
 N1C after, which lowers the output in the search as the input DAC's half unit does. Its
-common mode is returned by 32 units folded into N1C and N2C.
+common mode is returned by two more copies of the input DAC's PMOS diode, 0.32 uA into each
+of N1C and N2C.
 
 While COPY_PARK is high the copies are parked:
 
 - the gate lines of the copy legs' cascodes (PCC for PFA1C and PFD2C, NCC for CC and CF)
-  are pulled to VDD and VSS, and follow PC and NCAS through minimum switches after it;
+  are pulled to VDD and VSS, and follow PC and NCAS through minimum transmission gates
+  after it (an NMOS alone stops 0.2 V below NCAS at ss_cold, design note 64);
 - the PMOS legs also pass NMOS switches (PS1, PS2), because an off lvt PMOS cascode leaks
   73 nA at ff_hot (design note 62);
 - the copy DAC's bits and half unit sink from VDD and its return sources into VSS, so

@@ -511,4 +511,16 @@ samples below zero.
     core_copy_delay_ns went from -0.40 to -6.77 at tt (ac bench; -0.97 with the DAC cut
     off from N1C and N2C). Fix: CD1 and CD2 from 9 x 9 um to 7.1 x 7.1 um, which gives
     -0.16, -5.38 and +5.61 ns at tt, ss_cold and ff_hot.
+64. **THD fell to -26.7 dBc at ss_cold.** NCC followed NCAS through an NMOS switch alone,
+    which at 1.62 V and -20 C stopped at 1.03 V against NCAS at 1.22 V. The copy branches C
+    and F then had 0.41 V of drain voltage against the others' 0.57 V and ran out of
+    saturation on the large currents (peak_ratio 0.356). Fix: a PMOS in parallel makes a
+    transmission gate, and NCC equals NCAS: -36.7 dBc at ss_cold (sine bench).
+65. **DACB had not settled at the end of the start-up.** With 0.8/20 units and the copy DAC,
+    the gates on DACB grew from 806 to 3100 um2, and the line's 0.5 uA took it to within
+    1 mV only 19 us into a 10 us supply ramp (startup bench: 89.6 mV off at 11.5 us against
+    0.12 mV before, output 41.7 nA off). Fix: the copy DAC's return taken from the input
+    DAC's PMOS diode, and that diode fed by 16 units in place of 64, which leaves 1830 um2:
+    4.3 mV off at 11.5 us, output 5.9 nA off, and 35.5 uA of supply against 35.8 before the
+    copy DAC (startup and sine benches, tt).
 
