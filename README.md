@@ -18,7 +18,7 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
           +-------------+  I5, I6 = DC +-k Iin +-Idac   +----------------+  N1, N2   +-----------------+
  IIN ---->| abesin_trim |------------------------------>|  abesin_core   |---------->| abesin_outstage |--> OUTP
  SCALE -->| scalers,    |  copies +-k Iin, through      |  (drawn)       |           | regulated       |--> OUTN
- TRIM --->| 6-bit DAC   |  100 kOhm / 165 fF ---------->|  six back-gate |           | cascodes        |     |
+ TRIM --->| 6-bit DAC   |  100 kOhm / 105 fF ---------->|  six back-gate |           | cascodes        |     |
  CMP_EN ->+-------------+                               |  MOS, branch   |           +-----------------+     |
                  ^ TRIM[5:0]                            |  sources, tail |    abesin_wells: B1 B2 BR, DNW    |
           +-------------------+   CMP   +------------+  +----------------+                                   |

@@ -112,9 +112,10 @@ While COPY_PARK is high the copies are parked:
 | figure, Iin = 0, TRIM = 100000b | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | copy DAC step at the pins (nA a code) | 38.9 | 37.1 | 39.3 |
-| TRIM step at the pins (nA a code) | 78.7 | 77.0 | 76.2 |
+| TRIM step at the pins (nA a code) | 78.3 | 76.8 | 75.6 |
+| copy half unit, search to use side (nA at the pins) | +19.7 | +18.7 | +20.0 |
 | leak into N1C while parked (nA) | -0.005 | -0.003 | -0.12 |
-| output 0.5 us after COPY_PARK falls, from its final value (nA) | -0.03 | 0.00 | -0.05 |
+| output 0.5 us after COPY_PARK falls, from its value 3 us later (nA) | -0.22 | -0.06 | -0.38 |
 
 ## Output stage (abesin_outstage) and loads (abesin_load)
 

@@ -510,7 +510,7 @@ samples below zero.
     add about 60 fF to N1C and N2C behind the 100 kOhm of RD1 and RD2, and
     core_copy_delay_ns went from -0.40 to -6.77 at tt (ac bench; -0.97 with the DAC cut
     off from N1C and N2C). Fix: CD1 and CD2 from 9 x 9 um to 7.1 x 7.1 um, which gives
-    -0.16, -5.38 and +5.61 ns at tt, ss_cold and ff_hot.
+    -0.39, -5.73 and +5.36 ns at tt, ss_cold and ff_hot.
 64. **THD fell to -26.7 dBc at ss_cold.** NCC followed NCAS through an NMOS switch alone,
     which at 1.62 V and -20 C stopped at 1.03 V against NCAS at 1.22 V. The copy branches C
     and F then had 0.41 V of drain voltage against the others' 0.57 V and ran out of
