@@ -10,7 +10,7 @@ from measure import abesin_measure as am  # noqa: E402
 from benches import command, core_devices  # noqa: E402
 
 IB = 2e-6
-STEP_CODES = (8, 55)  # steps from code 8 to 9 up to 54 to 55
+LINEAR = 1.5e-6  # largest parked output whose code steps are judged
 
 
 def fail(message):
@@ -225,6 +225,23 @@ def nearest_code(out):
     return min(range(len(out)), key=lambda c: abs(out[c]))
 
 
+def linear_codes(parked):
+    """The first and last code of the run of codes around the null whose parked output stays
+    within LINEAR."""
+    inside = [abs(v) <= LINEAR for v in parked]
+    if not any(inside):
+        fail("no code leaves the parked output within the linear range")
+    centre = min(range(len(parked)), key=lambda c: abs(parked[c]))
+    lo = hi = centre
+    while lo > 0 and inside[lo - 1]:
+        lo -= 1
+    while hi < len(parked) - 1 and inside[hi + 1]:
+        hi += 1
+    if hi - lo < 8:
+        fail(f"only codes {lo} to {hi} leave the parked output within the linear range")
+    return lo, hi
+
+
 def code_steps(core):
     """Steps of the core's own I1 - I2 between adjacent codes, each against the mean of the
     (up to) four steps around it, which follows the core's own curve, and those means."""
@@ -287,12 +304,15 @@ def main():
     error_trim, error_copy = abs(searched - best), abs(copy_searched - copy_best)
 
     # core shift left by the search, and the DAC's steps
-    # One input code moves x by 1%, so the core's I1 - I2 in local steps is its shift in % of x.
-    # The steps are judged from code 8 to code 55, because further out the output stage clips
-    # with the copies parked and the core's drains move with it.
-    steps, local = code_steps(core_parked)
-    shift = core_final / local[min(searched, len(local) - 1)]
-    inner = steps[STEP_CODES[0]:STEP_CODES[1]]
+    # The steps are judged where the parked output stays within +-1.5 uA, about 19 codes
+    # either side of the null, because further out the output stage clips with the copies
+    # parked and the core's drains move with it. One input code moves x by 1%, so the core's
+    # I1 - I2 in local steps is its shift in % of x.
+    lo, hi = linear_codes(parked)
+    if not lo <= searched <= hi:
+        fail(f"the searched code {searched} lies outside the codes {lo} to {hi} where the parked output is linear")
+    steps, local = code_steps(core_parked[lo:hi + 1])
+    shift = core_final / local[min(searched - lo, len(local) - 1)]
     try:
         core_null = am.zero_crossing(np.arange(64.0), np.array(core_parked))
     except am.MeasureError as error:
@@ -330,8 +350,10 @@ def main():
     print(f"copy_code = {copy_searched}")
     print(f"copy_best_code = {copy_best}")
     print(f"core_shift_pct = {shift:.4f}")
-    print(f"step_max_codes = {float(np.max(inner)):.4f}")
-    print(f"step_min_codes = {float(np.min(inner)):.4f}")
+    print(f"step_max_codes = {float(np.max(steps)):.4f}")
+    print(f"step_min_codes = {float(np.min(steps)):.4f}")
+    print(f"step_codes_from = {lo}")
+    print(f"step_codes_to = {hi}")
     print(f"core_null_code = {core_null:.3f}")
     print(f"eo_pct = {eout / IB * 100:.4f}")
 

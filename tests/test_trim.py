@@ -101,3 +101,11 @@ def test_code_steps_against_the_core_curve():
     assert min(steps) > 0.8
     with pytest.raises(SystemExit):
         trim.code_steps([-c for c in range(64)])
+
+
+def test_linear_codes_around_the_null():
+    parked = [max(-2.0e-6, min(2.0e-6, (c - 30.2) * 78e-9)) for c in range(64)]
+    lo, hi = trim.linear_codes(parked)
+    assert (lo, hi) == (11, 49)
+    with pytest.raises(SystemExit):
+        trim.linear_codes([3e-6] * 64)
