@@ -52,14 +52,14 @@ def test_value_at_time_interpolates_and_ends():
 
 @pytest.mark.parametrize("name", ["steps_garbled.txt", "steps_short.txt"])
 def test_garbled_steps_file_fails(tmp_path, name):
-    shutil.copy(os.path.join(CASES, name), tmp_path / "steps.txt")
+    shutil.copy(os.path.join(CASES, name), tmp_path / "codes.txt")
     with pytest.raises(SystemExit):
-        trim.read_steps(str(tmp_path))
+        trim.read_steps(str(tmp_path), "codes.txt")
 
 
 def test_missing_steps_file_fails(tmp_path):
     with pytest.raises((SystemExit, OSError)):
-        trim.read_steps(str(tmp_path))
+        trim.read_steps(str(tmp_path), "codes.txt")
 
 
 def test_outside_signoff_fails(monkeypatch):
@@ -67,3 +67,45 @@ def test_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(SystemExit):
         trim.main()
+
+
+def test_sar_code_is_the_last_below_zero():
+    out = [c - 20.3 for c in range(64)]
+    assert trim.sar_code(out) == 20
+    assert trim.sar_code([c + 1.0 for c in range(64)]) == 0
+    assert trim.sar_code([c - 100.0 for c in range(64)]) == 63
+
+
+def test_nearest_code():
+    assert trim.nearest_code([c - 7.6 for c in range(32)]) == 8
+    assert trim.nearest_code([c - 7.4 for c in range(32)]) == 7
+    assert trim.nearest_code([c + 3.0 for c in range(32)]) == 0
+
+
+def test_codes_crossing_twice_fail():
+    out = [1.0, -1.0, 1.0, 2.0]
+    with pytest.raises(SystemExit):
+        trim.sar_code(out)
+    with pytest.raises(SystemExit):
+        trim.nearest_code(out)
+
+
+def test_code_steps_against_the_core_curve():
+    # a core curve that flattens at both ends, with one step 0.5 codes long at the carry
+    x = [(c - 31.5) / 100 for c in range(64)]
+    core = [8e-6 * (v - v ** 3 / 3) for v in x]
+    core[32:] = [v + 40e-9 for v in core[32:]]
+    steps, local = trim.code_steps(core)
+    assert max(steps) == pytest.approx(1.5, abs=0.01)
+    assert local[31] == pytest.approx(80e-9, rel=0.02)
+    assert min(steps) > 0.8
+    with pytest.raises(SystemExit):
+        trim.code_steps([-c for c in range(64)])
+
+
+def test_linear_codes_around_the_null():
+    parked = [max(-2.0e-6, min(2.0e-6, (c - 30.2) * 78e-9)) for c in range(64)]
+    lo, hi = trim.linear_codes(parked)
+    assert (lo, hi) == (11, 49)
+    with pytest.raises(SystemExit):
+        trim.linear_codes([3e-6] * 64)

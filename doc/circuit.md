@@ -75,7 +75,8 @@ current: at L = 2 um a 0.6 V difference of VDS moved a branch by 7% (design note
 schematic). The folds are
 high-swing cascoded diodes of lvt 2/4, for the same reason.
 
-The copies pass through 100 kOhm and a 165 fF MIM before N1 and N2. The core lags the
+The copies pass through 100 kOhm and a 105 fF MIM before N1 and N2, which with the
+copy DAC's 60 fF on N1C and N2C make the same 16 ns as before that DAC. The core lags the
 copies by its bulk loops and its drain nodes; without this delay the first whole
 macro's sign-off run gave H3 of -35.9 dBc at tt on the schematic, which the second
 review put down to that lag (Abesin design review, "Review of the first whole macro and
@@ -91,10 +92,38 @@ i5_i6_delay_ns).
 
 The 6-bit DAC steers code x 20 nA between D5 and D6 only, never the copies, so one code
 moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array of units
-(0.5/12.5 um) on a line biased from an Ib/4 diode, never from a 20 nA one that would have
-to charge the whole gate line. A half unit moves 10 nA from D5 during the search to D6 in
-use, so the search rounds instead of truncating. The DAC's common mode is returned by 64
-more units folded into D5 and D6.
+(0.8/20 um) on a line biased from an Ib/4 diode, never from a 20 nA one that would have
+to charge the whole gate line. The unit's 2% mismatch at 1 sigma keeps the step at the
+31-32 carry within 1 +- 0.6 codes at 3 sigma (design note 51). A half unit moves 10 nA
+from D5 while COPY_PARK is high to D6 after it, so the first phase of the search rounds
+instead of truncating. The DAC's common mode is returned by 16 more units into a PMOS
+diode, whose four copies fold 1.28 uA into D5 and D6. Only 16 units feed it, because the
+0.5 uA on DACB charges the gate of every unit in the start-up.
+
+The 5-bit copy DAC is built from the same unit on the same line. It steers
+(code - 15.5) x 20 nA between N1C and N2C, and a higher code raises I(OUTP) - I(OUTN) as
+a higher TRIM code does. Its own half unit sinks from N2C while CMP_EN is high and from
+N1C after, which lowers the output in the search as the input DAC's half unit does. Its
+common mode is returned by two more copies of the input DAC's PMOS diode, 0.32 uA into each
+of N1C and N2C.
+
+While COPY_PARK is high the copies are parked:
+
+- the gate lines of the copy legs' cascodes (PCC for PFA1C and PFD2C, NCC for CC and CF)
+  are pulled to VDD and VSS, and follow PC and NCAS through minimum transmission gates
+  after it (an NMOS alone stops 0.2 V below NCAS at ss_cold, design note 64);
+- the PMOS legs also pass NMOS switches (PS1, PS2), because an off lvt PMOS cascode leaks
+  73 nA at ff_hot (design note 62);
+- the copy DAC's bits and half unit sink from VDD and its return sources into VSS, so
+  that every current keeps flowing and un-parking moves no node much.
+
+| figure, Iin = 0, TRIM = 100000b | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| copy DAC step at the pins (nA a code) | 38.9 | 37.1 | 39.3 |
+| TRIM step at the pins (nA a code) | 78.3 | 76.8 | 75.6 |
+| copy half unit, search to use side (nA at the pins) | +19.7 | +18.7 | +20.0 |
+| leak into N1C while parked (nA) | -0.005 | -0.003 | -0.12 |
+| output 0.5 us after COPY_PARK falls, from its value 3 us later (nA) | -0.22 | -0.06 | -0.38 |
 
 ## Output stage (abesin_outstage) and loads (abesin_load)
 
@@ -111,6 +140,21 @@ CLK is low and the comparator is enabled; idle, it is reset and draws no current
 
 ## Search (rtl/abesin_search.sv)
 
-A 6-bit successive approximation from 100000b. The comparator decides on the rising edge
-of CLK; the search takes the decision and moves TRIM and CMP_EN on the falling edge, which
-leaves half a period for the output to settle. It ends after 7 clocks of the 1 MHz clock.
+A successive approximation in two phases. In the first, COPY_PARK is high, the copies are
+parked and six decisions set TRIM from 100000b, which nulls the core's own output. The
+falling edge that sets TRIM's last bit also lowers COPY_PARK, and five decisions then set
+COPY_TRIM from 10000b with the copies in use and the core in its final state. The
+comparator decides on the rising edge of CLK; the search takes the decision and moves
+TRIM, COPY_TRIM, COPY_PARK and CMP_EN on the falling edge, which leaves half a period for
+the output to settle. CMP = 1 keeps the bit on trial in both phases. Done rises 12 clocks
+after start, with CMP_EN low and the copies in use, and a new start repeats both phases.
+
+| Port | Direction | Reset | Function |
+|---|---|---|---|
+| clk, rst_n, start | in | | CLK, asynchronous reset (active low), start (its rise is taken on the next falling edge of CLK) |
+| cmp | in | | comparator decision |
+| trim[5:0] | out | 100000b | input DAC code |
+| copy_trim[4:0] | out | 10000b | copy DAC code |
+| copy_park | out | 0 | copies parked, input DAC's half unit in its search position |
+| cmp_en | out | 0 | high from start to done |
+| done | out | 0 | both codes final |
