@@ -86,7 +86,7 @@ The gates of the two I6 scalers (XBRB into D6, XBRC into the copies' N2C) hang o
 through RG6, 190 kOhm of res_high_po. With their own gate capacitance it delays I6 and
 I6' by about 42 ns at zero input, past the 21 ns that the PMOS fold adds to I5. The
 common-mode step that the core then sees as the input's slope turns cancels most of the
-H2 of the input node's moving pole (design notes 63 and 64). The ac bench prints the
+H2 of the input node's moving pole (design notes 67 and 68). The ac bench prints the
 delays from IIN to I5 and to I6 at Iin = 0 and +-Ib/2 (input_delay_spread_ns,
 i5_i6_delay_ns).
 

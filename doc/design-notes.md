@@ -207,7 +207,7 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     the unit's W/L: 96 mV at the code in use and 120 mV at the codes the search visits,
     ss_cold. Wider bulk followers would have given 45 mV more, but they sit in the drawn
     leaf.
-62. **The I5 path lagged the I6 path by 10 to 51 ns.** The ac bench now reads the branch
+66. **The I5 path lagged the I6 path by 10 to 51 ns.** The ac bench now reads the branch
     currents where they enter the core, with ammeters on D5 and D6 in its own copy of the
     top, and takes each delay as -phase/(2 pi f) at 200 kHz, where it is flat within
     0.1 ns from 20 kHz up. On the circuit of aa54ede:
@@ -220,7 +220,7 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
 
     The budget is 10 and 3 ns at every corner. The input node's pole moves I6 by 38 ns
     at tt, and the PMOS fold adds 21 ns to I5 at zero input, 41 ns at -Ib/2.
-63. **The nominal H2 at 200 kHz was mostly dynamic, and the skew can cancel it.** We split H2
+67. **The nominal H2 at 200 kHz was mostly dynamic, and the skew can cancel it.** We split H2
     into the part in phase with a static curve and the part in quadrature, which a
     delay that moves with x gives. On aa54ede the quadrature part is -39.3, -39.8 and
     -36.6 dBc (tt, ss_cold, ff_hot) and the part in phase -45.0, -42.6 and -46.8 dBc. At
@@ -232,7 +232,7 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     skew leaves a common-mode step at the core's input as the slope turns, which the
     copies do not subtract, and a skew of the opposite sign cancels the H2 of the moving
     pole as well.
-64. **Attempt 1, kept: RG6 on the I6 scalers' gate line.** A 190 kOhm res_high_po
+68. **Attempt 1, kept: RG6 on the I6 scalers' gate line.** A 190 kOhm res_high_po
     (0.35/185) from IIN to the gates of XBRB (D6) and XBRC (the copies' N2C) delays I6
     and I6' by about 42 ns at zero input with the gates' own capacitance. Both scalers
     take it, so the core-to-copy delay stays where it was. The sine and ac benches, no
@@ -257,13 +257,13 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     and ff_hot. At the crossings (benches/crossings/abesin_crossings.toml, each at its
     corner's stored code) H2 is -43.3 dBc at ss_cold_rlow and -49.8 dBc at ff_hot_rhigh,
     against -38.1 and -36.2 dBc on aa54ede, with bw_mhz 4.52 and 3.03.
-65. **Attempt 2, not kept: folds at 2/2 with RG6 at 100 kOhm.** The faster fold needs less
+69. **Attempt 2, not kept: folds at 2/2 with RG6 at 100 kOhm.** The faster fold needs less
     delay on I6, and the quadrature part falls to -79.1 and -66.2 dBc at tt and ss_cold
     but only to -47.6 dBc at ff_hot. The part in phase moved to -45.2, -43.6 and
     -45.5 dBc, so H2 is -45.2, -43.6 and -43.4 dBc, worse than attempt 1 at tt and
     ff_hot. The folds' current mismatch doubles at half the area and 1.4 times the gm/I.
     The delay spread is 59.7, 38.0 and 83.1 ns and I5 against I6 22.5, 21.6 and 17.5 ns.
-66. **Attempt 3, not kept: Ib_in 2.0 uA with RG6 at 155 kOhm.** XPI and XPF at 4/20 narrow
+70. **Attempt 3, not kept: Ib_in 2.0 uA with RG6 at 155 kOhm.** XPI and XPF at 4/20 narrow
     the diode's range to 1 to 3 uA. idd_ua rose to 37.3 at tt. H2 is -46.2, -41.9 and
     -46.9 dBc, so ss_cold misses -42 dBc (in phase -42.6), and the quadrature part gains
     only 1 to 2 dB on attempt 1. The delay spread is 49.9, 29.0 and 65.1 ns and I5
