@@ -269,6 +269,18 @@ by device from the kit's threshold mismatch (doc/offset-budget.md).
     only 1 to 2 dB on attempt 1. The delay spread is 49.9, 29.0 and 65.1 ns and I5
     against I6 25.5, 25.3 and 18.1 ns.
 
+71. **On the two-phase search the part in phase depends on a tie.** After main took the
+    copy DAC and the two-phase search (e65a139), the same RG6 gives H2 of -41.5, -46.2
+    and -38.4 dBc (tt, ss_cold, ff_hot), against -35.6, -39.0 and -36.3 dBc without it,
+    and THD of -38.5, -42.5 and -34.8 dBc. The quadrature part is -50.2, -51.6 and -42.3
+    dBc. At ff_hot the core's own null lies at code 31.995 (trim bench, core_null_code,
+    with and without RG6), so the search leaves the core 0.5% off its zero on either
+    side. It took 31 without RG6 (in phase -47.4 dBc) and 32 with it (in phase
+    -40.7 dBc). The quadrature optimum at ff_hot also moved to a longer resistor: at
+    0.35/280 the quadrature part is -53.7 dBc at ff_hot but -40.1 dBc at ss_cold, and
+    at 0.35/230 it is -45.9 and -44.2 dBc. A fixed resistor cannot follow the MOS
+    delays over these corners, so RG6 stays at 0.35/185.
+
 ## Start-up
 
 36. **A 1 us supply ramp and a late IB forward-bias the wells** (L9 of the review's
