@@ -39,7 +39,7 @@ VT1 t1a 0 0
 VT0 t0a 0 0
 VCK cka 0 0
 VEN ena 0 0
-VK4 k4a 0 0
+VK4 k4a 0 {vdd}
 VK3 k3a 0 0
 VK2 k2a 0 0
 VK1 k1a 0 0
@@ -93,7 +93,11 @@ XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 BT tk 0 V=temper
 
 .control
+* TRIM = 000000b, COPY_TRIM = 10000b, Iin = 0
+op
+
 * TRIM = 000000b, COPY_TRIM = 00000b
+alter VK4 dc = 0
 dc IIN -1u 1u 0.05u
 
 * TRIM = 111111b, COPY_TRIM = 11111b
@@ -110,16 +114,19 @@ alter VK1 dc = {vdd}
 alter VK0 dc = {vdd}
 dc IIN -1u 1u 0.05u
 
+* TRIM = 111111b, COPY_TRIM = 10000b, Iin = 0
+alter VK3 dc = 0
+alter VK2 dc = 0
+alter VK1 dc = 0
+alter VK0 dc = 0
+op
+
 * TRIM = 100000b, COPY_TRIM = 10000b
 alter VT4 dc = 0
 alter VT3 dc = 0
 alter VT2 dc = 0
 alter VT1 dc = 0
 alter VT0 dc = 0
-alter VK3 dc = 0
-alter VK2 dc = 0
-alter VK1 dc = 0
-alter VK0 dc = 0
 dc IIN -1u 1u 0.05u
 
 * body bias and headroom
@@ -153,9 +160,9 @@ let vsd_casc_search_mv = min(vsd1[20], vsd2[20])*1000
 let vsd3 = min(dc3.v(xdut.xcore.x5) - dc3.v(xdut.d5), dc3.v(xdut.xcore.x6) - dc3.v(xdut.d6))
 let vsd_casc_use_mv = vecmin(vsd3)*1000
 
-* DAC step at Iin = 0
-let d0 = dc1.i(VMP)[20] - dc1.i(VMN)[20]
-let d63 = dc2.i(VMP)[20] - dc2.i(VMN)[20]
+* input DAC step at Iin = 0, the copy code at 10000b
+let d0 = op1.i(VMP) - op1.i(VMN)
+let d63 = op2.i(VMP) - op2.i(VMN)
 let dac_step_pct = (d63 - d0)/63/2u*100
 
 print vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv vsd_casc_search_mv vsd_casc_use_mv dac_step_pct

@@ -597,3 +597,37 @@ samples below zero.
     4.3 mV off at 11.5 us, output 5.9 nA off, and 35.5 uA of supply against 35.8 before the
     copy DAC (startup and sine benches, tt).
 
+
+## The two-phase search on the macro
+
+The sine and trim benches give the search 16 clock pulses, done comes at 15 us, and the
+triangle starts at 16 us. The trim bench sweeps, in one transient after a 4 us lead-in,
+the 64 input codes with the copies parked and then the 32 copy codes at the searched input
+code, 0.5 us a code. Phase 1's exhaustive best is the code an ideal comparator leaves on
+the parked sweep (the last code below zero, the half unit in its search position), and
+phase 2's is the copy code nearest zero in the final state.
+
+72. **The nominal H2 rose when the core came to its own zero.** With the copy DAC and the
+    two-phase search in but RG6 not yet (sine bench, tt, no mismatch), THD went from -36.7
+    to -34.9 dBc and H2 from -38.3 to -35.5 dBc, with the searched code at 32 in place of
+    31. Cause: the one-phase search had left the core half a code on the side whose static
+    H2 cancelled part of the input node's dynamic H2. With the core nulled alone, phase 1
+    rounds to either side of the core's own zero, and the dynamic part shows in full. Fix:
+    RG6 (note 68), which brings the dynamic part down at every corner.
+73. **The code steps read 2.6 codes where the output stage clips.** The first cut judged
+    every step from code 8 to 55 against its four neighbours, and tt sample 1 gave 2.64
+    codes at the step from 13 to 14. With the copies parked, the output is the core's
+    own and one output cascode runs out of current beyond about -1.9 uA; the core's
+    drains move with it, and its I1 - I2 steps by 5 to 29 nA over codes 9 to 12, then by
+    95 nA. Fix: the steps are judged over the codes where the parked output stays within
+    +-1.5 uA (about 19 codes either side of the null, where the search decides). Over the
+    8 samples a corner the largest step is then 1.23 codes (tt sample 6) and the smallest
+    0.71.
+74. **The supply current by block** (sine bench at tt, no mismatch, a bench-side copy of
+    the top with an ammeter on each block's supply; run by hand on the deck of
+    `signoff sim signoff/abesin.toml sine --corner tt`): abesin_bias 9.83 uA, abesin_core
+    13.31 uA, abesin_trim 11.31 uA (copy DAC included), abesin_outstage 1.09 uA, abesin_cmp
+    0.05 nA idle, the wells' stand-ins 13 pA, 35.54 uA in all. The input DAC's
+    common-mode return and the D5/D6 compensation were not netted into the I5/I6 sources,
+    because those sources sit in the drawn leaf; with the return fed by 16 units (note 65)
+    the macro stays at 35.5 uA, inside the 36 uA that the supply budget sets.
