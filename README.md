@@ -5,9 +5,10 @@ current-mode triangle-to-sine shaper. A triangular phase current Iin of +-Ib/2 g
 and a differential sine current Iout = Ib y(x) comes out, with y = (x - x^3)/(1 + x^2),
 close to 0.3 sin(pi x), and x = k Iin / Ib. One bias current Ib (2 uA) sets the peak.
 The shaper is the MOS translinear sin(x) loop of six weak-inversion nfet_01v8 whose back
-gates are tied in two isolated p-wells inside one deep n-well. An offset-trim DAC, a
-StrongARM comparator and a SystemVerilog successive-approximation search null its
-offset, and a 4-bit input-scale code, stored per corner, sets k. It runs from one 1.8 V
+gates are tied in two isolated p-wells inside one deep n-well. A StrongARM comparator and
+a SystemVerilog successive-approximation search in two phases null its offset: a 6-bit
+input DAC nulls the core with the input's copies parked, then a 5-bit copy DAC nulls the
+copies. A 4-bit input-scale code, stored per corner, sets k. It runs from one 1.8 V
 rail (1.62 to 1.98 V) at -20 to 85 C.
 
 ```
@@ -17,13 +18,15 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
                  |                                              v
           +-------------+  I5, I6 = DC +-k Iin +-Idac   +----------------+  N1, N2   +-----------------+
  IIN ---->| abesin_trim |------------------------------>|  abesin_core   |---------->| abesin_outstage |--> OUTP
- SCALE -->| scalers,    |  copies +-k Iin, through      |  (drawn)       |           | regulated       |--> OUTN
- TRIM --->| 6-bit DAC   |  100 kOhm / 105 fF ---------->|  six back-gate |           | cascodes        |     |
- CMP_EN ->+-------------+                               |  MOS, branch   |           +-----------------+     |
-                 ^ TRIM[5:0]                            |  sources, tail |    abesin_wells: B1 B2 BR, DNW    |
-          +-------------------+   CMP   +------------+  +----------------+                                   |
+ SCALE -->| scalers,    |  copies +-k Iin +-Icopy,      |  (drawn)       |           | regulated       |--> OUTN
+ TRIM --->| 6-bit DAC,  |  none while parked, through   |  six back-gate |           | cascodes        |     |
+ COPY_ -->| 5-bit copy  |  100 kOhm / 105 fF ---------->|  MOS, branch   |           +-----------------+     |
+ TRIM     | DAC, park   |                               |  sources, tail |    abesin_wells: B1 B2 BR, DNW    |
+ COPY_PARK+-------------+                               +----------------+                                   |
+ CMP_EN          ^ TRIM[5:0], COPY_TRIM[4:0], COPY_PARK                                                      |
+          +-------------------+   CMP   +------------+                                                       |
           | abesin_search (SV)|<--------| abesin_cmp |<-- OUTP - OUTN through transmission gates -------------+
-          | 6-bit SAR         |-CMP_EN->| StrongARM  |<-- CLK (1 MHz, from the user)      (next stage: abesin_load,
+          | two-phase SAR     |-CMP_EN->| StrongARM  |<-- CLK (1 MHz, from the user)      (next stage: abesin_load,
           +-------------------+         +------------+                                     2 x 500 kOhm res_high_po)
 ```
 
@@ -95,7 +98,8 @@ OpenROAD flow on the search logic, sky130hd), `make netlist` (the xschem leaves'
 in build/xschem), `make layout` (the core's GDS from its Magic script), `make layout-png`
 (doc/abesin_core_layout.png), `make plots` (the datasheet's PNGs, from runs/ and a
 bench run at tt; it installs matplotlib), and the recorded runs outside CI:
-`make scale-sweep`, `make mismatch`, `make budget`, `make crossings` and
+`make scale-sweep`, `make mismatch`, `make mismatch-corners` (the sine bench at ff_hot and
+the trim bench at ss_cold with SCALE 15, 30 samples each), `make budget`, `make crossings` and
 `make model-records` (the model's transfer curve, long spectrum and production trim
 procedure at each corner, and that procedure once on transistors at tt), which write
 to runs/.
