@@ -7,8 +7,8 @@
 * ramp around izero, set from the .dc
 .param izero = 0
 .param tr0 = 3u
-.param tr1 = 63u
-.param tstop = 63.2u
+.param tr1 = 33u
+.param tstop = 33.2u
 .csparam tr0 = {tr0}
 .csparam vsup = {vdd}
 
@@ -24,8 +24,8 @@ RIB ib 0 100meg
 CIB ib 0 0.2p
 
 * IIN swept, then ramped
-* The ramp spans +-60 nA (3% of Ib) over 60 clocks, so each decision moves 2 nA (0.1% of Ib).
-IIN 0 iin_s dc 0 PWL(0 {izero-60n} {tr0} {izero-60n} {tr1} {izero+60n} {tstop} {izero+60n})
+* The ramp spans +-30 nA (1.5% of Ib) over 30 clocks, so each decision moves 2 nA (0.1% of Ib).
+IIN 0 iin_s dc 0 PWL(0 {izero-30n} {tr0} {izero-30n} {tr1} {izero+30n} {tstop} {izero+30n})
 RIIN iin_s 0 100meg
 CIIN iin_s 0 0.2p
 VMI iin_s iin 0
@@ -36,7 +36,7 @@ VMP outp_l outp 0
 VMN outn_l outn 0
 
 * scale code, TRIM = 100000b
-* CMP_EN is held high, so the DAC's half unit sits on D5 as during a search.
+* CMP_EN is held high, so the copy DAC's half unit sits in its search position.
 XSC s3a s2a s1a s0a scode abesin_scale_code
 VT5 t5a 0 {vdd}
 VT4 t4a 0 0
@@ -91,12 +91,12 @@ set iz_pin_s = $&iz_pin
 alterparam izero = $&iz_src
 reset
 save v(cmp) v(outp) v(outn) i(VMI) v(scode)
-tran 5n 63.2u 0 10n
+tran 5n 33.2u 0 10n
 let vhalf = vsup/2
 
 * decision k at tr0 + 0.5 us + k us
 let t_first = tr0 + 0.5u
-let t_last = tr0 + 59.5u
+let t_last = tr0 + 29.5u
 
 * flip point
 * CMP is 1 while Iout < 0 at a decision, so it falls once on the rising ramp. The flip
@@ -117,7 +117,7 @@ let os_pct = (iin_flip - $iz_pin_s)/2u*100
 * one clean flip
 let t_from2 = t_first + 0.2u
 meas tran cmp_low_before min v(cmp) from=$&t_from2 to=$&t_off
-meas tran cmp_high_after max v(cmp) from=$&t_after to=63.2u
+meas tran cmp_high_after max v(cmp) from=$&t_after to=33.2u
 let clean = (cmp_low_before gt vhalf) * (cmp_high_after lt vhalf)
 
 * comparator input before decisions
