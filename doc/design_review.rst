@@ -203,7 +203,7 @@ fast and hot with high resistors (292 mV of 300) and the output pair's headroom 
 Review of the copy trim and the two-phase search
 ------------------------------------------------
 
-The figures of this section come from the sign-off run of commit @RUN@ (signoff run
+The figures of this section come from the sign-off run of commit ebb402f (signoff run
 signoff/abesin.toml in .ci/run on a clean clone, 2026-12-25), recorded in
 runs/signoff_table.md, with the drawn core extracted, unless the row names another run.
 
@@ -222,9 +222,9 @@ runs/signoff_table.md, with the drawn core extracted, unless the row names anoth
        search ended
      - serious
      - The input DAC's half unit moves with COPY_PARK, the copy DAC's own with CMP_EN
-     - trim.os_after_pct @OSAFTER@ over 8 samples a corner (rows offset_trimmed and
+     - trim.os_after_pct -0.61 to 0.40% of Ib over 8 samples a corner (rows offset_trimmed and
        offset_rounded, met); row copy_search_exact, no mismatch: the copy code on its
-       exhaustive best at every corner, with os_after @OSNOM@; the planted fault
+       exhaustive best at every corner, with os_after -0.11, -0.11 and -0.09% (tt, ss_cold, ff_hot); the planted fault
        half_unit_on_cmp_en is caught by copy_search_exact (one code off at every corner)
    * - R16
      - The input DAC's step at the 31-32 carry spread by 0.33 codes at 1 sigma, and the
@@ -232,40 +232,40 @@ runs/signoff_table.md, with the drawn core extracted, unless the row names anoth
      - serious
      - Units of 0.8/20 in both DACs; RG6 on the I6 scalers' gate line for the nominal H2
        (design notes 66 to 71)
-     - row code_steps: largest step @STEPMAX@ codes over 8 samples a corner; row
-       core_shift @SHIFT@% of x; the thd row @THD@ (met);
-       runs/mismatch_ff_hot.csv, 30 samples at ff_hot: @FF30@
+     - row code_steps: largest step 1.23 codes over 8 samples a corner; row
+       core_shift -0.52 to 0.43% of x; the thd row -31.7 dBc worst over 4 samples a corner (ff_hot sample 4) (met);
+       runs/mismatch_ff_hot.csv, 30 samples at ff_hot: -37.2 to -31.4 dBc, none above -30 (make mismatch-corners, 2026-12-25); runs/mismatch_tt.csv, 30 samples at tt: -42.0 to -32.1 dBc, none above -30, the largest step 1.36 codes (make mismatch, 2026-12-25)
    * - R17
      - The supply row counted 30 uA against 35.8 uA measured
      - serious
      - The copy DAC's return from the input DAC's PMOS diode, fed by 16 units (design
        note 65); the netting into the I5/I6 sources was not done, because they sit in
        the drawn leaf
-     - row idd: @IDD@ uA at tt; the supply by block in design note 74
+     - row idd: 35.54 uA at tt; the supply by block in design note 74
    * - R18
      - The benches stopped before the longer search ended
      - serious
      - Clock pulses until done (16), the triangle from 16 us; the trim bench sweeps both
        DACs' codes inside one transient
      - the sine bench prints done, TRIM and COPY_TRIM at the triangle's start (1.8 V, 32
-       and 14 at tt); row search_clocks 12 in every sample; CI time @CITIME@
+       and 14 at tt); row search_clocks 12 in every sample; CI time 1628 s for make check in .ci/run on a clean clone of ebb402f with an empty HOME (1990 s for commit 1231757 before design note 75)
    * - R19
      - A 4-bit copy DAC had no room at ss_cold with SCALE 15
      - serious
      - A 5-bit copy DAC of the input DAC's own unit, +-310 nA
-     - row copy_code_range: copy codes @COPYRANGE@ over 8 samples a corner;
-       runs/copy_range_ss_cold.csv, 30 samples at ss_cold with SCALE 15: @SC15@
+     - row copy_code_range: copy codes 10 to 19 over 8 samples a corner;
+       runs/copy_range_ss_cold.csv, 30 samples at ss_cold with SCALE 15: copy codes 9 to 20, os_after -0.67 to 0.24%, code_error at most 1 (make mismatch-corners, 2026-12-25)
 
 Lesser findings of this round:
 
 - L14 (the output-side offset row) is shown by trim.eo_pct, the output with the copies
-  parked where the core's own output is zero: @EO@.
+  parked where the core's own output is zero: 0.12, 0.15 and 0.10% of Ib at 1 sigma over 8 samples at tt, ss_cold and ff_hot, at most 0.23% in any sample, against the 0.6% at 3 sigma of the row.
 - L15 (stale figures in the plan) is mended in the architecture.
 - L16 (what "before" holds) is answered in the trim bench: os_before_pct is taken with
   both DACs at their first trial codes (100000b and 10000b), the copies in use and both
   half units on their use sides.
 - L17 (the offset sum at k = 0.80) is answered by the stored codes, 6 to 10 (k 0.95 to
   1.05), at which the rows are judged; the worst offset after the search over the 24
-  samples is @OSWORST@.
+  samples is -0.61% (ff_hot sample 5); over the 30 samples of make mismatch at tt it is -0.70%, so the 30-sample misses of the one-phase search are gone.
 - L13 and R20 belong to the late-IB start-up and the search's decision noise, which are not
   built yet (signoff/pending).

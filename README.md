@@ -34,49 +34,58 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
 
 Ib = 2 uA and a 200 kHz triangle of +-Ib/2 (Abesin specification, section 5), with the
 drawn core extracted (capacitance) and every other leaf from its xschem schematic. The
-figures come from `signoff run signoff/abesin.toml` of 2026-12-24 in `.ci/run` on a clean
-clone (commit aa4c19f), worst
-over tt, ss_cold and ff_hot. Rows with samples are fixed-seed mismatch runs. That run's
-whole table is in runs/signoff_table.md, and its last line is `SIGNOFF OPEN`.
+figures come from `signoff run signoff/abesin.toml` of 2026-12-25 in `.ci/run` on a clean
+clone (commit ebb402f), worst over tt, ss_cold and ff_hot. Rows with samples are
+fixed-seed mismatch runs. That run's whole table is in runs/signoff_table.md, and its
+last line is `SIGNOFF OPEN`.
 
 | Row | Limit | Worst | Where | Margin | Met |
 |---|---|---|---|---|---|
-| THD of harmonics 2 to 7, whole macro at typical | <= -30 dBc | -36.7 dBc | tt | 6.7 dB | yes |
-| THD at every corner, stored scale code | <= -30 dBc | -33.8 dBc | ff_hot | 3.8 dB | yes |
-| THD with mismatch, 4 samples a corner | <= -30 dBc | -27.8 dBc | ff_hot sample 2 | -2.2 dB, 6 of 12 out | no (pending) |
-| THD, stretch | <= -36 dBc | -33.8 dBc | ff_hot | -2.2 dB | stretch missed |
-| Peak output over Ib | 0.24 to 0.36 | 0.266 | ff_hot | 0.026 | yes |
-| Output SNR, 10 kHz to 1 MHz | >= 36 dB | 40.7 dB | ff_hot | 4.7 dB | yes |
-| Spot noise at 100 kHz, stretch | <= 2.5 pA/rtHz | 4.7 pA/rtHz | ss_cold | -2.2 pA/rtHz | stretch missed |
-| Input offset after the search, 8 samples a corner | +-2% of Ib | 1.01% | ff_hot sample 4 | 0.99% | yes |
-| Search clocks, distance from the exhaustive best | <= 12, <= 1 code | 7, 0 | every sample | 5 clocks, 1 code | yes |
-| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 4.8 MHz | ff_hot | 2.8 MHz | yes |
-| Supply current, comparator idle | <= 40 uA | 35.8 uA | tt | 4.2 uA | yes |
+| THD of harmonics 2 to 7, whole macro at typical | <= -30 dBc | -38.5 dBc | tt | 8.5 dB | yes |
+| THD at every corner, stored scale code | <= -30 dBc | -34.8 dBc | ff_hot | 4.8 dB | yes |
+| THD with mismatch, 4 samples a corner | <= -30 dBc | -31.7 dBc | ff_hot sample 4 | 1.7 dB | yes |
+| THD, stretch | <= -36 dBc | -34.8 dBc | ff_hot | -1.2 dB | stretch missed |
+| Peak output over Ib | 0.24 to 0.36 | 0.257 | ff_hot | 0.017 | yes |
+| Output SNR, 10 kHz to 1 MHz | >= 36 dB | 40.5 dB | ff_hot | 4.5 dB | yes |
+| Spot noise at 100 kHz, stretch | <= 2.5 pA/rtHz | 4.8 pA/rtHz | ss_cold | -2.3 pA/rtHz | stretch missed |
+| Input offset after the search, 8 samples a corner | +-2% of Ib | -0.61% | ff_hot sample 5 | 1.39% | yes |
+| Search clocks, distance from the exhaustive best | <= 12, <= 1 code | 12, 1 | every sample | 0 clocks, 0 codes | yes |
+| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 3.5 MHz | ff_hot | 1.5 MHz | yes |
+| Supply current, comparator idle | <= 40 uA | 35.5 uA | tt | 4.5 uA | yes |
 | Body-source forward bias over the input range | <= 300 mV | 252 mV | ff_hot | 48 mV | yes |
 | Deep n-well stray current | <= 1% of Ib | 0.07% | ff_hot | 0.93% | yes |
 | Output-pair headroom | >= 4 UT | 7.8 UT | ff_hot | 3.8 UT | yes |
-| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5% of Ib | -0.30% | ff_hot | 0.20% | yes |
-| Least phase margin of the local loops | >= 45 deg | 62.5 deg | ff_hot | 17.5 deg | yes |
-| Settling after a 10 us supply ramp | <= 20 us | 0.9 us | ss_cold | 19.1 us | yes |
+| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5% of Ib | -0.20% | ff_hot | 0.30% | yes |
+| Least phase margin of the local loops | >= 45 deg | 61.5 deg | ff_hot | 16.5 deg | yes |
+| Settling after a 10 us supply ramp | <= 20 us | 2.2 us | ss_cold | 17.8 us | yes |
 | Body bias during that ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | | yes |
-| Model THD against the transistors, at typical | <= 3 dB | 1.36 dB (model -35.4, transistors -36.7 dBc) | tt | 1.64 dB | yes |
-| Search logic's OpenROAD flow, sky130hd slow and fast, 5% derate, routed | setup, hold >= 0 ns, 0 violations | 97.4 ns, 0.25 ns, 0 | 1 MHz clock | | yes |
+| Model THD against the transistors, at typical | <= 3 dB | 2.94 dB (model -41.4, transistors -38.5 dBc) | tt | 0.06 dB | yes |
+| Search logic's OpenROAD flow, sky130hd slow and fast, 5% derate, routed | setup, hold >= 0 ns, 0 violations | 97.7 ns, 0.28 ns, 0 | 1 MHz clock | | yes |
 
 The project's own rows, from the design review, in the same run:
 
 | Row | Limit | Worst | Where | Margin | Met |
 |---|---|---|---|---|---|
-| Offset after the search, half a code and the comparator's share | +-1.3% of Ib | 1.01% | ff_hot sample 4 | 0.29% | yes |
-| A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -3.67% | tt | 1.07% | yes |
-| Search after Iin held at -1.5 uA | <= 1 code | 0 | tt | 1 code | yes |
-| Settling after a 1 us supply ramp | <= 20 us | 10.05 us | ss_cold | 9.95 us | yes |
-| Body bias during a 1 us ramp | <= 300 mV | 235 mV | ff_hot | 65 mV | yes |
-| Settling with IB 5 us after the supply | <= 20 us | 10.9 us | ss_cold | 9.1 us | yes |
-| Body bias with IB 5 us after the supply | <= 300 mV | 631 mV | ss_cold | -331 mV | no (pending) |
-| Core lag behind the copies at 200 kHz | +-10 ns | -6.5 ns | ss_cold | 3.5 ns | yes |
+| Offset after the search, the copy DAC's half LSB and the other shares | +-1.3% of Ib | -0.61% | ff_hot sample 5 | 0.69% | yes |
+| Core shift after both phases | +-1.1% of x | -0.52% | tt sample 1 | 0.58% | yes |
+| Largest step of the input DAC | <= 1.6 codes | 1.23 codes | tt sample 6 | 0.37 codes | yes |
+| Copy code on its exhaustive best, no mismatch | 0 codes | 0 | every corner | | yes |
+| Copy code off both end codes | 1 to 30 | 10 to 19 | ss_cold sample 1 | 9 codes | yes |
+| A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -4.45% | tt | 0.95% | yes |
+| Search after Iin held at -1.5 uA | <= 1 code | 1 | ff_hot | 0 codes | yes |
+| Settling after a 1 us supply ramp | <= 20 us | 9.6 us | ss_cold | 10.4 us | yes |
+| Body bias during a 1 us ramp | <= 300 mV | 236 mV | ff_hot | 64 mV | yes |
+| Settling with IB 5 us after the supply | <= 20 us | 10.5 us | ss_cold | 9.5 us | yes |
+| Body bias with IB 5 us after the supply | <= 300 mV | 632 mV | ss_cold | -332 mV | no (pending) |
+| Core lag behind the copies at 200 kHz | +-10 ns | 5.5 ns | ff_hot | 4.5 ns | yes |
 | Drawn core alone: body bias on its own branch sources | <= 300 mV | 212 mV | ss_cold | 88 mV | yes |
 | Drawn core: DRC, LVS against the xschem netlist | 0 errors, match | 0, match | | | yes |
+
+Outside CI, 30 fixed-seed samples each (2026-12-25): THD at tt -42.0 to -32.1 dBc
+(make mismatch, runs/mismatch_tt.csv), THD at ff_hot -37.2 to -31.4 dBc (make
+mismatch-corners, runs/mismatch_ff_hot.csv), and at ss_cold with SCALE 15 copy codes 9 to
+20 and offsets after the search of -0.67 to 0.24% (runs/copy_range_ss_cold.csv).
 
 Everything not met or not built yet is listed, with its reason, in `signoff/pending`.
 

@@ -631,3 +631,13 @@ phase 2's is the copy code nearest zero in the final state.
     common-mode return and the D5/D6 compensation were not netted into the I5/I6 sources,
     because those sources sit in the drawn leaf; with the return fed by 16 units (note 65)
     the macro stays at 35.5 uA, inside the 36 uA that the supply budget sets.
+75. **CI ran 33 minutes.** The first clean-clone run with the copy trim (commit 1231757)
+    took 1990 s in make check, 1748 s of it in the sign-off's spec rows, against 30 minutes
+    for the whole of CI. Cause: the trim bench's 24 samples, 3 cases and 3 nominal runs
+    of copy_search_exact, each a 118 us transient, the fault half_unit_on_cmp_en's 3 more,
+    and the logic bench's longer model bench. The comparator bench was the largest share,
+    36 runs of about 200 s under full load, most of it a 60-clock ramp of +-60 nA. Fix:
+    the ramp spans +-30 nA over 30 clocks, still 2 nA a decision, and covers five times
+    the row's 0.5%; a flip outside it fails the bench's measure instead of reading a
+    value. Sample 1 at tt gives the same offset as before (-0.0007%). No row, corner or
+    sample was dropped.
