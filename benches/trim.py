@@ -207,21 +207,24 @@ def env_float(name, default):
         fail(f"{name} = {value!r} is not a number")
 
 
-def sar_code(out):
-    """The code an ideal comparator leaves on a rising sweep: the last code whose output is
-    below zero (CMP = 1 keeps a bit), or 0."""
-    below = [c for c in range(len(out)) if out[c] < 0]
+def one_crossing(out):
+    """A sweep over the codes may cross zero once at most."""
     ups = [c for c in range(1, len(out)) if (out[c - 1] < 0) != (out[c] < 0)]
     if len(ups) > 1:
         fail(f"the output changes sign {len(ups)} times over the codes")
+
+
+def sar_code(out):
+    """The code an ideal comparator leaves on a rising sweep: the last code whose output is
+    below zero (CMP = 1 keeps a bit), or 0."""
+    one_crossing(out)
+    below = [c for c in range(len(out)) if out[c] < 0]
     return max(below) if below else 0
 
 
 def nearest_code(out):
     """The code whose output is nearest zero on a rising sweep, which must cross zero once at most."""
-    ups = [c for c in range(1, len(out)) if (out[c - 1] < 0) != (out[c] < 0)]
-    if len(ups) > 1:
-        fail(f"the output changes sign {len(ups)} times over the codes")
+    one_crossing(out)
     return min(range(len(out)), key=lambda c: abs(out[c]))
 
 
