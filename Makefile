@@ -30,7 +30,7 @@ build/rtl/abesin_search_pair.vvp: rtl/abesin_search.sv benches/abesin_search_pai
 # HOME/.xschem is made first, because xschem needs it and CI runs with an empty HOME.
 # xschem exits 0 on a missing symbol, so each netlist is searched for the comment left in
 # its place, for open pins and for unnamed nets (every net here is labelled).
-XSCHEM_CELLS := abesin_core abesin_cmp abesin_outstage abesin_load abesin_bias abesin_feed abesin_wells abesin_trim
+XSCHEM_CELLS := abesin_core abesin_cmp abesin_outstage abesin_load abesin_bias abesin_feed abesin_wells abesin_clamp abesin_trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 netlist: $(XSCHEM_CELLS:%=build/xschem/%.spice)

@@ -93,6 +93,9 @@ XQ7 qc7 qa7 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 BT tk 0 V=temper
 
 .control
+* clamps' drain currents, which dc keeps only when asked
+save all @m.xdut.xclamp.xmc1a.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xclamp.xmc2a.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xclamp.xmcra.msky130_fd_pr__nfet_03v3_nvt[id]
+
 * TRIM = 000000b, COPY_TRIM = 10000b, Iin = 0
 op
 
@@ -128,6 +131,19 @@ alter VT2 dc = 0
 alter VT1 dc = 0
 alter VT0 dc = 0
 dc IIN -1u 1u 0.05u
+
+* start-up clamps
+* Their current flows from the wells to VS0, which neither I(VDNW) nor the NPN estimate
+* sees. Largest well, at the operating code over the input range; the end codes apart.
+foreach sweep dc1 dc2 dc3
+  setplot $sweep
+  let clamp_b1 = abs(@m.xdut.xclamp.xmc1a.msky130_fd_pr__nfet_03v3_nvt[id])
+  let clamp_b2 = abs(@m.xdut.xclamp.xmc2a.msky130_fd_pr__nfet_03v3_nvt[id])
+  let clamp_br = abs(@m.xdut.xclamp.xmcra.msky130_fd_pr__nfet_03v3_nvt[id])
+  let clamp_well = max(vecmax(clamp_b1), max(vecmax(clamp_b2), vecmax(clamp_br)))
+end
+let clamp_na = dc3.clamp_well*1e9
+let clamp_endcode_na = max(dc1.clamp_well, dc2.clamp_well)*1e9
 
 * body bias and headroom
 let ut = 8.617333e-5*(dc1.v(tk)[0] + 273.15)
@@ -165,6 +181,6 @@ let d0 = op1.i(VMP) - op1.i(VMN)
 let d63 = op2.i(VMP) - op2.i(VMN)
 let dac_step_pct = (d63 - d0)/63/2u*100
 
-print vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv vsd_casc_search_mv vsd_casc_use_mv dac_step_pct
+print clamp_na clamp_endcode_na vbs_max_mv vds_min_ut vds_endcode_min_ut dnw_leak_pct npn_only_pct vsd_casc_min_mv vsd_casc_search_mv vsd_casc_use_mv dac_step_pct
 .endc
 .end

@@ -21,7 +21,7 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
  SCALE -->| scalers,    |  copies +-k Iin +-Icopy,      |  (drawn)       |           | regulated       |--> OUTN
  TRIM --->| 6-bit DAC,  |  none while parked, through   |  six back-gate |           | cascodes        |     |
  COPY_ -->| 5-bit copy  |  100 kOhm / 105 fF ---------->|  MOS, branch   |           +-----------------+     |
- TRIM     | DAC, park   |                               |  sources, tail |    abesin_wells: B1 B2 BR, DNW    |
+ TRIM     | DAC, park   |                               |  sources, tail |    abesin_wells, abesin_clamp     |
  COPY_PARK+-------------+                               +----------------+                                   |
  CMP_EN          ^ TRIM[5:0], COPY_TRIM[4:0], COPY_PARK                                                      |
           +-------------------+   CMP   +------------+                                                       |
@@ -119,7 +119,8 @@ to runs/.
 - `spice/abesin_quad.spice` is the quadrature pair: two channels on one bias and mirror
   network, the second channel's feeds from xschem/abesin_feed.
 - `xschem/` holds the schematics and symbols of every leaf: abesin_core, abesin_bias,
-  abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_outstage,
+  abesin_trim (with its scaled branch abesin_trim_branch), abesin_wells, abesin_clamp (the
+  start-up clamps on the wells), abesin_outstage,
   abesin_cmp, and abesin_load, which stands for the next stage.
 - `layout/abesin_core.tcl` draws the core leaf with its branch sources in Magic.
 - `rtl/abesin_search.sv` is the search logic, and `tb/` holds its reset test, two

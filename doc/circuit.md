@@ -41,6 +41,26 @@ are subtracted at the output nodes N1 and N2, which leaves Ib y.
   their own (NT), which follows IB through 2 MOhm and 1 pF in abesin_bias. At power-up
   the tail then waits for the output pair, and S cannot fall below the wells.
 
+## Start-up clamps (abesin_clamp)
+
+While the core has no current nothing sets the wells, and the deep n-well's ramp lifts
+them through the pw2dn capacitance. With IB arriving after the supply they reached
+0.63 V over VS0 at ss_cold. abesin_clamp holds B1, B2, BR and the tail node S to VS0
+until the tail conducts, and sits outside the drawn leaf on its ports.
+
+- The clamps are native nfet_03v3_nvt, two of W 1, L 0.8 in series a path. A native
+  conducts with its gate a few tenths of a volt up, long before VDD reaches any other
+  threshold, so the wells are held from the start of the ramp. In operation the gate
+  sits at VSS, 0.29 V under VS0, and the stack leaks under 1 nA a well at ff 85 C. A
+  single native leaked 0.86 nA, and the stacks of W 0.42 let the bulk drivers' first
+  swing through at ff_hot (design note 76).
+- S is clamped too. As IB arrives, the PMOS lines come up before the tail, and VS0 then
+  runs ahead of S. With the wells on VS0 alone, B - S reached 315 mV at ss_cold.
+- CG starts at VDD through CK (72 fF), and a long keeper MK holds it there. MPD, a copy
+  of the tail on NT, pulls CG down once the tail conducts. The inverter MIN/MIP then
+  turns MK off, so neither state draws static current. The release waits for NT, never
+  for IB alone, so S and VS0 are up before the wells are let go.
+
 ## Bias (abesin_bias)
 
 IB flows into a 2/4 diode whose gate line serves every NMOS sink but the tail, which

@@ -641,3 +641,25 @@ phase 2's is the copy code nearest zero in the final state.
     the row's 0.5%; a flip outside it fails the bench's measure instead of reading a
     value. Sample 1 at tt gives the same offset as before (-0.0007%). No row, corner or
     sample was dropped.
+76. **The wells floated through a late IB** (fourth attempt on the row of note 36). With IB
+    arriving 5 us after the supply nothing held B1 and B2, and the deep n-well's ramp
+    lifted them to 631.7 mV over VS0 at ss_cold. Fix: abesin_clamp, outside the drawn
+    leaf on its ports. Native NMOS from each well and from S to VS0 have their gates on
+    CG, which a capacitor from VDD lifts from the first millivolts of the ramp and a
+    keeper then holds. MPD, a copy of the tail on NT, pulls CG down once the tail
+    conducts, and the keeper turns off behind it, so the block draws no static current.
+    Three cuts were run (signoff sim signoff/abesin.toml startup and dc, 2026-12-25):
+    - Single natives (W 1, L 0.8) from the wells to VS0 only: 315 mV at ss_cold. The
+      wells were held through the ramp, but as IB arrived VS0 rose to 0.54 V ahead of S,
+      which has no sink until the tail conducts, and B - S took the peak. Fix: a clamp
+      from S to VS0 as well, so that S, VS0 and the wells move together until release.
+    - The same with a clamp from each well to S: 152 mV at ss_cold, the operating level,
+      but 0.86 nA a well at ff_hot at x = 0 in operation and 920 nA at the DAC end codes,
+      because the native's threshold is near 0 V and its gate sits only 0.29 V under VS0.
+    - Two natives in series a path (W 1, L 0.8 each), the S clamp to VS0: late IB 152,
+      199 and 184 mV at ss_cold, tt and ff_hot, the 1 us ramp 152, 146 and 134 mV;
+      clamp_na 0.44 nA at ff_hot over the input range at the operating code. At W 0.42
+      the stacks leaked 0.17 nA but let the bulk drivers' first swing through at ff_hot
+      (255 mV), because D5 reaches 1.5 V before the tail conducts. The end codes with the
+      full input (|x| near 0.9, which no trimmed part sees) still draw 323 nA at ff_hot;
+      the dc bench prints it apart as clamp_endcode_na.
