@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad scale-sweep mismatch mismatch-corners budget crossings model-records logic flow plots clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad scale-sweep mismatch mismatch-corners budget decision-noise crossings model-records logic flow plots clean
 
 all: rtl netlist layout
 
@@ -126,6 +126,21 @@ crossings: rtl netlist layout
 budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
+
+# decision noise of the search at typical, an estimate
+# The output noise at zero input over 10 kHz to 10 MHz (noise bench) is put on every
+# decision of a two-phase search with the trim bench's output steps, fixed seed.
+decision-noise: rtl netlist layout
+	rm -rf build/decision; mkdir -p runs build/decision
+	$(SIGNOFF) sim $(CONFIG) noise trim --corner tt --samples 0 --out build/decision/runs | tee build/decision/sim.log
+	noise=$$(sed -n 's/^noise tt: .*decision_noise_na=\([^,]*\).*/\1/p' build/decision/sim.log); \
+	step=$$(sed -n 's/^trim tt: .*[ ,]step_out_na=\([^,]*\).*/\1/p' build/decision/sim.log); \
+	copy=$$(sed -n 's/^trim tt: .*copy_step_out_na=\([^,]*\).*/\1/p' build/decision/sim.log); \
+	test -n "$$noise" && test -n "$$step" && test -n "$$copy" || { echo "decision-noise: a figure is missing from the runs"; exit 1; }; \
+	{ echo "# make decision-noise: signoff sim $(CONFIG) noise trim --corner tt --samples 0, then"; \
+	  echo "# benches/decision_noise.py --noise-na $$noise --step-na $$step --copy-step-na $$copy, $$(date -u +%F)"; \
+	  $(PYTHON) benches/decision_noise.py --noise-na $$noise --step-na $$step --copy-step-na $$copy; } > runs/decision_noise_tt.txt
+	cat runs/decision_noise_tt.txt
 
 # records on the model, too long for CI, failures kept
 # The model bench runs at each corner for its parameters, then the records run on the model.

@@ -320,6 +320,9 @@ def main():
         core_null = am.zero_crossing(np.arange(64.0), np.array(core_parked))
     except am.MeasureError as error:
         fail(f"the core's I1 - I2 at Iin = 0 over the codes: {error}")
+    # output steps at the searched codes, in (I(OUTP) - I(OUTN))/2 as the noise bench gives it
+    step_out = abs(float(np.mean(np.diff(parked[max(searched - 2, 0):searched + 3])))) / 2
+    copy_step_out = abs(float(np.mean(np.diff(copied[max(copy_searched - 2, 0):copy_searched + 3])))) / 2
     # e_o: the output side's own offset, the output with the copies parked where the core's is zero
     eout = float(np.interp(core_null, np.arange(64.0), parked)) / 2
 
@@ -359,6 +362,8 @@ def main():
     print(f"step_codes_to = {hi}")
     print(f"core_null_code = {core_null:.3f}")
     print(f"eo_pct = {eout / IB * 100:.4f}")
+    print(f"step_out_na = {step_out * 1e9:.3f}")
+    print(f"copy_step_out_na = {copy_step_out * 1e9:.3f}")
 
 
 if __name__ == "__main__":
