@@ -267,5 +267,50 @@ Lesser findings of this round:
 - L17 (the offset sum at k = 0.80) is answered by the stored codes, 6 to 10 (k 0.95 to
   1.05), at which the rows are judged; the worst offset after the search over the 24
   samples is -0.61% (ff_hot sample 5); over the 30 samples of make mismatch at tt it is -0.70%, so the 30-sample misses of the one-phase search are gone.
-- L13 and R20 belong to the late-IB start-up and the search's decision noise, which are not
-  built yet (signoff/pending).
+
+Review of the start-up clamps and the decision noise
+----------------------------------------------------
+
+The figures of this section come from single bench runs at each corner (signoff sim
+signoff/abesin.toml BENCH --corner CORNER --samples 0, 2026-12-25) and from make
+decision-noise (runs/decision_noise_tt.txt), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R20
+     - Each decision of the search sees the output noise over the comparator's input
+       bandwidth, which no transient bench shows, so the core shift and the residual
+       offset on silicon are wider than the noiseless benches give
+     - serious (estimate)
+     - The noise bench integrates the output noise at zero input from 10 kHz to 10 MHz
+       (decision_noise_na), and make decision-noise puts it on every decision of a
+       fixed-seed two-phase search with the trim bench's output steps. The datasheet
+       gives the result as an estimate. The nominal H2 budget of -48 dBc, which pays for
+       the core shift, is not met (signoff/pending, budget_harmonics)
+     - noise.decision_noise_na 9.91 nA at tt, 0.26 of phase 1's 38.7 nA code: the core
+       shift widens by 0.26% of x at 1 sigma, and its 99.87th percentile grows from 0.50 to
+       1.12%. Phase 2 sees half of its 19.5 nA code: the residual at the output grows from
+       9.7 to 34.1 nA at the 99.87th percentile (1.7% of Ib), which the input offset budget
+       does not hold (signoff/pending, budget_decision_noise)
+   * - L13
+     - A native clamp from the wells to VS0 with its gate at VSS is only weakly off at
+       85 C, and its current flows from the well to VS0, which neither I(VDNW) nor the
+       NPN estimate sees
+     - lesser
+     - abesin_clamp: two natives in series a path with the gate on CG, which a
+       capacitor and a keeper hold at VDD until MPD, a copy of the tail on NT, pulls it
+       down; S is clamped to VS0 as well (design note 76)
+     - dc.clamp_na, the project's row clamp_leak (at most 1 nA): 0.44 nA at ff_hot,
+       under 1 pA at ss_cold; the end codes with the full input, which no trimmed part
+       sees, 323 nA at ff_hot (clamp_endcode_na, printed apart); loop.pm_min_deg 61.5 at
+       ff_hot, as before. Row body_bias_startup_late met: 152, 199 and 184 mV at ss_cold,
+       tt and ff_hot against 631.7 before; the 1 us ramp 152, 146 and 134 mV; settling
+       after the late IB 10.6, 8.3 and 6.5 us
+
