@@ -308,9 +308,9 @@ decision-noise (runs/decision_noise_tt.txt), unless the row names another run.
        capacitor and a keeper hold at VDD until MPD, a copy of the tail on NT, pulls it
        down; S is clamped to VS0 as well (design note 76)
      - dc.clamp_na, the project's row clamp_leak (at most 1 nA): 0.44 nA at ff_hot,
-       under 1 pA at ss_cold; the end codes with the full input, which no trimmed part
+       2 pA at tt and 0.3 pA at ss_cold; the end codes with the full input, which no trimmed part
        sees, 323 nA at ff_hot (clamp_endcode_na, printed apart); loop.pm_min_deg 61.5 at
-       ff_hot, as before. Row body_bias_startup_late met: 152, 199 and 184 mV at ss_cold,
+       ff_hot, as before. Row body_bias_startup_late met: 152, 146 and 184 mV at ss_cold,
        tt and ff_hot against 631.7 before; the 1 us ramp 152, 146 and 134 mV; settling
        after the late IB 10.6, 8.3 and 6.5 us
 

@@ -657,7 +657,7 @@ phase 2's is the copy code nearest zero in the final state.
       but 0.86 nA a well at ff_hot at x = 0 in operation and 920 nA at the DAC end codes,
       because the native's threshold is near 0 V and its gate sits only 0.29 V under VS0.
     - Two natives in series a path (W 1, L 0.8 each), the S clamp to VS0: late IB 152,
-      199 and 184 mV at ss_cold, tt and ff_hot, the 1 us ramp 152, 146 and 134 mV;
+      146 and 184 mV at ss_cold, tt and ff_hot, the 1 us ramp 152, 146 and 134 mV;
       clamp_na 0.44 nA at ff_hot over the input range at the operating code. At W 0.42
       the stacks leaked 0.17 nA but let the bulk drivers' first swing through at ff_hot
       (255 mV), because D5 reaches 1.5 V before the tail conducts. The end codes with the
