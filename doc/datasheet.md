@@ -8,9 +8,10 @@ Abesin is a current-mode sine shaper for SKY130. A triangular phase current Iin 
 y lies within 0.85% of 0.3 sin(pi x) over the input range, so the peak output is 0.3 Ib and
 tracks the one bias current Ib (2 uA). The shaper is the back-gate MOS translinear sin(x)
 loop: six nfet_01v8 in weak inversion, in two isolated p-wells inside one deep n-well.
-A 6-bit current DAC trims the input offset, a StrongARM comparator reads the output, and a
-successive-approximation search in SystemVerilog sets the DAC in 7 clocks. A 4-bit scale
-code sets k, and one code a corner is stored by the user. The macro runs from one 1.8 V rail.
+A 6-bit current DAC trims the core's input offset, a 5-bit copy DAC trims the offset of
+the input's copies, a StrongARM comparator reads the output, and a successive-approximation
+search in SystemVerilog sets both DACs in two phases and 12 clocks. A 4-bit scale code sets
+k, and one code a corner is stored by the user. The macro runs from one 1.8 V rail.
 
 ![Transfer curve at tt, model](abesin_transfer_tt.png)
 
@@ -24,13 +25,20 @@ code sets k, and one code a corner is stored by the user. The macro runs from on
 | IIN | current in | phase current, +-Ib/2, into a low-impedance diode input |
 | OUTP, OUTN | current in | sink Idc + Iout and Idc - Iout, Idc = 1 uA; Iout = (I(OUTP) - I(OUTN))/2 |
 | SCALE[3:0] | digital in | input scale code, k = (32 + SCALE)/40 nominal |
-| TRIM[5:0] | digital in | offset DAC code, from the search logic |
+| TRIM[5:0] | digital in | input DAC code, from the search logic |
+| COPY_TRIM[4:0] | digital in | copy DAC code, (code - 15.5) x 20 nA between the copies' sides |
+| COPY_PARK | digital in | high: copies and copy DAC parked, the input DAC's half unit in its search position |
 | CLK | digital in | comparator clock, 1 MHz during the search |
-| CMP_EN | digital in | comparator enable; changes only while CLK is low |
+| CMP_EN | digital in | comparator enable and the copy DAC's half unit; changes only while CLK is low |
 | CMP | digital out | comparator decision, latched on CLK rising |
 
-The search logic (rtl/abesin_search.sv) sits beside the macro and drives TRIM and CMP_EN
-from CMP. Its ports are clk, rst_n, start, cmp, trim[5:0], cmp_en and done.
+The search logic (rtl/abesin_search.sv) sits beside the macro and drives TRIM, COPY_TRIM,
+COPY_PARK and CMP_EN from CMP. Its ports are clk, rst_n, start, cmp, trim[5:0],
+copy_trim[4:0], copy_park, cmp_en and done. In the first phase the copies are parked and
+six decisions set TRIM, which nulls the core's own output. The falling edge that sets
+TRIM's last bit lowers COPY_PARK, and five decisions then set COPY_TRIM with the copies in
+use. The comparator decides on CLK rising, and the search moves its outputs on CLK
+falling.
 
 ## Operating conditions
 
@@ -205,9 +213,6 @@ the xschem netlist. The other leaves are not drawn.
   of the 12 samples above -30 dBc. The output-side offset (2.7% of Ib at 1 sigma) is
   nulled by shifting the core, which makes the sine asymmetric. Three recorded attempts
   did not close it (doc/design-notes.md, notes 32 to 34).
-- With IB arriving 5 us after the supply, the core wells float and reach 631 mV of
-  forward bias at ss_cold (limit 300 mV). Apply IB with the supply. Three recorded
-  attempts did not close it (note 36).
 - The stretch rows are missed: THD -33.8 dBc at ff_hot (stretch -36 dBc) and spot noise
   4.7 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz). The spot noise is out of reach at this
   bias current, because the core's and the trim's thermal noise alone come to 2.9 pA/rtHz
