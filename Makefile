@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad scale-sweep mismatch mismatch-corners budget crossings model-records logic flow plots clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad quad-records scale-sweep mismatch mismatch-corners budget crossings model-records logic flow plots clean
 
 all: rtl netlist layout
 
@@ -100,6 +100,28 @@ mismatch-corners: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold --samples $(MISMATCH_SAMPLES) --at scale_force=15 --out build/copy_range | tee build/copy_range.log
 	{ echo "# make mismatch-corners: signoff sim $(CONFIG) trim --corner ss_cold --samples $(MISMATCH_SAMPLES) --at scale_force=15, $$(date -u +%F), written by benches/samples.py"; \
 	  $(PYTHON) benches/samples.py build/copy_range trim; } > runs/copy_range_ss_cold.csv
+
+# records of the quadrature pair, outside CI, failures kept
+# The corners are ranked by the worse channel's THD, because without mismatch the two
+# channels are one netlist and match exactly. The samples run at tt and at the worst corner.
+QUAD_CORNERS ?= tt ss_cold ff_hot
+QUAD_SAMPLES ?= 8
+QUAD_NOMINAL = sim $(CONFIG) quad --corner $$(echo $(QUAD_CORNERS) | tr ' ' ,) --samples 0 -j 2
+QUAD_MISMATCH = sim benches/quad_samples.toml quad --corner $$corner --samples $(QUAD_SAMPLES) -j 2
+quad-records: rtl netlist layout
+	mkdir -p runs
+	$(SIGNOFF) $(QUAD_NOMINAL) --out build/quad_records/corners | tee build/quad_records_corners.log
+	{ echo "# make quad-records: signoff $(QUAD_NOMINAL), $$(date -u +%F), written by benches/quad_records.py"; \
+	  $(PYTHON) benches/quad_records.py corners build/quad_records/corners $(QUAD_CORNERS); } > runs/quad_corners.csv
+	cat runs/quad_corners.csv
+	worst=$$($(PYTHON) benches/quad_records.py worst runs/quad_corners.csv) || exit 1; \
+	corners=tt; [ $$worst = tt ] || corners="tt $$worst"; \
+	status=0; for corner in $$corners; do \
+	  $(SIGNOFF) $(QUAD_MISMATCH) --out build/quad_records/samples_$$corner | tee build/quad_records_samples_$$corner.log; \
+	  { echo "# make quad-records: signoff $(QUAD_MISMATCH), $$(date -u +%F), written by benches/quad_records.py"; \
+	    $(PYTHON) benches/quad_records.py samples build/quad_records/samples_$$corner || status=1; } > runs/quad_samples_$$corner.csv; \
+	  cat runs/quad_samples_$$corner.csv; \
+	done; exit $$status
 
 # crossings of the ranges, outside CI
 # A crossing has no stored scale code, so each runs at the code of the corner with its

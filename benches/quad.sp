@@ -96,8 +96,9 @@ XDUT vdd 0 vdnw ib iini iinq outpi outni outpq outnq s3 s2 s1 s0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(donei) v(doneq)
-+ i(VMII) i(VMIQ) i(VMPI) i(VMNI) i(VMPQ) i(VMNQ) i(VDD) i(VDNW) v(scode)
+save v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(parki) v(eni) v(donei)
++ v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0) v(parkq) v(enq) v(doneq)
++ i(VMII) i(VMIQ) i(VMPI) i(VMNI) i(VMPQ) i(VMNQ) i(VDD) i(VDNW) v(scode) v(xdut.pc)
 tran 5n 41u 0 10n
 
 * missing scale code
@@ -114,16 +115,38 @@ let iin_i = i(VMII)
 let iin_q = i(VMIQ)
 wrdata quad.txt iin_i iin_q iout_i iout_q
 
-* supply current and searched codes
+* supply current, and both searches' state at the triangles' start
 meas tran idd avg i(VDD) from=21u to=41u
 meas tran idn avg i(VDNW) from=21u to=41u
 let idd_ua = -(idd + idn)*1e6
 let code_i = 32*(v(i5) gt 0.8) + 16*(v(i4) gt 0.8) + 8*(v(i3) gt 0.8) + 4*(v(i2) gt 0.8) + 2*(v(i1) gt 0.8) + (v(i0) gt 0.8)
 let code_q = 32*(v(q5) gt 0.8) + 16*(v(q4) gt 0.8) + 8*(v(q3) gt 0.8) + 4*(v(q2) gt 0.8) + 2*(v(q1) gt 0.8) + (v(q0) gt 0.8)
+let copy_i = 16*(v(ci4) gt 0.8) + 8*(v(ci3) gt 0.8) + 4*(v(ci2) gt 0.8) + 2*(v(ci1) gt 0.8) + (v(ci0) gt 0.8)
+let copy_q = 16*(v(cq4) gt 0.8) + 8*(v(cq3) gt 0.8) + 4*(v(cq2) gt 0.8) + 2*(v(cq1) gt 0.8) + (v(cq0) gt 0.8)
 meas tran trim_code_i find code_i at=16u
 meas tran trim_code_q find code_q at=16u
+meas tran copy_code_i find copy_i at=16u
+meas tran copy_code_q find copy_q at=16u
 meas tran done_i find v(donei) at=16u
 meas tran done_q find v(doneq) at=16u
-print idd_ua
+meas tran park_i find v(parki) at=16u
+meas tran park_q find v(parkq) at=16u
+meas tran cmp_en_i find v(eni) at=16u
+meas tran cmp_en_q find v(enq) at=16u
+
+* shared PC line as both channels un-park
+* Both searches un-park on the falling edge at 10 us, and each channel's PCC, held at VDD
+* while parked, then shares its charge with PC. The first copy decision is at 10.5 us.
+meas tran pc_settled find v(xdut.pc) at=15.9u
+meas tran pc_max max v(xdut.pc) from=9.9u to=10.5u
+meas tran pc_min min v(xdut.pc) from=9.9u to=10.5u
+meas tran pc_100ns find v(xdut.pc) at=10.105u
+meas tran pc_decision find v(xdut.pc) at=10.5u
+let pc_rise = pc_max - pc_settled
+let pc_fall = pc_settled - pc_min
+let pc_peak_mv = 500*(pc_rise + pc_fall + abs(pc_rise - pc_fall))
+let pc_100ns_mv = 1e3*(pc_100ns - pc_settled)
+let pc_decision_mv = 1e3*(pc_decision - pc_settled)
+print idd_ua pc_peak_mv pc_100ns_mv pc_decision_mv
 .endc
 .end

@@ -270,8 +270,9 @@ def quadrature(t, yi, yq, f0, start, periods, xi=None, xq=None, ib=None,
                max_step=None):
     """THD of each channel of an I/Q pair (and peak over ib where its
     input is given), the difference of the fundamentals over their mean
-    (%, I less Q), and the phase of Q's fundamental behind I's (degrees,
-    in (-180, 180], +90 for Q a quarter period later)."""
+    (%, I less Q), the phase of Q's fundamental behind I's (degrees,
+    in (-180, 180], +90 for Q a quarter period later) and that phase less
+    90 degrees, in the same range."""
     if (xi is None) != (xq is None):
         raise MeasureError("both inputs or none")
     out = {}
@@ -292,6 +293,8 @@ def quadrature(t, yi, yq, f0, start, periods, xi=None, xq=None, ib=None,
                                   / (abs(ai) + abs(aq)))
     lag = math.degrees(np.angle(ai / aq))
     out["phase_deg"] = 180.0 if lag == -180.0 else lag
+    error = math.degrees(np.angle(ai / aq * np.exp(-0.5j * np.pi)))
+    out["phase_error_deg"] = 180.0 if error == -180.0 else error
     return out
 
 

@@ -477,6 +477,7 @@ def test_quadrature_known_pair(tmp_path):
     assert fig["amplitude_match_pct"] == pytest.approx(100 * 0.04 / 0.98,
                                                        abs=1e-3)
     assert fig["phase_deg"] == pytest.approx(90.0, abs=0.01)
+    assert fig["phase_error_deg"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_quadrature_both_orders_and_signs():
@@ -492,11 +493,16 @@ def test_quadrature_both_orders_and_signs():
     # Q's output inverted
     c = am.quadrature(t, yi, -yq, QF0, 0.0, 4)
     assert c["phase_deg"] == pytest.approx(-90.0, abs=0.01)
+    assert b["phase_error_deg"] == pytest.approx(180.0, abs=0.01)
+    assert c["phase_error_deg"] == pytest.approx(180.0, abs=0.01)
     # half the lag, and a lag past 180 degrees wraps to a lead
-    for lag, want in ((45.0, 45.0), (200.0, -160.0)):
+    for lag, want, error in ((45.0, 45.0, -45.0), (93.0, 93.0, 3.0),
+                             (87.0, 87.0, -3.0), (200.0, -160.0, 110.0),
+                             (300.0, -60.0, -150.0)):
         t, xi, xq, yi, yq = quad_pair(lag)
         d = am.quadrature(t, yi, yq, QF0, 0.0, 4)
         assert d["phase_deg"] == pytest.approx(want, abs=0.01)
+        assert d["phase_error_deg"] == pytest.approx(error, abs=0.01)
 
 
 def test_quadrature_errors(tmp_path):
