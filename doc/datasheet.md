@@ -174,21 +174,51 @@ of the best-fit sine over +-Ib/2, and the 64-period spectrum at tt
 spice/abesin_quad.spice holds two channels on one bias block and one mirror network (IB,
 PB, PC, PL and NT are shared). Each channel has its own core, wells, trim, output stage and
 comparator, and the second channel takes its own VS0, VG, BR, Ib_in and DAC bias from
-abesin_feed. SCALE and CLK are common. The bench (benches/quad.sp, `make quad`) runs both
-searches, then drives Q with the triangle of I a quarter period later:
+abesin_feed. Each trim contains its own input DAC, copy DAC and copy park, so each channel
+has its own TRIM, COPY_TRIM, COPY_PARK, CMP_EN and CMP, and each runs its own two-phase
+search. SCALE and CLK are common. The bench (benches/quad.sp, `make quad`) runs both
+searches at Iin = 0 from one start, then drives Q with the triangle of I a quarter period
+later. The phase error is the phase of Q behind I less 90 deg.
 
-| Corner | THD I / Q | Peak I / Q | Amplitude match | Phase of Q behind I | Supply current |
-|---|---|---|---|---|---|
-| tt | -36.73 / -36.74 dBc | 0.286 / 0.286 | 0.000% | 90.00 deg | 66.7 uA |
-| ss_cold | -37.32 / -37.35 dBc | 0.308 / 0.308 | 0.000% | 90.00 deg | 67.1 uA |
-| ff_hot | -33.79 / -33.79 dBc | 0.266 / 0.266 | 0.000% | 90.00 deg | 66.9 uA |
+We record the pair with `make quad-records` (2026-12-25). Without mismatch
+(runs/quad_corners.csv):
 
-These are without mismatch, with both drawn cores extracted (`signoff sim
-signoff/abesin.toml quad --corner CORNER --samples 0`, 2026-12-24). Over 8 fixed-seed mismatch samples at tt (`signoff sim
-benches/quad_samples.toml quad core --corner tt --samples 8`) the amplitude match runs
-from -11.4% to +4.2% and the phase from 89.84 to 90.09 deg. The shared lines remove only
-the reference's share of the gain error, and each channel's gain follows its own core's
-output pair (design notes, note 59).
+| Corner | THD I / Q | Peak I / Q | Amplitude match | Phase error | TRIM, COPY_TRIM (I and Q) | Supply current |
+|---|---|---|---|---|---|---|
+| tt | -38.48 / -38.46 dBc | 0.280 / 0.280 | -0.0001% | 0.0005 deg | 32, 14 | 66.3 uA |
+| ss_cold | -42.59 / -42.52 dBc | 0.307 / 0.307 | 0.0000% | 0.0005 deg | 32, 14 | 66.8 uA |
+| ff_hot | -34.79 / -34.78 dBc | 0.257 / 0.257 | -0.0004% | 0.0006 deg | 32, 14 | 66.2 uA |
+
+Without mismatch the two channels are one netlist, so the match and the phase error only
+show that the bench and its measurement are right. The corners are therefore ranked by the
+THD of the worse channel, and ff_hot is the worst. Each channel lies within 0.1 dB of the
+single macro's sine bench at the same corner (-38.47, -42.50 and -34.80 dBc in the sign-off
+run recorded in runs/signoff_table.md). At tt both searches end on the single macro's codes,
+and the pair draws 66.3 uA against 71.1 uA for two macros (the single macro's 32, 14 and
+35.5 uA from `signoff sim signoff/abesin.toml sine --corner tt --samples 0`, 2026-12-25).
+
+With 8 fixed-seed mismatch samples at tt and at ff_hot (runs/quad_samples_tt.csv and
+runs/quad_samples_ff_hot.csv, the configuration benches/quad_samples.toml):
+
+| Corner | THD I | THD Q | Amplitude match | Phase error |
+|---|---|---|---|---|
+| tt | -40.74 to -31.99 dBc | -40.01 to -34.53 dBc | -7.3 to +16.7% (sigma 8.3%) | -0.37 to +0.15 deg |
+| ff_hot | -36.92 to -31.96 dBc | -36.48 to -31.97 dBc | -14.7 to +16.9% (sigma 10.3%) | -0.20 to +0.11 deg |
+
+Every sample meets the -30 dBc THD limit on both channels. The phase error stays within
+0.4 deg, so the two channels' delays differ by at most 5.2 ns. The amplitude match misses
+the 2% of benches/quad_samples.toml in 6 of the 8 samples at tt and in all 8 at ff_hot.
+Each channel's fundamental follows its own core's gain (the output pair against its branch
+sources), and the shared lines remove only the reference's share of it (design notes, notes 59 and 76). A 2% match needs a gain trim in each channel or larger tail and branch-source units.
+
+Both searches run on one CLK from one start, so both channels' copies un-park on the same
+falling edge, and each channel's parked cascode line, held at VDD, shares its charge with the
+shared PC line. The bench prints PC against its settled value. It peaks 138 to 167 mV high,
+is 2.3 to 3.1 mV high 100 ns later, and is within 1 uV at the first copy decision 0.5 us
+after the edge, at every corner and in every sample of the runs above.
+
+The pair has not been run through the start-up, loop, dc, ac or noise benches, nor at the
+crossings, and no bench compares each channel's searched codes with its own exhaustive best.
 
 ## Layout
 

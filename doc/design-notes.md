@@ -641,3 +641,26 @@ phase 2's is the copy code nearest zero in the final state.
     the row's 0.5%; a flip outside it fails the bench's measure instead of reading a
     value. Sample 1 at tt gives the same offset as before (-0.0007%). No row, corner or
     sample was dropped.
+
+## The quadrature pair on the two-phase search
+
+76. **The amplitude match still misses 2%.** Over the 8 fixed-seed samples of
+    benches/quad_samples.toml (`make quad-records`, 2026-12-25) the match runs from -7.3 to
+    +16.7% at tt (sigma 8.3%, 6 samples outside 2%) and from -14.7 to +16.9% at ff_hot
+    (sigma 10.3%, all 8 outside). Cause: that of note 59, each channel's fundamental
+    following its own gain. The single macro's fundamental now spreads by 6.7% at 1 sigma
+    over the 30 samples at tt of runs/mismatch_tt.csv (3.95% on the one-phase search in
+    note 59), which predicts 9.5% for the difference of two channels. The rise from 3.95%
+    was not looked into. No fix was tried (note 59 gives the two means).
+77. **Both channels un-park onto one PC line.** Each channel's PCC is held at VDD while its
+    copies are parked and joins PC on the falling edge that ends phase 1, which is the same
+    edge in both channels because they share CLK and start. The quad bench prints PC against
+    its settled value: at tt it peaks 165 mV high, is 2.5 mV high 100 ns later and 0.6 uV
+    high at the first copy decision 0.5 us after the edge (runs/quad_corners.csv), and every
+    corner and sample of the quad records stays within 3.1 mV at 100 ns and 1 uV at the
+    decision. A bench-side copy of the sine bench with the same measures gives 136 mV and
+    0.05 mV for the single macro at tt, so the second channel on PC leaves about fifty
+    times the residual at 100 ns. Nothing was changed, because PC is within 3.1 mV 100 ns
+    after the edge and the decision comes 500 ns after it. A CLK much above 1 MHz, or two
+    searches started on different clock edges, would bring one channel's decision close to
+    the other's un-parking edge.
