@@ -108,10 +108,12 @@ in build/xschem), `make layout` (the core's GDS from its Magic script), `make la
 (doc/abesin_core_layout.png), `make plots` (the datasheet's PNGs, from runs/ and a
 bench run at tt; it installs matplotlib), and the recorded runs outside CI:
 `make scale-sweep`, `make mismatch`, `make mismatch-corners` (the sine bench at ff_hot and
-the trim bench at ss_cold with SCALE 15, 30 samples each), `make budget`, `make crossings` and
+the trim bench at ss_cold with SCALE 15, 30 samples each), `make budget`, `make crossings`,
 `make model-records` (the model's transfer curve, long spectrum and production trim
-procedure at each corner, and that procedure once on transistors at tt), which write
-to runs/.
+procedure at each corner, and that procedure once on transistors at tt), `make
+quad-records` (the quadrature pair at three corners, and with mismatch at tt and at its
+worst corner) and `make decision-noise` (the search's decision noise, an estimate from
+.noise), which write to runs/.
 
 ## Repository
 
