@@ -19,6 +19,8 @@ ROWS = [
     ("offset_trimmed", "Input offset after the search, 8 samples", "+-2% of Ib", 2, "extracted core"),
     ("search_clocks", "Search clocks, 8 samples", "<= 12", 0, "extracted core"),
     ("search_error", "Codes from the exhaustive best, 8 samples", "<= 1", 0, "extracted core"),
+    ("core_shift", "Core shift left by both phases, 8 samples", "+-1.1% of x", 2, "extracted core"),
+    ("copy_code_range", "Copy code, 8 samples", "1 to 30", 0, "extracted core"),
     ("bw", "Bandwidth at zero input", ">= 2 MHz", 2, "extracted core"),
     ("idd", "Supply current, comparator idle", "<= 40 uA at tt", 1, "extracted core"),
     ("body_bias", "Body-source forward bias", "<= 300 mV", 0, "extracted core"),
@@ -27,6 +29,9 @@ ROWS = [
     ("cmp_offset", "Comparator offset, mean +- 3 sigma of 12", "+-0.5% of Ib", 2, "extracted core"),
     ("stability", "Least phase margin of the local loops", ">= 45 deg", 1, "extracted core"),
     ("startup", "Settling after a 10 us supply ramp", "<= 20 us", 2, "extracted core"),
+    ("body_bias_startup_fast", "Body-source forward bias, 1 us supply ramp", "<= 300 mV", 0, "extracted core"),
+    ("body_bias_startup_late", "Body-source forward bias, IB 5 us after the supply", "<= 300 mV", 0, "extracted core"),
+    ("clamp_leak", "Start-up clamps' current from a well", "<= 1 nA", 3, "extracted core"),
     ("model_thd", "Model THD against the transistors", "<= 3 dB at tt", 2, "model and extracted core"),
     ("model_thd_typ", "Model THD", "<= -30 dBc at tt", 1, "model"),
 ]
