@@ -113,6 +113,42 @@ The search logic is 66 cells on a 50 x 50 um die.
 The macro draws 35.8 uA at tt with the comparator idle (VDD and VDNW together, the bias,
 input and load currents excluded). The comparator draws current only while CMP_EN is high.
 
+### Start-up
+
+Apply VDD and VDNW together. IB may come with the supply or after it. Until the core's
+tail conducts, the start-up clamps (abesin_clamp) hold both core wells, the replica's well
+and the tail node S to VS0, so the deep n-well's ramp cannot forward-bias the core's
+sources. They release once the tail's own line NT is up, and they draw no static current.
+The table gives the body-source forward bias for a 1 us ramp and for IB arriving 5 us
+after a 1 us ramp, and the clamps' current from a well in operation over the input range.
+With the DAC end codes and the full input together (|x| near 0.9, which no trimmed part
+sees) the clamps draw up to 323 nA from a well at ff_hot (dc bench, clamp_endcode_na,
+`signoff sim signoff/abesin.toml dc --corner ff_hot --samples 0`, 2026-12-25). The search
+may start 10 us after the supply and IB.
+
+### Decision noise of the search (estimate)
+
+The benches are noiseless transients, but on silicon each decision of the search sees the
+output noise. We estimate it from .noise: the output noise at zero input from 10 kHz to
+10 MHz is 9.91 nA rms at tt (noise bench, decision_noise_na). Put on every decision of a
+fixed-seed two-phase search with the trim bench's output steps at tt (38.7 nA an input code
+with the copies parked, 19.5 nA a copy code), it gives these spreads (make decision-noise,
+runs/decision_noise_tt.txt, 2026-12-25):
+
+| Figure | Noiseless | With decision noise |
+|---|---|---|
+| Core shift after phase 1, rms | 0.29% of x | 0.39% of x |
+| Core shift after phase 1, 99.87th percentile | 0.50% of x | 1.12% of x |
+| Residual at the output after phase 2, rms | 5.6 nA | 10.9 nA |
+| Residual at the output after phase 2, 99.87th percentile | 9.7 nA | 34.1 nA (1.7% of Ib) |
+
+The noise widens the core shift by 0.26% of x at 1 sigma, which the THD budget with
+mismatch carries. Phase 2 sees the noise at half of its code, and its residual at the
+99.87th percentile is about three times the noiseless half LSB. The input offset after the
+search on silicon can therefore exceed the figures of the table by up to about 1.2% of Ib
+at 3 sigma. This is an estimate. The noise in phase 1, with the copies parked, is lower
+than the figure used here, and no bench has checked the estimate in a transient with noise.
+
 ### Spectrum and noise at tt
 
 ![Output spectrum at tt](abesin_spectrum_tt.png)
