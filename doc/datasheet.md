@@ -123,8 +123,7 @@ The table gives the body-source forward bias for a 1 us ramp and for IB arriving
 after a 1 us ramp, and the clamps' current from a well in operation over the input range.
 With the DAC end codes and the full input together (|x| near 0.9, which no trimmed part
 sees) the clamps draw up to 323 nA from a well at ff_hot (dc bench, clamp_endcode_na,
-`signoff sim signoff/abesin.toml dc --corner ff_hot --samples 0`, 2026-12-25). The search
-may start 10 us after the supply and IB.
+`signoff sim signoff/abesin.toml dc --corner ff_hot --samples 0`, 2026-12-25).
 
 ### Decision noise of the search (estimate)
 
