@@ -665,7 +665,7 @@ phase 2's is the copy code nearest zero in the final state.
       the dc bench prints it apart as clamp_endcode_na.
     The fixed-seed mismatch draws follow the order in which the devices are expanded, so
     abesin_clamp was first placed after abesin_wells and moved every later block's draws:
-    sample 1 of the quadrature pair at tt went from -31.99 to -33.3 dBc on channel I. The
+    sample 1 of the quadrature pair at tt went from -31.99 to -36.79 dBc on channel I. The
     clamps are now the last instance of each top, and the samples of the other blocks are
     those of the runs before them (the pair's samples 1 and 2 at tt repeat to 0.01 dB).
 
