@@ -14,8 +14,11 @@ from measure import abesin_measure as am  # noqa: E402
 from benches import command, core_devices  # noqa: E402
 
 IB = 2e-6
-F_FIT = 1e6                                   # lags are read from the phase here
+F_FIT = 200e3                                 # lags are read from the phase here
+CORE_LAG_POINTS = (-0.5, 0.0, 0.5)            # core input x, in Ib
+CONDUCTANCE_POINTS = (-1e-6, 0.0, 1e-6)       # Iin, A
 GRID = [k * 0.1e-6 for k in range(-12, 13)]   # input operating points, A
+AC_GRID = GRID[::2]                           # where the lags and the node's capacitance are read
 SOURCE_R, SOURCE_C = 100e6, 0.2e-12           # the benches' input source
 LOAD_R = 500e3                                # abesin_load at 27 C, typical
 
@@ -136,6 +139,10 @@ def core(header, netlist, folder, vn1, vn2):
     # the core sits at the top here, not inside XDUT
     currents = {side: " + ".join(core_devices.probe(n, "id").replace("@m.xdut.", "@m.") for n in names)
                 for side, names in pair.items()}
+    # the lag at rest and at both ends of the input range
+    lag_points = "\n".join(f"alter @VX[dc] = {x:g}\nac lin 1 {F_FIT:g} {F_FIT:g}\n"
+                           "let hr = real(i(VN2) - i(VN1))\nlet hi = imag(i(VN2) - i(VN1))\n"
+                           f'echo "AC {x:g} $&hr $&hi"' for x in CORE_LAG_POINTS)
     deck = f"""* model bench: the core on bench currents into D5 and D6
 {supplies(header, netlist)}
 XBIAS vdd 0 ib pb pc pl vs0 vg br iin rf dacb nt abesin_bias
@@ -167,37 +174,46 @@ let c6 = {currents["m6"]}
 let cn1 = i(VN1)
 let cn2 = i(VN2)
 let cx = v(x)
-wrdata core_dc.txt cx c1 c2 c5 c6 cn1 cn2
-ac lin 1 {F_FIT:g} {F_FIT:g}
-let hr = real(i(VN2) - i(VN1))
-let hi = imag(i(VN2) - i(VN1))
-echo "AC $&hr $&hi"
+let vd5 = v(d5)
+let vd6 = v(d6)
+wrdata core_dc.txt cx c1 c2 c5 c6 cn1 cn2 vd5 vd6
+{lag_points}
 .endc
 .end
 """
     log = run(deck, "core", folder)
     vd5, vd6, vvg, vbr = results(log, "OP", 4)[0]
-    hr, hi = results(log, "AC", 2)[0]
+    lags = results(log, "AC", 3)
     try:
         data = am.read_wrdata(os.path.join(folder, "core_dc.txt"))
-        x, i1, i2, i5, i6, n1, n2 = (data.real(c) for c in ("cx", "c1", "c2", "c5", "c6", "cn1", "cn2"))
+        x, i1, i2, i5, i6, n1, n2, v5, v6 = (data.real(c) for c in
+                                             ("cx", "c1", "c2", "c5", "c6", "cn1", "cn2", "vd5", "vd6"))
     except am.MeasureError as error:
         fail(str(error))
     if min(i1.min(), i2.min(), i5.min(), i6.min()) <= 0:
         fail("a core current is not positive over the sweep")
-    # ln(I1/I2) = ln c + n ln(I5/I6)
-    n, ln_c = np.polyfit(np.log(i5 / i6), np.log(i1 / i2), 1)
-    law = np.exp(ln_c) * (i5 / i6) ** n
+    # ln(I1/I2) = ln c + n L + n3 L^3 and I1 + I2 = t0 + t2 L^2, L = ln(I5/I6)
+    ln_ratio = np.log(i5 / i6)
+    terms = np.column_stack([np.ones_like(ln_ratio), ln_ratio, ln_ratio ** 3])
+    (ln_c, n, n3), *_ = np.linalg.lstsq(terms, np.log(i1 / i2), rcond=None)
     tail = i1 + i2
-    fit = np.max(np.abs(tail * law / (1 + law) - i1))
+    tail2, tail0 = np.polyfit(ln_ratio ** 2, tail, 1)
+    law = np.exp(terms @ np.array([ln_c, n, n3]))
+    fit = np.max(np.abs((tail0 + tail2 * ln_ratio ** 2) * law / (1 + law) - i1))
+    # D5 and D6 at V0 + vd ln(I/I0), both sides moving as the signal moves them
+    slopes = [np.polyfit(np.log(i), v, 1)[0] for i, v in ((i5, v5), (i6, v6))]
+    # lag = lag0 + lag2 L^2
+    if len(lags) != len(CORE_LAG_POINTS):
+        fail(f"{len(lags)} core lag results, need {len(CORE_LAG_POINTS)}")
+    at = np.interp([p[0] for p in lags], x, ln_ratio) ** 2
+    lag2, lag0 = np.polyfit(at, [lag(complex(hr, hi)) for _, hr, hi in lags], 1)
     middle = int(np.argmin(np.abs(x)))
     return {
         "vd5": vd5, "vd6": vd6, "vvg": vvg, "vbr": vbr,
-        "core_c": math.exp(ln_c), "core_n": n, "core_tail": float(np.mean(tail)),
+        "core_c": math.exp(ln_c), "core_n": n, "core_n3": n3, "core_tail": tail0, "core_tail2": tail2,
         "core_i5": float(np.mean(i5 - IB * x)), "core_i6": float(np.mean(i6 + IB * x)),
         "copy_dc_n1": float(n1[middle] + i1[middle]), "copy_dc_n2": float(n2[middle] + i2[middle]),
-        "core_lag": lag(complex(hr, hi)), "core_fit": fit,
-        "tail_spread": float(tail.max() - tail.min()),
+        "core_vd": slopes, "core_lag": lag0, "core_lag2": lag2, "core_fit": fit,
     }
 
 
@@ -222,14 +238,15 @@ def trim(header, netlist, folder, vdd, levels, code):
     lines += [f"dc IIN {GRID[0]:.4g} {GRID[-1]:.4g} {GRID[1] - GRID[0]:.4g}",
               "let vin = v(iin)", "let id5 = i(VD5)", "let id6 = i(VD6)", "let in1 = i(VN1)", "let in2 = i(VN2)",
               "wrdata trim_dc.txt vin id5 id6 in1 in2"]
-    # the node and every branch at each operating point
-    for k, current in enumerate(GRID):
+    # the node and every branch at every other operating point
+    for k, current in enumerate(AC_GRID):
         lines += [f"alter @IIN[dc] = {current:.6g}", f"ac lin 1 {F_FIT:g} {F_FIT:g}",
                   f"wrdata trim_ac{k}.txt v(iin) i(VD5) i(VD6) i(VN1) i(VN2)"]
     lines += ["alter @IIN[dc] = 0"]
 
     def operating_point(key):
-        return ["op", "let a5 = i(VD5)", "let a6 = i(VD6)", f'echo "{key} $&a5 $&a6"']
+        return ["op", "let a5 = i(VD5)", "let a6 = i(VD6)", "let b1 = i(VN1)", "let b2 = i(VN2)",
+                f'echo "{key} $&a5 $&a6 $&b1 $&b2"']
 
     # DAC: code 0, each bit alone, then the half unit in its search position
     # The input DAC's half unit moves with COPY_PARK, so the copies are parked for this one point.
@@ -237,6 +254,22 @@ def trim(header, netlist, folder, vdd, levels, code):
     for b in range(6):
         lines += [f"alter @VT{b}[dc] = {vdd:g}"] + operating_point("DAC") + [f"alter @VT{b}[dc] = 0"]
     lines += [f"alter @VPARK[dc] = {vdd:g}"] + operating_point("DAC") + ["alter @VPARK[dc] = 0"]
+
+    # the copies in use at copy code 0 (the first DAC point has them at 10000b, the last parked)
+    lines += ["alter @VC4[dc] = 0"] + operating_point("DAC") + [f"alter @VC4[dc] = {vdd:g}"]
+
+    # output admittance at D5 and D6: the conductance over the input range, both driven at once,
+    # since at 1 kHz neither node's current sees the other; the capacitance at rest, one at a time
+    lines += ["alter @IIN acmag = 0", "alter @VD5 acmag = 1", "alter @VD6 acmag = 1"]
+    for current in CONDUCTANCE_POINTS:
+        lines += [f"alter @IIN[dc] = {current:g}", "ac lin 1 1e3 1e3", "let g5 = -real(i(VD5))", "let g6 = -real(i(VD6))",
+                  f'echo "CONDUCTANCE {current:g} $&g5 $&g6"']
+    lines += ["alter @IIN[dc] = 0", "alter @VD6 acmag = 0"]
+    for node, other in (("VD5", "VD6"), ("VD6", "VD5")):
+        lines += [f"alter @{other} acmag = 0", f"alter @{node} acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}",
+                  f"let c = -imag(i({node}))/(2*pi*{F_FIT:g})", 'echo "CAPACITANCE $&c"']
+    lines += ["alter @VD6 acmag = 0", "alter @IIN acmag = 1"]
+
     # scale gain at codes 0, 1, 2, 4, 8
     for scale in (0, 1, 2, 4, 8):
         lines += [f"alter @VS{b}[dc] = {vdd * on:g}" for b, on in enumerate(bits(scale, 4))]
@@ -251,12 +284,12 @@ def trim(header, netlist, folder, vdd, levels, code):
         if len(vin) != len(iin):
             fail(f"trim_dc.txt has {len(vin)} points, the grid {len(iin)}")
         caps, lags = [], {key: [] for key in ("d5", "d6", "n1", "n2")}
-        for k in range(len(GRID)):
+        for k, current in enumerate(AC_GRID):
             ac = am.read_wrdata(os.path.join(folder, f"trim_ac{k}.txt"))
             node = ac.complex("v(iin)")[0]
             caps.append((1 / node).imag / (2 * math.pi * F_FIT))
             for key, static in zip(lags, (d5, d6, n1, n2)):
-                slope = np.gradient(static, iin)[k]
+                slope = np.interp(current, iin, np.gradient(static, iin))
                 # the branch's lag behind the node: its phase over the node's
                 lags[key].append(lag(ac.complex(f"i(v{key})")[0] / node, math.copysign(1, slope)))
     except am.MeasureError as error:
@@ -264,11 +297,20 @@ def trim(header, netlist, folder, vdd, levels, code):
     if np.any(np.diff(vin) <= 0):
         fail("the input node's voltage does not rise with Iin")
 
-    dac = results(log, "DAC", 2)
+    dac = results(log, "DAC", 4)
     gains = [g[0] for g in results(log, "GAIN", 1)]
-    if len(dac) != 8 or len(gains) != 5:
-        fail(f"{len(dac)} DAC and {len(gains)} gain results, need 8 and 5")
-    zero5, zero6 = dac[0]
+    trim_caps = [c[0] for c in results(log, "CAPACITANCE", 1)]
+    conductance = np.array(results(log, "CONDUCTANCE", 3))
+    if len(dac) != 9 or len(gains) != 5 or len(trim_caps) != 2 or len(conductance) != len(CONDUCTANCE_POINTS):
+        fail(f"{len(dac)} DAC, {len(gains)} gain, {len(trim_caps)} capacitance and {len(conductance)} conductance"
+             f" results, need 9, 5, 2 and {len(CONDUCTANCE_POINTS)}")
+    # g = g0 + g1 Iin + g2 Iin^2 a side
+    trim_g = [np.polyfit(conductance[:, 0], conductance[:, side], 2)[::-1] for side in (1, 2)]
+    # Un-parking adds -(copy DAC + offset) at N1 and as much at N2. The copy DAC gives
+    # (code - 15.5) units, so half a unit at code 16.
+    in_use, parked, code_zero = ((n2 - n1) / 2 for _, _, n1, n2 in (dac[0], dac[7], dac[8]))
+    copy_unit = (in_use - code_zero) / 16
+    copy_offset = in_use - parked - copy_unit / 2
     middle = GRID.index(0.0) if 0.0 in GRID else int(np.argmin(np.abs(iin)))
     branches, fits = {}, []
     for key, static in zip(("d5", "d6", "n1", "n2"), (d5, d6, n1, n2)):
@@ -277,13 +319,15 @@ def trim(header, netlist, folder, vdd, levels, code):
         fits.append(np.max(np.abs(np.polyval(coeff[::-1], iin) - own)))
         branches[key] = coeff
     return {
-        "in_current": iin, "in_voltage": vin, "in_cap": np.array(caps),
-        "lags": {key: np.array(value) for key, value in lags.items()},
+        "in_current": iin, "in_voltage": vin, "in_cap": np.interp(iin, AC_GRID, caps),
+        "lags": {key: np.interp(iin, AC_GRID, value) for key, value in lags.items()},
         "branches": branches, "branch_fit": max(fits),
         "dac_zero": (float(d5[middle]), float(d6[middle])),
         "dac_bit": [[dac[b + 1][side] - dac[0][side] for b in range(6)] for side in (0, 1)],
         "dac_search": (dac[7][0] - dac[0][0], dac[7][1] - dac[0][1]),
         "scale_gain": [gains[0]] + [g - gains[0] for g in gains[1:]],
+        "copy_unit": copy_unit, "copy_offset": copy_offset,
+        "trim_g": trim_g, "trim_cap": trim_caps,
     }
 
 
@@ -300,9 +344,14 @@ def write_params(path, corner, code, out, core_fit, trim_fit):
     text += [f"scale_gain {row(trim_fit['scale_gain'])}", f"scale_stored {code}",
              f"dac_zero {row(trim_fit['dac_zero'])}",
              f"dac_bit_d5 {row(trim_fit['dac_bit'][0])}", f"dac_bit_d6 {row(trim_fit['dac_bit'][1])}",
-             f"dac_search {row(trim_fit['dac_search'])}"]
+             f"dac_search {row(trim_fit['dac_search'])}",
+             f"copy_unit {trim_fit['copy_unit']:.8g}", f"copy_offset {trim_fit['copy_offset']:.8g}",
+             f"trim_g_d5 {row(trim_fit['trim_g'][0])}", f"trim_g_d6 {row(trim_fit['trim_g'][1])}",
+             f"trim_cap {row(trim_fit['trim_cap'])}"]
     text += [f"{key} {core_fit[key]:.8g}" for key in
-             ("core_c", "core_n", "core_tail", "core_i5", "core_i6", "core_lag", "copy_dc_n1", "copy_dc_n2")]
+             ("core_c", "core_n", "core_n3", "core_tail", "core_tail2", "core_i5", "core_i6", "core_lag", "core_lag2",
+              "copy_dc_n1", "copy_dc_n2")]
+    text += [f"core_vd {row(core_fit['core_vd'])}"]
     text += [f"out_lag {out['out_lag']:.8g}", f"load_r {out['load_r']:.8g}", "cmp_offset 0"]
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
@@ -411,9 +460,15 @@ def main():
     gains = trim_fit["scale_gain"]
     print(f"k_stored = {gains[0] + sum(g for b, g in enumerate(gains[1:]) if stored_code() >> b & 1):.4f}")
     print(f"dac_lsb_na = {(trim_fit['dac_bit'][0][0] - trim_fit['dac_bit'][1][0]) / 2 * 1e9:.3f}")
+    print(f"copy_unit_na = {trim_fit['copy_unit'] * 1e9:.3f}")
+    print(f"copy_offset_na = {trim_fit['copy_offset'] * 1e9:.3f}")
     print(f"core_n = {core_fit['core_n']:.4f}")
+    print(f"core_n3 = {core_fit['core_n3']:.5f}")
     print(f"core_c = {core_fit['core_c']:.4f}")
     print(f"core_lag_ns = {core_fit['core_lag'] * 1e9:.3f}")
+    print(f"core_lag2_ns = {core_fit['core_lag2'] * 1e9:.3f}")
+    print(f"trim_cap_d5_ff = {trim_fit['trim_cap'][0] * 1e15:.2f}")
+    print(f"trim_cap_d6_ff = {trim_fit['trim_cap'][1] * 1e15:.2f}")
     print(f"out_lag_ns = {out['out_lag'] * 1e9:.3f}")
     print(f"core_fit_na = {core_fit['core_fit'] * 1e9:.3f}")
     print(f"branch_fit_na = {trim_fit['branch_fit'] * 1e9:.3f}")

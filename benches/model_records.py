@@ -15,7 +15,7 @@ from measure import abesin_measure as am  # noqa: E402
 from benches import model  # noqa: E402
 
 IB = 2e-6
-WORKERS = 4
+WORKERS = 2
 
 
 def fail(message):
@@ -66,7 +66,8 @@ def header(what, corner, params, command):
 # ---- PRODUCTION TRIM PROCEDURE ----
 
 def procedure(folder, params, corner, command):
-    """Offset search at the stored scale code, then every scale code with the trim held, watching H3."""
+    """Both phases of the search at the stored scale code, every scale code with both codes held
+    watching H3, then both phases again at the code of the least H3."""
     stored = int(parameter(params, "scale_stored")[0])
     log, _ = model.model_run(folder, params, "procedure_search", ["+record_us=16", "+periods=1"])
     trim = search_code(log)
@@ -80,15 +81,22 @@ def procedure(folder, params, corner, command):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         runs = dict(pool.map(one, range(16)))
     chosen = min(runs, key=lambda c: runs[c]["h3_dbc"])
+
+    # final search at the chosen code, then its triangle
+    log, wave = model.model_run(folder, params, "procedure_final", [f"+scale={chosen}"])
+    final = harmonics(wave, 4)
     lines = header("Production trim procedure", corner, params, command)
-    lines += [f"# offset search at the stored scale code {stored}: trim code {trim}, copy code {copy}, then each",
-              "# scale code with both codes held, 4 periods of the 200 kHz triangle at +-Ib/2",
+    lines += [f"# two-phase search at the stored scale code {stored}: trim code {trim}, copy code {copy}; then each",
+              "# scale code with both codes held, 4 periods of the 200 kHz triangle at +-Ib/2; then the two-phase",
+              "# search again at the code of the least H3, and its triangle",
               "scale  k       thd_dbc  h2_dbc   h3_dbc   peak_ratio"]
     for code in range(16):
         r = runs[code]
         lines.append(f"{code:5d}  {gain(params, code):.4f}  {r['thd_dbc']:7.2f}  {r['h2_dbc']:7.2f}  {r['h3_dbc']:7.2f}  {r['peak_ratio']:.4f}")
     lines += [f"search_code = {trim}", f"search_copy_code = {copy}", f"chosen_code = {chosen}", f"stored_code = {stored}",
-              f"thd_chosen_dbc = {runs[chosen]['thd_dbc']:.2f}", f"thd_stored_dbc = {runs[stored]['thd_dbc']:.2f}"]
+              f"final_search_code = {search_code(log)}", f"final_search_copy_code = {search_code(log, 'search_copy_code')}",
+              f"thd_chosen_dbc = {runs[chosen]['thd_dbc']:.2f}", f"thd_final_dbc = {final['thd_dbc']:.2f}",
+              f"thd_stored_dbc = {runs[stored]['thd_dbc']:.2f}"]
     return lines
 
 
@@ -129,7 +137,8 @@ def spectrum(folder, params, corner, command, periods=64):
     log, wave = model.model_run(folder, params, "spectrum", [f"+periods={periods}"])
     figures = harmonics(wave, periods)
     lines = header(f"Output spectrum over {periods} periods", corner, params, command)
-    lines += [f"# 200 kHz triangle at +-Ib/2 after the offset search (trim code {search_code(log)}),",
+    lines += [f"# 200 kHz triangle at +-Ib/2 after the two-phase search (trim code {search_code(log)},"
+              f" copy code {search_code(log, 'search_copy_code')}),",
               f"# stored scale code, {periods} whole periods from 21 us, 256 points a period, rectangular window",
               "# the model is noiseless, so only the harmonics are given",
               f"thd_dbc = {figures['thd_dbc']:.2f}", f"peak_ratio = {figures['peak_ratio']:.4f}"]
@@ -140,7 +149,8 @@ def spectrum(folder, params, corner, command, periods=64):
 # ---- THE PROCEDURE ON TRANSISTORS ----
 
 def transistors(sweep, corner):
-    """The H3 rule applied to a recorded transistor sweep of the sine bench."""
+    """The H3 rule applied to a recorded transistor sweep of the sine bench, in which every scale
+    code ran both phases of its own search."""
     rows = {}
     for line in open(sweep):
         if not line.startswith("sine "):
@@ -148,24 +158,34 @@ def transistors(sweep, corner):
         fields = dict(re.findall(r"(\w+)=(-?[\d.e+-]+)", line))
         try:
             code = int(float(fields["scale_force"]))
-            rows[code] = {key: float(fields[key]) for key in ("trim_code", "thd_dbc", "h2_dbc", "h3_dbc", "peak_ratio")}
+            rows[code] = {key: float(fields[key]) for key in
+                          ("trim_code", "copy_code", "thd_dbc", "h2_dbc", "h3_dbc", "peak_ratio")}
         except (KeyError, ValueError):
-            fail(f"{sweep}: unparsed line {line.strip()[:80]!r}")
+            fail(f"{sweep}: unparsed line, or no copy code (a sweep of the one-phase search): {line.strip()[:80]!r}")
     if sorted(rows) != list(range(16)):
         fail(f"{sweep} holds scale codes {sorted(rows)}, need 0 to 15")
-    trims = sorted({int(r["trim_code"]) for r in rows.values()})
+    codes = sorted({(int(r["trim_code"]), int(r["copy_code"])) for r in rows.values()})
     stored = int(re.search(rf"^\.param scale_{corner} = (\d+)$", open(os.path.join(ROOT, "signoff", "scale_code.spice")).read(), re.M).group(1))
     chosen = min(rows, key=lambda c: rows[c]["h3_dbc"])
+    if len(codes) == 1:
+        held = ["# so holding the first search's codes gives the same runs."]
+    else:
+        held = ["# so the H3 column reads each code after its own search, not with the first search's codes held."]
     lines = [f"# Production trim procedure at {corner}, on transistors (extracted core, the other leaves from their",
              f"# schematics): the H3 rule applied to {os.path.relpath(sweep, ROOT)}, written by make model-records,",
-             f"# {datetime.date.today().isoformat()}. Each code of that sweep ran its own search; the search codes were",
-             f"# {', '.join(map(str, trims))}, so holding the first search's code gives the same runs.",
-             "scale  trim  thd_dbc  h2_dbc   h3_dbc   peak_ratio"]
+             f"# {datetime.date.today().isoformat()}. Each code of that sweep ran both phases of its own search; the",
+             f"# (trim, copy) codes were {', '.join(f'({t}, {c})' for t, c in codes)},"] + held + [
+             "# The row of the chosen code is the macro after the final search at that code.",
+             "scale  trim  copy  thd_dbc  h2_dbc   h3_dbc   peak_ratio"]
     for code in range(16):
         r = rows[code]
-        lines.append(f"{code:5d}  {int(r['trim_code']):4d}  {r['thd_dbc']:7.2f}  {r['h2_dbc']:7.2f}  {r['h3_dbc']:7.2f}  {r['peak_ratio']:.4f}")
-    lines += [f"search_code = {int(rows[stored]['trim_code'])}", f"chosen_code = {chosen}", f"stored_code = {stored}",
-              f"thd_chosen_dbc = {rows[chosen]['thd_dbc']:.2f}", f"thd_stored_dbc = {rows[stored]['thd_dbc']:.2f}"]
+        lines.append(f"{code:5d}  {int(r['trim_code']):4d}  {int(r['copy_code']):4d}  {r['thd_dbc']:7.2f}  {r['h2_dbc']:7.2f}"
+                     f"  {r['h3_dbc']:7.2f}  {r['peak_ratio']:.4f}")
+    lines += [f"search_code = {int(rows[stored]['trim_code'])}", f"search_copy_code = {int(rows[stored]['copy_code'])}",
+              f"chosen_code = {chosen}", f"stored_code = {stored}",
+              f"final_search_code = {int(rows[chosen]['trim_code'])}", f"final_search_copy_code = {int(rows[chosen]['copy_code'])}",
+              f"thd_chosen_dbc = {rows[chosen]['thd_dbc']:.2f}", f"thd_final_dbc = {rows[chosen]['thd_dbc']:.2f}",
+              f"thd_stored_dbc = {rows[stored]['thd_dbc']:.2f}"]
     return lines
 
 

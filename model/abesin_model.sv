@@ -52,20 +52,29 @@ module abesin_model (
     real dac_bit [0:1][0:5];
     real dac_search [0:1] = '{-5e-9, 5e-9};
 
-    // core: I1/I2 = c (I5/I6)^n on a tail, own DC of I5 and I6, copies' DC into N1 and N2
+    // core: ln(I1/I2) = ln c + n L + n3 L^3 with L = ln(I5/I6), on a tail of t0 + t2 L^2, its
+    // lag, own DC of I5 and I6, copies' DC into N1 and N2
     real core_c = 1.0;
     real core_n = 2.0;
+    real core_n3 = 0.0;
     real core_tail = 4e-6;
+    real core_tail2 = 0.0;
     real core_i5 = 2e-6;
     real core_i6 = 2e-6;
     real core_lag = 10e-9;
+    real core_lag2 = 0.0;   // the lag's rise with L^2
     real copy_dc_n1 = 1e-6;
     real copy_dc_n2 = 1e-6;
 
-    // copies' own offset at the output while in use, and the copy DAC
+    // D5 and D6: the core's input at V0 + vd ln(I/I0), against the trim's output
+    // capacitance and its conductance, a quadratic in the input's static current
+    real core_vd [0:1] = '{0.19, 0.19};
+    real trim_g [0:1][0:2];
+    real trim_cap [0:1] = '{0.0, 0.0};
+
+    // copies' own offset at the output while in use, and the copy DAC's unit
     real copy_offset = 0.0;
-    localparam real COPY_UNIT = 20e-9;
-    localparam real COPY_HALF = 10e-9;
+    real copy_unit = 20e-9;
 
     // integration step; the lags and the input node stay stable at any step
     real step_ns = 0.5;
@@ -79,7 +88,8 @@ module abesin_model (
     real v_in;              // input node
     real i_static;          // Iin that would hold the node at v_in
     real i_branch [0:3];
-    real i1;                // core output pair, I2 = tail - I1
+    real i_core [0:1];      // I5 and I6, into the core
+    real i1, i2;            // core output pair
     real ip, in_;           // pins before the output pole
     real v_outp, v_outn;
     real dt;
@@ -97,6 +107,9 @@ module abesin_model (
         for (int j = 0; j < 4; j++)
             for (int k = 0; k < 4; k++)
                 branch[j][k] = k != 1 ? 0.0 : (j == D5 || j == N1) ? 1.0 : -1.0;
+        for (int j = 0; j < 2; j++)
+            for (int k = 0; k < 3; k++)
+                trim_g[j][k] = 0.0;
         for (int b = 0; b < 6; b++) begin
             dac_bit[D5][b] = 10e-9 * (1 << b);
             dac_bit[D6][b] = -10e-9 * (1 << b);
@@ -143,8 +156,8 @@ module abesin_model (
     // copy DAC at the output, rising with its code as the input DAC's output does
     // The half unit lowers the output while cmp_en is high, so that phase 2 rounds.
     function automatic real copy_dac();
-        real i = (real'(copy_trim) - 15.5) * COPY_UNIT;
-        return cmp_en === 1'b1 ? i - COPY_HALF : i;
+        real i = (real'(copy_trim) - 15.5) * copy_unit;
+        return cmp_en === 1'b1 ? i - copy_unit / 2.0 : i;
     endfunction
 
     // first-order lag over one step
@@ -154,12 +167,21 @@ module abesin_model (
 
     // ---- EQUATIONS ----
 
-    // I1/I2 = c (I5/I6)^n with I1 + I2 = tail
-    function automatic real core_i1(input real i5, input real i6);
-        real ratio;
-        if (i5 <= 0.0 || i6 <= 0.0) return i5 > i6 ? core_tail : 0.0;
-        ratio = core_c * $pow(i5 / i6, core_n);
-        return core_tail * ratio / (1.0 + ratio);
+    // The trim's output at D5 or D6 carries feed at the rest voltage, and loses g dV and C dV/dt
+    // as the core moves the node by vd ln(I/I0). dV/dt = (vd / I) dI/dt, so the loss of C is a
+    // lag of C vd / I on the core's input current.
+    function automatic real core_input(input int side, input real feed, input real i, input logic settle);
+        real rest = side == D5 ? core_i5 : core_i6;
+        real g = trim_g[side][0] + i_static * (trim_g[side][1] + i_static * trim_g[side][2]);
+        real target;
+        if (feed <= 0.0) return feed;
+        if (settle || i <= 0.0) begin
+            i = feed;
+            repeat (4) i = feed - g * core_vd[side] * $ln((i > 0.0 ? i : rest) / rest);
+            return i;
+        end
+        target = feed - g * core_vd[side] * $ln(i / rest);
+        return follow(i, target, trim_cap[side] * core_vd[side] / i);
     endfunction
 
     // every state at rest for the present inputs; the source's R takes its share of Iin
@@ -172,7 +194,7 @@ module abesin_model (
 
     // one step; settle puts every lag at its target
     task automatic step(input logic settle);
-        real g, k, i5, i6, i1_target, target, copies_n1, copies_n2;
+        real g, k, l, ratio, sum, i1_target, tau, target, copies_n1, copies_n2;
         dt = step_ns * 1e-9;
 
         // input node: (C + Cs) dV/dt = Iin - V/Rs - Istatic(V), semi-implicit
@@ -189,11 +211,20 @@ module abesin_model (
             i_branch[j] = settle ? target : follow(i_branch[j], target, lookup(i_static, IN_CURRENT, LAG_D5 + j));
         end
 
-        // core, its inputs with the DAC
-        i5 = core_i5 + i_branch[D5] + dac(D5);
-        i6 = core_i6 + i_branch[D6] + dac(D6);
-        i1_target = core_i1(i5, i6);
-        i1 = settle ? i1_target : follow(i1, i1_target, core_lag);
+        // core inputs with the DAC
+        i_core[D5] = core_input(D5, core_i5 + i_branch[D5] + dac(D5), i_core[D5], settle);
+        i_core[D6] = core_input(D6, core_i6 + i_branch[D6] + dac(D6), i_core[D6], settle);
+
+        // core: ln(I1/I2) = ln c + n L + n3 L^3, I1 + I2 = t0 + t2 L^2, lag lag0 + lag2 L^2
+        // L is held within +-3, past which the fit has no data and I1 or I2 is near zero.
+        l = (i_core[D5] > 0.0 && i_core[D6] > 0.0) ? $ln(i_core[D5] / i_core[D6]) : i_core[D5] > i_core[D6] ? 3.0 : -3.0;
+        l = l > 3.0 ? 3.0 : l < -3.0 ? -3.0 : l;
+        ratio = core_c * $exp(l * (core_n + core_n3 * l * l));
+        sum = core_tail + core_tail2 * l * l;
+        i1_target = sum * ratio / (1.0 + ratio);
+        tau = core_lag + core_lag2 * l * l;
+        i1 = settle ? i1_target : follow(i1, i1_target, tau);
+        i2 = settle ? sum - i1_target : follow(i2, sum - i1_target, tau);
 
         // copies, none while parked
         copies_n1 = 0.0;
@@ -206,7 +237,7 @@ module abesin_model (
         // N1 and N2 pass to the pins through the regulated cascodes
         target = i1 - copy_dc_n1 - copies_n1;
         ip = settle ? target : follow(ip, target, out_lag);
-        target = (core_tail - i1) - copy_dc_n2 - copies_n2;
+        target = i2 - copy_dc_n2 - copies_n2;
         in_ = settle ? target : follow(in_, target, out_lag);
         outp = ip;
         outn = in_;
@@ -263,13 +294,21 @@ module abesin_model (
             else if (name == "dac_search") for (int j = 0; j < 2; j++) dac_search[j] = number(fd, path, name);
             else if (name == "core_c") core_c = number(fd, path, name);
             else if (name == "core_n") core_n = number(fd, path, name);
+            else if (name == "core_n3") core_n3 = number(fd, path, name);
             else if (name == "core_tail") core_tail = number(fd, path, name);
+            else if (name == "core_tail2") core_tail2 = number(fd, path, name);
             else if (name == "core_i5") core_i5 = number(fd, path, name);
             else if (name == "core_i6") core_i6 = number(fd, path, name);
             else if (name == "core_lag") core_lag = number(fd, path, name);
+            else if (name == "core_lag2") core_lag2 = number(fd, path, name);
             else if (name == "copy_dc_n1") copy_dc_n1 = number(fd, path, name);
             else if (name == "copy_dc_n2") copy_dc_n2 = number(fd, path, name);
+            else if (name == "core_vd") for (int j = 0; j < 2; j++) core_vd[j] = number(fd, path, name);
+            else if (name == "trim_g_d5") for (int k = 0; k < 3; k++) trim_g[D5][k] = number(fd, path, name);
+            else if (name == "trim_g_d6") for (int k = 0; k < 3; k++) trim_g[D6][k] = number(fd, path, name);
+            else if (name == "trim_cap") for (int j = 0; j < 2; j++) trim_cap[j] = number(fd, path, name);
             else if (name == "copy_offset") copy_offset = number(fd, path, name);
+            else if (name == "copy_unit") copy_unit = number(fd, path, name);
             else if (name == "out_lag") out_lag = number(fd, path, name);
             else if (name == "load_r") load_r = number(fd, path, name);
             else if (name == "cmp_offset") cmp_offset = number(fd, path, name);
