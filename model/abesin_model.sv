@@ -87,6 +87,7 @@ module abesin_model (
     // ---- STATE ----
     real v_in;              // input node
     real i_static;          // Iin that would hold the node at v_in
+    int  at_v, at_i;        // table segments of v_in and i_static
     real i_branch [0:3];
     real i_core [0:1];      // I5 and I6, into the core
     real i1, i2;            // core output pair
@@ -119,19 +120,27 @@ module abesin_model (
 
     // ---- TABLES AND POLYNOMIALS ----
 
-    // table y against table x, linear, held at the ends
-    function automatic real lookup(input real x, input int xs, input int ys);
-        if (x <= tab[xs][0]) return tab[ys][0];
-        for (int k = 1; k < in_points; k++)
-            if (x <= tab[xs][k])
-                return tab[ys][k-1] + (tab[ys][k] - tab[ys][k-1]) * (x - tab[xs][k-1]) / (tab[xs][k] - tab[xs][k-1]);
-        return tab[ys][in_points-1];
+    // segment from point k-1 to k of table x that holds x, walked from a guess
+    // Each step starts from the last step's segment, so the walk is a step or none.
+    function automatic int segment(input real x, input int xs, input int k);
+        k = k < 1 ? 1 : k > in_points - 1 ? in_points - 1 : k;
+        while (k < in_points - 1 && x > tab[xs][k]) k++;
+        while (k > 1 && x <= tab[xs][k-1]) k--;
+        return k;
     endfunction
 
-    function automatic real slope(input real x, input int xs, input int ys);
-        int k;
-        for (k = 1; k < in_points - 1; k++)
-            if (x <= tab[xs][k]) break;
+    // table y against table x, linear in segment k, held at the ends
+    function automatic real interpolate(input real x, input int xs, input int ys, input int k);
+        if (x <= tab[xs][0]) return tab[ys][0];
+        if (x >= tab[xs][in_points-1]) return tab[ys][in_points-1];
+        return tab[ys][k-1] + (tab[ys][k] - tab[ys][k-1]) * (x - tab[xs][k-1]) / (tab[xs][k] - tab[xs][k-1]);
+    endfunction
+
+    function automatic real lookup(input real x, input int xs, input int ys);
+        return interpolate(x, xs, ys, segment(x, xs, 1));
+    endfunction
+
+    function automatic real slope(input int xs, input int ys, input int k);
         return (tab[ys][k] - tab[ys][k-1]) / (tab[xs][k] - tab[xs][k-1]);
     endfunction
 
@@ -160,9 +169,13 @@ module abesin_model (
         return cmp_en === 1'b1 ? i - copy_unit / 2.0 : i;
     endfunction
 
-    // first-order lag over one step
+    // first-order lag over one step: what is left of the distance to the target
+    function automatic real decay(input real tau);
+        return tau > 0.0 ? $exp(-dt / tau) : 0.0;
+    endfunction
+
     function automatic real follow(input real y, input real target, input real tau);
-        return tau > 0.0 ? target + (y - target) * $exp(-dt / tau) : target;
+        return target + (y - target) * decay(tau);
     endfunction
 
     // ---- EQUATIONS ----
@@ -174,7 +187,7 @@ module abesin_model (
         real rest = side == D5 ? core_i5 : core_i6;
         real g = trim_g[side][0] + i_static * (trim_g[side][1] + i_static * trim_g[side][2]);
         real target;
-        if (feed <= 0.0) return feed;
+        if (feed <= 0.0 || (g == 0.0 && trim_cap[side] == 0.0)) return feed;
         if (settle || i <= 0.0) begin
             i = feed;
             repeat (4) i = feed - g * core_vd[side] * $ln((i > 0.0 ? i : rest) / rest);
@@ -194,21 +207,25 @@ module abesin_model (
 
     // one step; settle puts every lag at its target
     task automatic step(input logic settle);
-        real g, k, l, ratio, sum, i1_target, tau, target, copies_n1, copies_n2;
+        real g, k, l, ratio, sum, i1_target, a, target, copy, copies_n1, copies_n2;
         dt = step_ns * 1e-9;
 
         // input node: (C + Cs) dV/dt = Iin - V/Rs - Istatic(V), semi-implicit
-        g = slope(v_in, IN_VOLTAGE, IN_CURRENT) + 1.0 / source_r;
+        at_v = segment(v_in, IN_VOLTAGE, at_v);
+        at_i = segment(i_static, IN_CURRENT, at_i);
+        g = slope(IN_VOLTAGE, IN_CURRENT, at_v) + 1.0 / source_r;
         if (!settle)
             v_in += dt * (iin - v_in / source_r - i_static)
-                    / (lookup(i_static, IN_CURRENT, IN_CAP) + source_c + dt * g);
-        i_static = lookup(v_in, IN_VOLTAGE, IN_CURRENT);
+                    / (interpolate(i_static, IN_CURRENT, IN_CAP, at_i) + source_c + dt * g);
+        at_v = segment(v_in, IN_VOLTAGE, at_v);
+        i_static = interpolate(v_in, IN_VOLTAGE, IN_CURRENT, at_v);
+        at_i = segment(i_static, IN_CURRENT, at_i);
 
         // scalers and folds, scaled from the stored code's curves
         k = gain(scale) / gain(scale_stored[3:0]);
         for (int j = 0; j < 4; j++) begin
             target = k * cubic(j, i_static);
-            i_branch[j] = settle ? target : follow(i_branch[j], target, lookup(i_static, IN_CURRENT, LAG_D5 + j));
+            i_branch[j] = settle ? target : follow(i_branch[j], target, interpolate(i_static, IN_CURRENT, LAG_D5 + j, at_i));
         end
 
         // core inputs with the DAC
@@ -222,23 +239,25 @@ module abesin_model (
         ratio = core_c * $exp(l * (core_n + core_n3 * l * l));
         sum = core_tail + core_tail2 * l * l;
         i1_target = sum * ratio / (1.0 + ratio);
-        tau = core_lag + core_lag2 * l * l;
-        i1 = settle ? i1_target : follow(i1, i1_target, tau);
-        i2 = settle ? sum - i1_target : follow(i2, sum - i1_target, tau);
+        a = settle ? 0.0 : decay(core_lag + core_lag2 * l * l);
+        i1 = i1_target + (i1 - i1_target) * a;
+        i2 = sum - i1_target + (i2 - sum + i1_target) * a;
 
         // copies, none while parked
         copies_n1 = 0.0;
         copies_n2 = 0.0;
         if (copy_park !== 1'b1) begin
-            copies_n1 = i_branch[N1] - copy_dac() - copy_offset;
-            copies_n2 = i_branch[N2] + copy_dac() + copy_offset;
+            copy = copy_dac() + copy_offset;
+            copies_n1 = i_branch[N1] - copy;
+            copies_n2 = i_branch[N2] + copy;
         end
 
         // N1 and N2 pass to the pins through the regulated cascodes
+        a = settle ? 0.0 : decay(out_lag);
         target = i1 - copy_dc_n1 - copies_n1;
-        ip = settle ? target : follow(ip, target, out_lag);
+        ip = target + (ip - target) * a;
         target = i2 - copy_dc_n2 - copies_n2;
-        in_ = settle ? target : follow(in_, target, out_lag);
+        in_ = target + (in_ - target) * a;
         outp = ip;
         outn = in_;
 

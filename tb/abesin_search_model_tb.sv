@@ -288,6 +288,8 @@ module abesin_search_model_tb;
     initial begin
         $timeformat(-9, 0, " ns", 12);
         #1;
+        // Every decision and every held code settles the model, so a 1 ns step is enough here.
+        dut.step_ns = 1.0;
         scale = dut.scale_stored[3:0];
         design_zero[D5] = dut.dac_zero[D5];
         design_zero[D6] = dut.dac_zero[D6];
