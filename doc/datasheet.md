@@ -121,26 +121,40 @@ sinks that carry I6 (doc/design-notes.md, notes 32 to 34).
 The procedure is:
 1. Apply VDD, VDNW and IB, and wait 20 us.
 2. Hold IIN at zero and SCALE at the stored code. Pulse rst_n low, raise start, and run
-   CLK at 1 MHz. The search ends 7 clocks later with done high and TRIM holding its code.
-   During the search the DAC adds half a code, so that the search rounds.
-3. Hold TRIM. Apply the 200 kHz triangle of +-Ib/2 and step SCALE over its 16 codes,
-   reading the third harmonic of Iout at each. Keep the code with the least H3.
+   CLK at 1 MHz. The search takes 12 clocks in two phases and ends with done high. In
+   phase 1 COPY_PARK is high, the copies are parked, and 6 decisions set TRIM. In phase 2
+   COPY_PARK is low and 5 decisions set COPY_TRIM with the core in its final state. Each
+   DAC adds half its step while its phase decides, so that both phases round.
+3. Hold TRIM and COPY_TRIM. Apply the 200 kHz triangle of +-Ib/2 and step SCALE over its
+   16 codes, reading the third harmonic of Iout at each. Keep the code with the least H3.
+4. Return IIN to zero and run the search of step 2 again at the kept code. Its TRIM and
+   COPY_TRIM are the final codes.
 
-The stored codes are those of the least THD in the recorded transistor sweeps
-(make scale-sweep, runs/scale_sweep_*.txt, 2026-12-24), in signoff/scale_code.spice:
+Step 4 is there because SCALE sets the copies' gain, and with it the part of their offset
+that the scalers carry, which the copy DAC holds. Without mismatch it returns the codes of
+step 2 at every corner.
+
+The stored codes are those of the least THD in the recorded transistor sweeps, in
+signoff/scale_code.spice. The sweep at tt was run again on the two-phase search (make
+scale-sweep with SWEEP_CORNERS=tt, runs/scale_sweep_tt.txt, 2026-12-25). Those at ss_cold
+and ff_hot are from the one-phase search (2026-12-24) and were not run again.
 
 | Corner | Stored code | Transistors, least H3 | Model, least H3 | THD at the stored code, transistors / model |
 |---|---|---|---|---|
-| tt | 8 | 8 | 7 | -36.7 / -35.4 dBc |
-| ss_cold | 10 | 10 | 8 | -37.3 / -34.7 dBc |
-| ff_hot | 6 | 6 | 6 | -33.8 / -34.1 dBc |
+| tt | 8 | 8 | 8 | -38.5 / -38.5 dBc |
+| ss_cold | 10 | not run | 12 | -42.5 / -40.5 dBc |
+| ff_hot | 6 | not run | 6 | -34.8 / -33.9 dBc |
 
-On transistors the H3 rule picks the stored code at every corner, and the search gave
-code 31 at every scale code, so holding the first search's code changes nothing
-(runs/trim_procedure_transistors_tt.txt, from the tt sweep). On the model the rule is
-one code low at tt and two at ss_cold (runs/model_trim_procedure_*.txt, make
-model-records, 2026-12-24). The model's H3 null lies one or two codes below the
-transistors', so the codes are chosen on transistors.
+On transistors at tt the H3 rule keeps the stored code. Every scale code gave TRIM 32 and
+COPY_TRIM 14, so holding the first search's codes changes nothing, and the final search
+returns the same codes (runs/trim_procedure_transistors_tt.txt, make model-records,
+2026-12-25). On the model the rule keeps the stored code at tt and ff_hot and moves two
+codes up at ss_cold, to -45.3 dBc on the model. The final search returns the first
+search's codes at every corner (runs/model_trim_procedure_*.txt, make model-records,
+2026-12-25). The transistor THD at each stored code is from the model
+bench's transistor run (runs/model_bench_*.txt, same command and date). The model's H3
+null at ss_cold has not been checked on transistors, so the codes are still chosen on
+transistors.
 
 ![THD against the scale code](abesin_thd_scale.png)
 

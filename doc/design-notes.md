@@ -641,3 +641,64 @@ phase 2's is the copy code nearest zero in the final state.
     the row's 0.5%; a flip outside it fails the bench's measure instead of reading a
     value. Sample 1 at tt gives the same offset as before (-0.0007%). No row, corner or
     sample was dropped.
+
+## The model on the two-phase search
+
+76. **The model met its THD row by chance.** The sign-off run of ebb402f gave a difference
+    of 2.94 dB against the 3 dB limit at tt, with the model's H3 at -52.7 dBc against
+    -42.6 dBc on transistors. We split each output into its mean over the rising and
+    falling halves of the triangle (static) and the rest (dynamic), and ran a bench-side
+    copy of the sine deck with ammeters on D5, D6, N1, N2 and the core's drains. On
+    transistors H3 was almost all dynamic (-43.4 dBc, static -62.6), on the model it was
+    neither (-59.2 / -53.8). The copies agreed within 1.2 ns and 0.2% in gain, and the
+    core's path did not. There were five causes:
+    - The trim run holds D5 and D6 with sources and the core run drives them with ideal
+      currents, so the trim's own capacitance at D5 and D6 (67 and 23 fF at tt) never met
+      the core's input, which moves by 189 mV for each factor e in I5 (about 100 kOhm at
+      rest). It delays I5 by about 5 ns at rest and more as I5 falls, and differs between
+      the sides, so it also carries the quadrature part of H2: 0.0035 of the fundamental
+      on the model against 0.0031 on transistors, and 0.0007 before.
+    - The core's lag rises from 12.5 ns at rest to 17.4 ns at x = +-0.5 (core bench, ac
+      at 200 kHz), which is where H3 is made.
+    - The law I1/I2 = c (I5/I6)^n left 6.9 nA of error shaped like a cubic, and the tail
+      rises by 0.3% at the ends of the range.
+    - The trim's output conductance at D5 follows the fold's current (102, 119 and 176 nS
+      at Iin = -1, 0 and +1 uA; 88 to 90 nS at D6). This even term sets the part of H2 in
+      phase with the static curve.
+    - The lags were read from the phase at 1 MHz. The paths through RG6 and the folds are
+      closer to a delay than to one pole, so the copies' lag read 2 to 3 ns long at 200 kHz.
+
+    Fix: each cause is now a term in the model with its parameter from a block run. The
+    law is ln(I1/I2) = ln c + n L + n3 L^3 with I1 + I2 = t0 + t2 L^2 and L = ln(I5/I6),
+    which leaves 1.1 nA of fit error. The core's lag is lag0 + lag2 L^2 from ac at x = 0
+    and +-0.5. D5 and D6 sit at V0 + vd ln(I/I0) from the core bench, and the trim's
+    conductance (a quadratic in Iin from ac at 1 kHz at -1, 0 and +1 uA) and capacitance
+    (ac at 200 kHz at rest) load them. Every lag is read at 200 kHz, on every other point
+    of the input grid and interpolated, which pays for the new ac runs. Result at tt
+    (`signoff sim signoff/abesin.toml model --corner tt --samples 0`, make model-records,
+    runs/model_bench_tt.txt, 2026-12-25): model -38.52 dBc against -38.48 dBc on
+    transistors, a difference of 0.05 dB. H2 is -42.05 against -41.48 dBc, H3 -42.97
+    against -42.59, and peak_ratio 0.2805 against 0.2797. The model's H5 and H7 stay 2.2
+    and 3.8 dB above the transistors'. The same runs give 2.01 dB at ss_cold (the model's
+    H3 -43.7 against -48.1 dBc, mostly static) and 0.87 dB at ff_hot. The part of H2 in
+    phase with the static curve is still 0.0071 of the fundamental against 0.0078.
+77. **The model's copies had no offset of their own.** Cause: the parameter copy_offset was
+    left at zero, and the copy DAC's unit was the design 20 nA. Fix: the trim run reads N1
+    and N2 at rest with the copies in use at COPY_TRIM 10000b, with them parked, and in use
+    at code 0. Un-parking adds the copy DAC's half unit and the copies' offset, and the
+    16 units between codes 0 and 16 give the unit: +4.9 nA at the output and 19.46 nA at
+    tt. The logic bench still plants its own copies' offsets on the design values.
+78. **The new terms made the search bench on the model 17% slower.** Icarus runs each $ln
+    and $exp through its VPI library, and the core's law, the loads at D5 and D6 and a
+    second core output added four such calls a step (callgrind on one case of
+    tb/abesin_search_model_tb.sv: 22.2 against 19.0 billion instructions). Fix: the core's
+    two outputs and the two pins share one decay a step, the tables are walked from the
+    last step's segment, the loads at D5 and D6 are skipped while they have no
+    conductance and no capacitance, and the search bench steps the model at 1 ns, since
+    every decision and every held code there is settled. `signoff sim signoff/abesin.toml
+    logic` takes 48 s, against 92 to 104 s for the old model's run of the same bench on a
+    loaded machine, and finds the same codes in all 36 cases, with failures = 0 and
+    reset_unknowns = 0. The model bench takes 96 s at tt against 95 s before (`signoff sim
+    signoff/abesin.toml model --corner tt --samples 0 -j 1`, 2026-12-25), of which the trim
+    run is 20 s and the model's own run 9 s. The model's triangle moves by 0.07 to 0.14 dB
+    between steps of 0.25, 0.5 and 1 ns, so its step stays at 0.5 ns.
