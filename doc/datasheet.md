@@ -206,25 +206,29 @@ transistors.
 model/abesin_model.sv is a real-number SystemVerilog model of the macro with its loads.
 It follows the circuit's equations: the input node as a capacitance on the diode's
 static curve, each scaler and fold as a cubic in the input current with a lag that moves
-with that current, the DAC as one current a bit plus the half step, the core as
-I1/I2 = c (I5/I6)^n on its tail, the copies, the output stage's pole, the loads and the
-comparator with its offset. The model bench (benches/model.py) takes every parameter from
-block runs on the same netlists at the same corner: the output stage's levels and pole,
-the core's law, DC and lag on bench currents, and the input, scalers, folds, copies and
-DAC on held output nodes. It then runs the model's search and triangle in Icarus and
-compares its THD with the transistors':
+with that current, both DACs as one current a bit plus their half steps, the trim's
+conductance and capacitance at D5 and D6, the core as
+ln(I1/I2) = ln c + n L + n3 L^3 with L = ln(I5/I6), on its tail and with a lag that grows
+with L^2, the copies with their own offset, the park switches, the output stage's pole,
+the loads and the comparator with its offset. The model bench (benches/model.py) takes
+every parameter from block runs on the same netlists at the same corner. The copies'
+offset is the output with the copies in use at COPY_TRIM 10000b against parked. The bench
+then runs the model's two-phase search and triangle in Icarus and compares its THD with
+the transistors':
 
-| Corner | THD model | THD transistors | Difference | Model's k at the stored code | Core exponent n |
-|---|---|---|---|---|---|
-| tt | -35.4 dBc | -36.7 dBc | 1.4 dB | 0.946 | 1.968 |
-| ss_cold | -34.7 dBc | -37.3 dBc | 2.6 dB | 0.949 | 1.979 |
-| ff_hot | -34.1 dBc | -33.8 dBc | 0.3 dB | 0.942 | 1.955 |
+| Corner | THD model | THD transistors | Difference | Model's k at the stored code | Core exponent n | Copies' offset |
+|---|---|---|---|---|---|---|
+| tt | -38.5 dBc | -38.5 dBc | 0.05 dB | 0.943 | 1.948 | 4.9 nA |
+| ss_cold | -40.5 dBc | -42.5 dBc | 2.01 dB | 0.946 | 1.952 | 4.7 nA |
+| ff_hot | -33.9 dBc | -34.8 dBc | 0.87 dB | 0.940 | 1.940 | 5.0 nA |
 
 The row holds the difference to 3 dB at tt alone (runs/model_bench_*.txt, make
-model-records, 2026-12-24). The model carries no noise and no mismatch. Records too long
-for CI run on it: the transfer curve (runs/model_transfer_tt.txt) lies within 0.86% of Ib
-of the best-fit sine over +-Ib/2, and the 64-period spectrum at tt
-(runs/model_spectrum_tt.txt) gives the same harmonics as 4 periods to 0.01 dB.
+model-records, 2026-12-25). At ss_cold the model's H3 is -43.7 dBc against -48.1 on
+transistors, and at ff_hot its search ends one code off on each DAC (31 and 16 against 32
+and 14), because the core's own null lies on a tie there (design notes, note 71). The
+model carries no noise and no mismatch. Records too long for CI run on it: the transfer
+curve (runs/model_transfer_tt.txt) and the 64-period spectrum at tt
+(runs/model_spectrum_tt.txt).
 
 ## Quadrature pair
 
