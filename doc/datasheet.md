@@ -178,15 +178,14 @@ that the scalers carry, which the copy DAC holds. Without mismatch it returns th
 step 2 at every corner.
 
 The stored codes are those of the least THD in the recorded transistor sweeps, in
-signoff/scale_code.spice. The sweep at tt was run again on the two-phase search (make
-scale-sweep with SWEEP_CORNERS=tt, runs/scale_sweep_tt.txt, 2026-12-25). Those at ss_cold
-and ff_hot are from the one-phase search (2026-12-24) and were not run again.
+signoff/scale_code.spice. Every sweep was run on the two-phase search (make scale-sweep,
+runs/scale_sweep_*.txt, 2026-12-25; tt, then ss_cold and ff_hot).
 
 | Corner | Stored code | Transistors, least H3 | Model, least H3 | THD at the stored code, transistors / model |
 |---|---|---|---|---|
 | tt | 8 | 8 | 8 | -38.5 / -38.5 dBc |
-| ss_cold | 10 | not run | 12 | -42.5 / -40.5 dBc |
-| ff_hot | 6 | not run | 6 | -34.8 / -33.9 dBc |
+| ss_cold | 11 | 11 | 12 | -44.9 dBc / not run |
+| ff_hot | 5 | 7 | 6 | -35.3 dBc / not run |
 
 On transistors at tt the H3 rule keeps the stored code. Every scale code gave TRIM 32 and
 COPY_TRIM 14, so holding the first search's codes changes nothing, and the final search
@@ -195,9 +194,12 @@ returns the same codes (runs/trim_procedure_transistors_tt.txt, make model-recor
 codes up at ss_cold, to -45.3 dBc on the model. The final search returns the first
 search's codes at every corner (runs/model_trim_procedure_*.txt, make model-records,
 2026-12-25). The transistor THD at each stored code is from the model
-bench's transistor run (runs/model_bench_*.txt, same command and date). The model's H3
-null at ss_cold has not been checked on transistors, so the codes are still chosen on
-transistors.
+bench's transistor run (runs/model_bench_*.txt, same command and date) at tt and from
+the sweeps at ss_cold and ff_hot. The model's records at ss_cold and ff_hot were made at
+the earlier codes 10 and 6. At ss_cold the H3 rule on transistors keeps the stored code.
+At ff_hot it keeps code 7, where H3 is within 0.1 dB of codes 5 and 6, but the least THD
+lies at code 5, where phase 1 rounds to the other side of the core's own null and H2 drops
+to -44.6 dBc (design notes, notes 71 and 82). The codes are chosen on transistors.
 
 ![THD against the scale code](abesin_thd_scale.png)
 
