@@ -185,7 +185,7 @@ runs/scale_sweep_*.txt, 2026-12-25; tt, then ss_cold and ff_hot).
 |---|---|---|---|---|
 | tt | 8 | 8 | 8 | -38.5 / -38.5 dBc |
 | ss_cold | 11 | 11 | 12 | -44.9 dBc / not run |
-| ff_hot | 5 | 7 | 6 | -35.3 dBc / not run |
+| ff_hot | 6 | 7 | 6 | -34.8 / -33.9 dBc |
 
 On transistors at tt the H3 rule keeps the stored code. Every scale code gave TRIM 32 and
 COPY_TRIM 14, so holding the first search's codes changes nothing, and the final search
@@ -194,12 +194,13 @@ returns the same codes (runs/trim_procedure_transistors_tt.txt, make model-recor
 codes up at ss_cold, to -45.3 dBc on the model. The final search returns the first
 search's codes at every corner (runs/model_trim_procedure_*.txt, make model-records,
 2026-12-25). The transistor THD at each stored code is from the model
-bench's transistor run (runs/model_bench_*.txt, same command and date) at tt and from
-the sweeps at ss_cold and ff_hot. The model's records at ss_cold and ff_hot were made at
-the earlier codes 10 and 6. At ss_cold the H3 rule on transistors keeps the stored code.
-At ff_hot it keeps code 7, where H3 is within 0.1 dB of codes 5 and 6, but the least THD
-lies at code 5, where phase 1 rounds to the other side of the core's own null and H2 drops
-to -44.6 dBc (design notes, notes 71 and 82). The codes are chosen on transistors.
+bench's transistor run (runs/model_bench_*.txt, same command and date) at tt and ff_hot
+and from the sweep at ss_cold, where the model's records were made at the earlier code 10.
+At ss_cold the H3 rule on transistors keeps the stored code. At ff_hot the least THD lies
+at code 5, where phase 1 rounds to the other side of the core's own null and H2 drops to
+-44.6 dBc, and the H3 rule keeps code 7, within 0.1 dB of codes 5 and 6. Over 30 mismatch
+samples code 5 reached -29.7 dBc and code 6 stayed under -31.4 dBc, so code 6 is stored
+(design notes, notes 71 and 82). The codes are chosen on transistors.
 
 ![THD against the scale code](abesin_thd_scale.png)
 

@@ -752,16 +752,19 @@ phase 2's is the copy code nearest zero in the final state.
     signoff/abesin.toml model --corner tt --samples 0 -j 1`, 2026-12-25), of which the trim
     run is 20 s and the model's own run 9 s. The model's triangle moves by 0.07 to 0.14 dB
     between steps of 0.25, 0.5 and 1 ns, so its step stays at 0.5 ns.
-82. **The stored scale codes moved on the two-phase search.** The sweeps at ss_cold and
-    ff_hot dated from the one-phase search. Run again (make scale-sweep with
+82. **The stored scale codes on the two-phase search.** The sweeps at ss_cold and ff_hot
+    dated from the one-phase search. Run again (make scale-sweep with
     SWEEP_CORNERS="ss_cold ff_hot", 2026-12-25), the least THD lies at code 11 at ss_cold
     (-44.9 dBc against -42.5 at code 10) and at code 5 at ff_hot (-35.3 dBc against -34.8 at
     code 6). At ff_hot the gain comes from H2 (-44.6 dBc against -38.4): at code 5 phase 1
     rounds to TRIM 31 and at code 6 to 32, on either side of the core's own null (note 71),
-    and the H3 rule of the production procedure would keep code 7. Fix: the stored codes
-    are 8, 11 and 5. Before storing them, the sine and trim benches ran 4 fixed-seed samples
-    at each new code (signoff sim signoff/abesin.toml sine trim --corner CORNER --samples 4
-    --at scale_force=CODE, 2026-12-25): THD with mismatch -31.8 dBc worst at ff_hot and -31.6
-    at ss_cold, every trim row met. The model's records at ss_cold and ff_hot
-    (runs/model_bench_*, runs/model_trim_procedure_*) and the 30-sample run at ff_hot
-    (runs/mismatch_ff_hot.csv) were made at the old codes and were not run again.
+    and the H3 rule of the production procedure would keep code 7. The sine and trim benches
+    ran 4 fixed-seed samples at each new code (signoff sim signoff/abesin.toml sine trim
+    --corner CORNER --samples 4 --at scale_force=CODE, 2026-12-25): THD with mismatch -31.8
+    dBc worst at ff_hot and -31.6 at ss_cold (-31.8 at code 10, the same samples), every
+    trim row met. But 30 samples at ff_hot at code 5 (runs/mismatch_ff_hot_scale5.csv) gave
+    -36.1 to -29.7 dBc, one sample above -30, and 4 peaks under 0.24 Ib, against -37.2 to
+    -31.4 dBc and one such peak at code 6 (runs/mismatch_ff_hot.csv). The tie that helps at
+    code 5 does not survive mismatch, and the lower k costs H3 and peak. Fix: the stored
+    codes are 8, 11 and 6. The model's records at ss_cold (runs/model_bench_ss_cold.txt,
+    runs/model_trim_procedure_ss_cold.txt) were made at code 10 and were not run again.
