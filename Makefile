@@ -122,10 +122,13 @@ crossings: rtl netlist layout
 	      --at scale_force=$$code --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	  done; } | tee runs/crossings.txt
 
-# offset budget by device
+# offset budget by device and search phase, one corner at a time
+# Each corner is about 900 operating points, some 26 minutes on one core. The copy DAC's
+# range is also checked at ss_cold with SCALE 15, where the copies' offset is largest.
 budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
+	$(PYTHON) benches/budget.py --corner ss_cold --scale 15 --out runs/budget_ss_cold_scale15.txt
 
 # records on the model, too long for CI, failures kept
 # The model bench runs at each corner for its parameters, then the records run on the model.

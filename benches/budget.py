@@ -7,8 +7,13 @@ import re
 import subprocess
 import sys
 import tempfile
+import time
 
 IB = 2e-6
+UNIT = 20e-9  # one code of the copy DAC at the output
+COPY_RANGE = 310e-9  # copy DAC, 15.5 codes either side
+TRIM_RANGE = 31.5  # input DAC codes either side
+STEP_MAX = 1.6  # largest input DAC step in codes, the step_max_codes row
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 CORNERS = {
     "tt": ("tt", "typical", "typical", 27, 1.8),
@@ -24,7 +29,9 @@ AVT = {
     "sky130_fd_pr__pfet_01v8_lvt": (1.089e-2, lambda w, l: 1.0),
     "sky130_fd_pr__pfet_01v8_hvt": (5.5e-3, lambda w, l: 1.0),
 }
-# budget groups by instance path
+# budget groups by instance path, first match wins
+# Branches A and D feed a fold that serves the core and the copies alike, B and E the core
+# alone, C and F the copies alone.
 GROUPS = [
     (r"xcore\.xm[1-6]$", "core pairs M1-M6"),
     (r"xcore\.xmr$", "VG replica"),
@@ -33,12 +40,14 @@ GROUPS = [
     (r"xcore\.xp[56]c?$", "branch sources I5 I6 (DC)"),
     (r"xcore\.xp[56]p$|xbias\.xpl$|xbias\.xnlb?$", "copies' DC"),
     (r"xcore\.xns[12]$", "tail"),
-    (r"xtrim\.xbr[abc]\.", "scalers on IIN"),
-    (r"xtrim\.xbr[def]\.", "scalers on the reference"),
     (r"xtrim\.x(nin|nrf)c?$", "input and reference diodes"),
-    (r"xtrim\.xpf", "folds"),
+    (r"xtrim\.xbr[ad]\.|xtrim\.xpf[ad]c?$", "scalers A, D and their folds (core and copies)"),
+    (r"xtrim\.xbr[be]\.|xtrim\.xpf(a5|d6)c?$", "scalers B, E and their fold legs (core)"),
+    (r"xtrim\.xbr[cf]\.|xtrim\.xpf(a1|d2)c?$", "scalers C, F and their fold legs (copies)"),
     (r"xtrim\.x(nc[ab]|pnc|c[a-f])$", "scaler cascodes and their line"),
-    (r"xtrim\.x(u|s[0-5hn]|ndb|pdc)", "DAC and its return"),
+    (r"xtrim\.x(cu|cs|cp[12]$|cq[12]$|dump|pdr)", "copy DAC, its steering and return"),
+    (r"xtrim\.x(ps[12]|pk[npu]|nk[ndp])$", "park switches"),
+    (r"xtrim\.x(u|s[0-5hn]|ndb|pdc)", "input DAC and its return"),
     (r"xbias\.x(pi|pf|npi\d?|ppi)$", "input bias Ib_in"),
     (r"xout\.", "output stage"),
     (r"xtrim\.xi[pn]_", "select inverters"),
@@ -97,7 +106,7 @@ def instances(root_cells, devices):
         by_cell.setdefault(cell, []).append((name, model, w, l))
     children = {}
     for text in root_cells:
-        for cell, line in lines_in_cells(text):
+        for cell, line in lines_in_cells(re.sub(r"\n\+", " ", text)):
             words = line.split()
             if cell and words and words[0][0] in "xX" and words[-1].lower().startswith("abesin"):
                 target = [w for w in words[1:] if "=" not in w][-1].lower()
@@ -115,13 +124,15 @@ def instances(root_cells, devices):
     # so both are left out. A unit array counts once, by its first unit weighted by sqrt(count).
     kept, units = [], {}
     for entry in paths:
-        match = re.search(r"(.*\.xu(?:\d_|c))(\d+)$", entry[0])
+        match = re.search(r"(.*\.x(?:c?u\d_|uc))(\d+)$", entry[0])
         if match:
             units.setdefault(match.group(1), []).append(entry)
         elif not re.search(r"\.xcmp\.|\.xj[a-z0-9]+$", entry[0]):
             kept.append(entry + (1.0,))
     for members in units.values():
         kept.append(members[0] + (math.sqrt(len(members)),))
+    if not any(".xtrim." in entry[0] for entry in kept):
+        fail("no MOS of abesin_trim found under abesin")
     return kept
 
 
@@ -139,6 +150,8 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+# Both DACs at their first trial codes (100000b, 10000b) and CMP_EN low, so the copy DAC's
+# half unit sits on its use side. COPY_PARK is moved by the control script.
 BENCH = """
 VDD vdd 0 {vdd}
 VDNW vdnw 0 {vdd}
@@ -173,7 +186,11 @@ def core_current(device):
     return f"@m.xdut.xcore.{device}.msky130_fd_pr__nfet_01v8[id]"
 
 
-def run(corner, root):
+def set_code(prefix, bits, code, vdd):
+    return [f"alter V{prefix}{b} dc = {vdd if code >> b & 1 else 0}" for b in range(bits)]
+
+
+def run(corner, root, scale):
     texts, devices = [], []
     for path in leaf_files(root):
         text, found = with_gate_sources(open(path).read())
@@ -181,38 +198,60 @@ def run(corner, root):
         devices += found
     top = open(os.path.join(root, "spice", "abesin.spice")).read()
     paths = instances(texts + [top], devices)
-    if not paths:
-        fail("no MOS instances found under abesin")
     sigma = {}
     for path, source, model, w, l, weight in paths:
         avt, factor = AVT[model]
         sigma[path] = avt * factor(w, l) / math.sqrt(w * l)
-    # one operating point per device and sign, gate source at +-sigma
+    vdd = CORNERS[corner][4]
+
+    # NOMINAL POINTS
+    # In use and parked at the first trial codes, then the input DAC's step from 31 to 32
+    # with the copies parked and the copy DAC's step from 15 to 16 in use.
     lets = ["let iout = (i(VMP) - i(VMN))/2", f"let core = ({core_current('xm1')} - {core_current('xm2')})/2"]
-    body = ["op"] + lets + ["echo RESULT nominal 0 $&iout $&core"]
+    park, use = f"alter VPARK dc = {vdd}", "alter VPARK dc = 0"
+
+    def point(label):
+        return ["op"] + lets + [f"echo RESULT {label} $&iout $&core"]
+
+    body = point("nominal 0 use") + ["echo SCALE $&v(scode)"] + [park] + point("nominal 0 park")
+    body += set_code("T", 6, 31, vdd) + point("trim31 0 park") + set_code("T", 6, 32, vdd) + [use]
+    body += set_code("C", 5, 15, vdd) + point("copy15 0 use") + set_code("C", 5, 16, vdd)
+
+    # ONE POINT PER DEVICE, SIGN AND PARK STATE
     for path, source, model, w, l, weight in paths:
-        for sign in (1, -1):
-            body += [f"alter {source} dc = {sign * sigma[path]:.6e}", "op"] + lets + [f"echo RESULT {path} {sign} $&iout $&core"]
-        body.append(f"alter {source} dc = 0")
+        body += [f"alter {source} dc = {sigma[path]:.6e}"] + point(f"{path} 1 use")
+        body += [park] + point(f"{path} 1 park")
+        body += [f"alter {source} dc = {-sigma[path]:.6e}"] + point(f"{path} -1 park")
+        body += [use] + point(f"{path} -1 use") + [f"alter {source} dc = 0"]
+    expected = 4 + 4 * len(paths)
+
     with tempfile.TemporaryDirectory() as work:
         for i, text in enumerate(texts):
             open(os.path.join(work, f"leaf{i}.spice"), "w").write(text)
         deck = header(corner) + "".join(f".include leaf{i}.spice\n" for i in range(len(texts)))
-        deck += f".include {root}/spice/abesin.spice\n.include {root}/signoff/scale_code.spice\n" + BENCH
-        deck += ".control\nset num_threads=1\n" + "\n".join(body) + "\n.endc\n.end\n"
+        deck += f".include {root}/spice/abesin.spice\n.include {root}/signoff/scale_code.spice\n"
+        if scale is not None:
+            deck += f".param scale_force = {scale}\n"
+        deck += BENCH + ".control\nset num_threads=1\n" + "\n".join(body) + "\n.endc\n.end\n"
         open(os.path.join(work, "budget.sp"), "w").write(deck)
+        began = time.time()
         result = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=work, capture_output=True, text=True)
-    rows = {}
+        elapsed = time.time() - began
+    rows, codes = {}, re.findall(r"^SCALE (\S+)", result.stdout, re.M)
+    if len(codes) != 1 or float(codes[0]) < 0:
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        fail(f"no scale code at {corner} (read {codes})")
     for line in result.stdout.splitlines():
         if line.startswith("RESULT"):
             words = line.split()
-            if len(words) != 5:
+            if len(words) != 6:
                 fail(f"unparsed line {line!r}")
-            rows[(words[1], int(words[2]))] = (float(words[3]), float(words[4]))
-    if ("nominal", 0) not in rows or len(rows) != 1 + 2 * len(paths):
+            rows[(words[1], int(words[2]), words[3])] = (float(words[4]), float(words[5]))
+    if len(rows) != expected:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        fail(f"{len(rows)} of {1 + 2 * len(paths)} operating points came back")
-    return paths, sigma, rows
+        fail(f"{len(rows)} of {expected} operating points came back")
+    sys.stderr.write(f"budget: {expected} operating points at {corner} in {elapsed:.0f} s\n")
+    return paths, sigma, rows, int(round(float(codes[0])))
 
 
 def group_of(path):
@@ -222,38 +261,102 @@ def group_of(path):
     return "other"
 
 
-def report(corner, paths, sigma, rows, out):
-    iout0, core0 = rows[("nominal", 0)]
+def figures(up, down, weight):
+    """The odd part of the two signs, scaled to the unit array, and the even part left over."""
+    return weight * (up - down) / 2, (up + down) / 2
+
+
+def report(corner, scale, code, paths, sigma, rows, out):
+    use0, park0 = rows[("nominal", 0, "use")], rows[("nominal", 0, "park")]
+    trim_step = park0[0] - rows[("trim31", 0, "park")][0]
+    copy_step = use0[0] - rows[("copy15", 0, "use")][0]
+    if trim_step <= 0 or copy_step <= 0:
+        fail(f"a DAC step does not raise the output (input {trim_step:.3e} A, copy {copy_step:.3e} A)")
+
+    # What each phase sees. Phase 1 nulls the parked output, core + e_o, so the core is left
+    # at -e_o. Phase 2 nulls what un-parking adds beside the core, the copies' offset; the
+    # input DAC's half unit moves on the same edge, which changes the core alone.
+    def seen(point):
+        (iout_use, core_use), (iout_park, core_park) = point
+        return {"parked": iout_park, "eo": iout_park - core_park,
+                "copies": (iout_use - core_use) - (iout_park - core_park), "untrimmed": iout_use}
+
+    nominal = seen((use0, park0))
+    keys = ("parked", "eo", "copies", "untrimmed")
     per_group, per_device = {}, []
     for path, source, model, w, l, weight in paths:
-        up, down = rows[(path, 1)], rows[(path, -1)]
-        # e_out = core - iout is the output-side error that the search hides by shifting the
-        # core, which then sits at s = e_out / (2 Ib) in x.
-        d_iout = weight * (up[0] - down[0]) / 2
-        d_eout = weight * ((up[1] - up[0]) - (down[1] - down[0])) / 2
-        bend = ((up[1] - up[0]) + (down[1] - down[0])) / 2 - (core0 - iout0)
-        per_device.append((abs(d_eout), path, sigma[path], d_iout, d_eout, bend))
-        group = per_group.setdefault(group_of(path), [0.0, 0.0, 0])
-        group[0] += d_iout ** 2
-        group[1] += d_eout ** 2
-        group[2] += 1
-    total_iout = math.sqrt(sum(g[0] for g in per_group.values()))
-    total_eout = math.sqrt(sum(g[1] for g in per_group.values()))
-    lines = [f"# budget.py --corner {corner}: one operating point per device and sign, threshold mismatch of the kit, "
-             f"Iin = 0, TRIM = 100000b, CMP_EN low, stored scale code",
-             f"nominal iout_na = {iout0 * 1e9:.3f}, core_na = {core0 * 1e9:.3f}, e_out_na = {(core0 - iout0) * 1e9:.3f}",
-             "", "| group | devices | 1 sigma of the untrimmed output offset (nA) | 1 sigma of e_out (nA) | e_out (% of Ib) | core shift after the search (% in x) |",
-             "|---|---|---|---|---|---|"]
-    for group, (v_iout, v_eout, count) in sorted(per_group.items(), key=lambda item: -item[1][1]):
-        eout = math.sqrt(v_eout)
-        lines.append(f"| {group} | {count} | {math.sqrt(v_iout) * 1e9:.1f} | {eout * 1e9:.1f} | {eout / IB * 100:.2f} | {eout / (2 * IB) * 100:.2f} |")
-    lines.append(f"| all | {len(paths)} | {total_iout * 1e9:.1f} | {total_eout * 1e9:.1f} | {total_eout / IB * 100:.2f} | {total_eout / (2 * IB) * 100:.2f} |")
-    lines += ["", "Largest devices (e_out per 1 sigma of VT; bend = the even part, a check of linearity):",
-              "| device | sigma VT (mV) | output offset (nA) | e_out (nA) | bend (nA) |", "|---|---|---|---|---|"]
-    for _, path, sig, d_iout, d_eout, bend in sorted(per_device, reverse=True)[:25]:
-        lines.append(f"| {path} | {sig * 1e3:.2f} | {d_iout * 1e9:.1f} | {d_eout * 1e9:.1f} | {bend * 1e9:.2f} |")
-    lines += ["", f"eout_sigma_pct = {total_eout / IB * 100:.3f}", f"shift_sigma_pct = {total_eout / (2 * IB) * 100:.3f}",
-              f"offset_sigma_pct = {total_iout / IB * 100:.3f}"]
+        up = seen((rows[(path, 1, "use")], rows[(path, 1, "park")]))
+        down = seen((rows[(path, -1, "use")], rows[(path, -1, "park")]))
+        share, bend = {}, {}
+        for key in keys:
+            share[key], even = figures(up[key], down[key], weight)
+            bend[key] = even - nominal[key]
+        per_device.append((path, sigma[path], share, bend))
+        group = per_group.setdefault(group_of(path), dict.fromkeys(keys, 0.0))
+        for key in keys:
+            group[key] += share[key] ** 2
+        group["count"] = group.get("count", 0) + 1
+    total = {key: math.sqrt(sum(g[key] for g in per_group.values())) for key in keys}
+
+    na = 1e9
+    setting = f"SCALE {code}" + (" forced" if scale is not None else ", the stored code")
+    lines = [f"# budget.py --corner {corner}{f' --scale {scale}' if scale is not None else ''}: one operating point per "
+             f"device, sign and park state, threshold mismatch of the kit, Iin = 0, TRIM = 100000b, COPY_TRIM = 10000b, "
+             f"CMP_EN low, {setting}",
+             f"nominal parked_na = {nominal['parked'] * na:.3f}, eo_na = {nominal['eo'] * na:.3f}, "
+             f"copies_na = {nominal['copies'] * na:.3f}, untrimmed_na = {nominal['untrimmed'] * na:.3f}",
+             f"input DAC step at the output, TRIM 31 to 32 parked: {trim_step * na:.2f} nA; "
+             f"copy DAC step, COPY_TRIM 15 to 16: {copy_step * na:.2f} nA",
+             "",
+             "Phase 1 nulls the parked output (core + e_o) with the input DAC and leaves the core at -e_o, "
+             "a shift of e_o / (2 Ib) in x. Phase 2 nulls the copies' offset with the copy DAC. "
+             "Untrimmed: in use at the first trial codes. 1 sigma shares:",
+             "",
+             "| group | devices | phase 1: parked output (nA) | phase 1: e_o (nA) | core shift (% in x) "
+             "| phase 2: copies (nA) | phase 2 (codes of 20 nA) | untrimmed output offset (nA) |",
+             "|---|---|---|---|---|---|---|---|"]
+
+    def row(name, count, v):
+        return (f"| {name} | {count} | {v['parked'] * na:.1f} | {v['eo'] * na:.1f} | {v['eo'] / (2 * IB) * 100:.2f} "
+                f"| {v['copies'] * na:.1f} | {v['copies'] / UNIT:.2f} | {v['untrimmed'] * na:.1f} |")
+
+    order = sorted(per_group.items(), key=lambda item: (-item[1]["copies"], -item[1]["eo"], -item[1]["untrimmed"]))
+    for name, group in order:
+        lines.append(row(name, group["count"], {key: math.sqrt(group[key]) for key in keys}))
+    lines.append(row("all", len(paths), total))
+
+    # copy DAC range and the input DAC's
+    # The copy DAC's own part at 10000b is half a step, which the nominal leaves out.
+    nominal["copies"] -= copy_step / 2
+    residual = STEP_MAX / 2 * trim_step
+    need = 3 * total["copies"] + residual + abs(nominal["copies"])
+    trim_need = (3 * total["parked"] + abs(nominal["parked"])) / trim_step
+    lines += ["", "Copy DAC range (+-310 nA at the output):",
+              "| term | nA |", "|---|---|",
+              f"| copies' offset, 3 sigma | {3 * total['copies'] * na:.1f} |",
+              f"| phase 1's residual at the core's output, half of a {STEP_MAX}-code step | {residual * na:.1f} |",
+              f"| nominal, copy DAC at 15.5 | {nominal['copies'] * na:.1f} |",
+              f"| needed | {need * na:.1f} |",
+              f"| margin | {(COPY_RANGE - need) * na:.1f} |",
+              "", f"Input DAC range: 3 sigma of the parked output and its nominal need {trim_need:.1f} codes of {TRIM_RANGE}.",
+              "", "Largest devices (1 sigma of VT; bend = the even part, a check of linearity):",
+              "| device | sigma VT (mV) | e_o (nA) | bend (nA) | copies (nA) | bend (nA) | untrimmed (nA) |",
+              "|---|---|---|---|---|---|---|"]
+    ranked = sorted(per_device, key=lambda d: -max(abs(d[2]["copies"]), 4 * abs(d[2]["eo"]), abs(d[2]["untrimmed"]) / 4))
+    for path, sig, share, bend in ranked[:30]:
+        lines.append(f"| {path} | {sig * 1e3:.2f} | {share['eo'] * na:.2f} | {bend['eo'] * na:.2f} | {share['copies'] * na:.1f} "
+                     f"| {bend['copies'] * na:.2f} | {share['untrimmed'] * na:.1f} |")
+    lines += ["",
+              f"eo_sigma_pct = {total['eo'] / IB * 100:.3f}",
+              f"shift_sigma_pct = {total['eo'] / (2 * IB) * 100:.3f}",
+              f"parked_sigma_codes = {total['parked'] / trim_step:.3f}",
+              f"copies_sigma_na = {total['copies'] * na:.2f}",
+              f"copies_sigma_codes = {total['copies'] / UNIT:.3f}",
+              f"copy_need_na = {need * na:.1f}",
+              f"copy_margin_na = {(COPY_RANGE - need) * na:.1f}",
+              f"offset_sigma_pct = {total['untrimmed'] / IB * 100:.3f}"]
+    if "other" in per_group:
+        lines.append(f"ungrouped = {per_group['other']['count']}")
     text = "\n".join(lines) + "\n"
     if out:
         open(out, "w").write(text)
@@ -263,11 +366,12 @@ def report(corner, paths, sigma, rows, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--scale", type=int, choices=range(16), help="force a scale code in place of the stored one")
     parser.add_argument("--out")
     args = parser.parse_args()
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    paths, sigma, rows = run(args.corner, root)
-    report(args.corner, paths, sigma, rows, args.out)
+    paths, sigma, rows, code = run(args.corner, root, args.scale)
+    report(args.corner, args.scale, code, paths, sigma, rows, args.out)
 
 
 if __name__ == "__main__":
