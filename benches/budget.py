@@ -237,6 +237,11 @@ def run(corner, root, scale):
         began = time.time()
         result = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=work, capture_output=True, text=True)
         elapsed = time.time() - began
+    # A failed operating point leaves the last vectors in place, so its RESULT line would
+    # repeat the point before it. Any failure stops the run.
+    if result.returncode or re.search(r"(?i)simulation\(s\) aborted|doAnalyses", result.stdout + result.stderr):
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        fail(f"ngspice failed at {corner}")
     rows, codes = {}, re.findall(r"^SCALE (\S+)", result.stdout, re.M)
     if len(codes) != 1 or float(codes[0]) < 0:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
