@@ -641,3 +641,22 @@ phase 2's is the copy code nearest zero in the final state.
     the row's 0.5%; a flip outside it fails the bench's measure instead of reading a
     value. Sample 1 at tt gives the same offset as before (-0.0007%). No row, corner or
     sample was dropped.
+
+
+## Offset budget by search phase
+
+76. **The budget run would have left out abesin_trim.** Since the copy pins came in, the
+    top's XTRIM line continues on a second line, and benches/budget.py read the top
+    without joining continuation lines. The instance's last word was then CMP_EN and not
+    abesin_trim, so the walk of the hierarchy skipped the whole trim block, its diodes,
+    scalers, folds and both DACs, without an error. Fix: continuation lines are joined
+    in the top as in the leaves, and the run stops when it finds no MOS of abesin_trim.
+77. **e_o is 0.66% of Ib at 3 sigma at ss_cold, over its 0.6%.** In the two-phase budget
+    (`make budget`, 2026-12-25) the whole of e_o comes from the copies' DC sources XP5P
+    and XP6P in the drawn core (lvt 4/20, 1.22 mV of threshold at 1 sigma): 3.9 nA at 1
+    sigma at tt, 4.4 at ss_cold. With the comparator and the loads it is 0.62% at tt and
+    0.70% at ss_cold, a core shift of 0.35% in x at 3 sigma against the 0.3% that the
+    THD budget sets aside. Not fixed, because the drawn core is unchanged. About 1.4 times
+    their area would bring e_o within 0.6% with the comparator and the loads at ss_cold;
+    the standard-threshold pfet_01v8, whose A_VT is about half the lvt device's, would
+    do more where the headroom at N1 allows.

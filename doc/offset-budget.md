@@ -1,71 +1,159 @@
-# Offset and THD budget by device group
+# Offset budget by search phase
 
-The offset search nulls the output at Iin = 0 by moving the core's input only. An error
-that sits before the core's input, or inside the core, is nulled with the output and
-costs no distortion. An error in the copies' path, or anywhere after the core, is nulled
-by shifting the core instead: the core's output gains 2 per unit of x and the copies' 1,
-so an output-side error e_out leaves the core at x = e_out / (2 Ib), and the sine turns
-asymmetric. For the ideal function at k = 0.944 a shift of 1% gives -36.9 dBc and 2%
-gives -30.9 dBc, mostly H2.
+At Iin = 0 the output is core(dc) - copy(dp) + e_o: the core's (I1 - I2)/2 with its own
+input offset dc, the copies with theirs, dp, and e_o, the rest of the output side (Abesin
+architecture, section "Copy trim"). Only dc makes harmonics, because the copies are
+linear. The search therefore nulls the output in two phases, and each phase sees a
+different part of the mismatch.
 
-We split e_out by device. benches/budget.py puts a source in series with the gate of every
-MOS of the macro, sets it in turn to +1 sigma and -1 sigma of the device's threshold
-(the kit's only mismatch term, A_VT / sqrt(W L)), and reads at one operating point the
-output current and the core's own I1 - I2 at Iin = 0, TRIM = 100000b and the stored scale
-code. Their difference is e_out. The contributions add in quadrature; the even part of the
-two signs (the "bend" column of the runs) stays below 1% of each term, so the sum is
-linear. `make budget` writes runs/budget_tt.txt, runs/budget_ss_cold.txt and
-runs/budget_ff_hot.txt; the comparator (idle in the run) and the loads are taken from their
-own figures.
+- Phase 1 runs with the copies parked (COPY_PARK high). It sees the parked output, the
+  core plus e_o, and the input DAC nulls it. The core's own offset is nulled at no cost,
+  but e_o leaves the core at -e_o, a shift of e_o / (2 Ib) in x.
+- Phase 2 runs with the copies in use (COPY_PARK low). It sees what the copies add at the
+  output, plus what phase 1 left at the core's output once the input DAC's half unit has
+  moved (within half a step of the input DAC). The copy DAC nulls it, so it must hold 3
+  sigma of the copies' offset, that residual and the nominal within its +-310 nA.
 
-## The budget at tt
+## Method
 
-From runs/budget_tt.txt (`make budget`, 2026-12-24: schematic of every leaf, the drawn core's
-schematic, with the tail line NT and the 36 kOhm VS0; `benches/budget.py --corner tt` run again
-after the wells' stand-ins took the drawn areas gave the same figures, 2026-12-24).
-The untrimmed offset moved by less than 1 nA in any group from the run before those changes, and
-e_out not at all; ss_cold gives 3.18% and ff_hot 2.29% of Ib in all:
+benches/budget.py puts a source in series with the gate of every MOS of the macro and sets
+it to +1 sigma and -1 sigma of the device's threshold (A_VT / sqrt(W L), the kit's only
+mismatch term). At each sign it reads I(OUTP) - I(OUTN) and the core's I1 - I2 at Iin = 0,
+TRIM = 100000b, COPY_TRIM = 10000b, CMP_EN low and the corner's stored scale code, once
+with the copies parked and once in use. That is four operating points a device, 904 in
+all with the nominal points. A unit array counts once, by its first unit scaled by the
+square root of the count. From each pair of points we take:
 
-| group | 1 sigma of e_out (nA) | e_out (% of Ib) | core shift after the search (% in x) |
-|---|---|---|---|
-| input and reference diodes | 35.3 | 1.76 | 0.88 |
-| folds | 29.6 | 1.48 | 0.74 |
-| scalers on the reference diode | 18.2 | 0.91 | 0.46 |
-| scalers on the input diode | 18.2 | 0.91 | 0.45 |
-| input bias Ib_in | 10.1 | 0.50 | 0.25 |
-| copies' DC | 3.9 | 0.19 | 0.10 |
-| scaler cascodes, output stage | 0.6 | 0.03 | 0.01 |
-| comparator, a third of its 3 sigma of 12 samples (cmp row, 0.21% of Ib) | 1.4 | 0.07 | 0.04 |
-| loads, two 0.69 x 1061 um res_high_po at Idc = 1 uA | 0.5 | 0.03 | 0.01 |
-| core, its branch sources, the DAC, the bias | 0 (nulled) | 0 | 0 |
-| all | 53.8 | 2.69 | 1.35 |
+- e_o, the parked output less the core's (I1 - I2)/2;
+- the copies' offset, the same difference in use less the parked one. The input DAC's
+  half unit moves on un-parking but changes the core alone, so it drops out;
+- the untrimmed offset, the output in use at the first trial codes with both half units
+  on their use sides, which is the trim bench's "before".
 
-The plan's budget is e_out of 1% of Ib at 3 sigma, 0.33% at 1 sigma; we are eight times
-over it. Every large term sits in the signal path of the input, where the devices must
-stay small for the input node's speed: the input node's pole already moves from 2.9 MHz
-at Iin = -Ib/2 (ac bench) to several times that at +Ib/2, and that movement sets the
-nominal H2. The DC that these devices carry is k Ib_in, 1.75 uA, and the search cannot
-tell it from the signal.
+The even part of the two signs (the bend columns of the runs) stays within 5% of each
+share, so the shares add in quadrature. The comparator is idle in the run and the loads
+carry no pin current, so their shares of e_o are added by hand. `make budget` writes
+runs/budget_tt.txt, runs/budget_ss_cold.txt and runs/budget_ff_hot.txt, and
+runs/budget_ss_cold_scale15.txt at ss_cold with SCALE 15, where the copies' offset is
+largest. The corners run one after another on one core, 20 to 28 minutes each
+(1570 s at tt, 1701 s at ss_cold, 1346 s at ff_hot and 1196 s at ss_cold with
+SCALE 15 on 2026-12-25), so the target stays outside CI.
 
-## Held against the runs
+## Phase 1: the output side's own offset
 
-The trim bench prints e_out of each sample directly: the output current at the code that
-nulls the core's own I1 - I2 (core_null_code, beside the searched code). In the 30
-fixed-seed samples of `make mismatch` at tt (runs/mismatch_tt.csv, 2026-12-24, the same
-circuit, before the wells' stand-ins took the drawn areas) e_out has a standard deviation of 2.36% of Ib (2.32% over the 30 as a population)
-and a mean of +0.51%, against 2.69% from the budget; with 30 samples the estimate itself
-scatters by about 13%. THD follows |e_out|: the ten samples with |e_out| below 1% lie
-between -36.4 and -32.1 dBc, the five above 3.5% between -29.9 and -27.85 dBc. Over all 30
-THD runs from -37.3 to -27.85 dBc, median -33.4; 8 of the 30 are above -30 dBc, and the
-worst is sample 8 at -27.85 dBc (e_out +3.24%, H2 -28.1 dBc).
+With the copies parked, the output stage passes the currents at N1 and N2 whatever its
+devices' thresholds, so every share of e_o is zero but that of the copies' DC sources.
+XP5P and XP6P (lvt 4/20 in the drawn core, 1.22 mV of threshold at 1 sigma) give 2.7 nA
+each at tt, and their common line (XPL, XNL) cancels. Figures from `make budget`
+(benches/budget.py at each corner), 2026-12-25:
 
-The offset after the search lies between -1.32% and +1.32% of Ib in these 30 samples. Two
-are outside the project's offset_rounded row of +-1.3%, by 0.02% of Ib: sample 16 at
--1.322% (the search ended one code from the best, 31 against 30) and sample 25 at +1.324%,
-which is its best code itself, because its step from 31 to 32 is 1.7 codes. The row's own
-8 samples at each corner meet it. The two are listed in signoff/pending
-(offset_rounded_30_samples). Two causes were found (Abesin design notes, "Rounded offset
-over many samples"). The DAC's units mismatch by 3.7%, so the mid-scale carry, where nearly
-every part trims, steps by 1 code +-0.33 at 1 sigma. The search also rounds about a pin
-current of -5.8 nA, the current that the bench's 100 MOhm source draws from the input
-node, so the offset after the search is centred near -0.29% of Ib and not at zero.
+| corner | e_o, 1 sigma (nA) | e_o, 3 sigma (% of Ib) | with comparator and loads, 3 sigma (% of Ib) | core shift, 3 sigma (% in x) |
+|---|---|---|---|---|
+| tt | 3.88 | 0.58 | 0.62 | 0.31 |
+| ss_cold | 4.42 | 0.66 | 0.70 | 0.35 |
+| ff_hot | 3.38 | 0.51 | 0.55 | 0.27 |
+| ss_cold, SCALE 15 | 4.42 | 0.66 | 0.70 | 0.35 |
+
+The comparator is taken at a third of its row's worst mean +- 3 sigma, 0.197% of Ib at
+ff_hot (1.3 nA at 1 sigma, from the sign-off run of ebb402f in runs/signoff_table.md), and the loads
+at 0.5 nA (two 0.69 x 1061 um res_high_po at Idc = 1 uA). The core shift column includes
+both.
+
+The parked output itself, core plus e_o, is what the input DAC must cover: 138 nA at 1
+sigma at tt and 163 nA at ss_cold, led by the core pairs, the diodes and the scalers that
+feed the core. Its 3 sigma and nominal need 11.1 codes at tt, 14.1 at ss_cold, 9.1 at
+ff_hot and 14.6 at ss_cold with SCALE 15, of the input DAC's 31.5.
+
+## Phase 2: the copies' offset
+
+The copies' offset comes from abesin_trim and from Ib_in in abesin_bias. The diodes and the
+scalers A and D with their folds carry the signal into both the core and the copies;
+their core part is nulled in phase 1 and only their copy part reaches phase 2. The copy
+DAC's share is its units and its return at 10000b, led by the return's lvt PMOS XPDR1
+and XPDR2 (9.4 nA each at tt). 1 sigma shares in nA, from the same runs:
+
+| group | tt | ss_cold | ff_hot | ss_cold, SCALE 15 |
+|---|---|---|---|---|
+| input and reference diodes | 35.1 | 41.9 | 28.9 | 45.5 |
+| scalers A, D and their folds (core and copies) | 27.6 | 32.3 | 24.2 | 33.6 |
+| scalers C, F and their fold legs (copies) | 27.6 | 32.4 | 24.1 | 33.7 |
+| copy DAC, its steering and return | 13.3 | 14.0 | 12.5 | 14.0 |
+| input bias Ib_in | 10.0 | 11.5 | 8.6 | 12.5 |
+| the rest | 0.9 | 1.0 | 0.8 | 1.1 |
+| all | 55.1 | 64.7 | 47.2 | 68.5 |
+| all, in codes of 20 nA | 2.75 | 3.23 | 2.36 | 3.42 |
+
+The copy DAC's range, in nA at the output:
+
+| term | tt | ss_cold | ff_hot | ss_cold, SCALE 15 |
+|---|---|---|---|---|
+| copies' offset, 3 sigma | 165.2 | 194.0 | 141.6 | 205.5 |
+| phase 1's residual, half of a 1.6-code step | 29.9 | 28.0 | 30.3 | 28.0 |
+| nominal, copy DAC at 15.5 | 10.3 | 10.6 | 9.9 | 11.1 |
+| needed | 205.5 | 232.6 | 181.8 | 244.6 |
+| margin to 310 nA | 104.5 | 77.4 | 128.2 | 65.4 |
+
+The residual is taken at the step_max_codes row's 1.6 codes, times the input DAC's
+nominal step from 31 to 32 with the copies parked (37.4 nA at tt, 35.0 at ss_cold,
+37.9 at ff_hot). The copy DAC's own step is 19.5, 18.4 and 19.8 nA.
+
+## Untrimmed offset
+
+At the first trial codes the output offset is 117.5 nA at 1 sigma at tt (5.9% of Ib),
+137.5 nA at ss_cold (6.9%), 99.8 nA at ff_hot (5.0%) and 140.6 nA at ss_cold
+with SCALE 15 (7.0%), in the same runs. Its largest shares are the core pairs, the
+scalers B and E with their fold legs, the core's branch sources I5 and I6 and the input
+DAC, all of which phase 1 nulls at no cost.
+
+## Held against the trim bench
+
+The trim bench measures the same quantities per sample: eo_pct (the parked output where
+the core's own I1 - I2 crosses zero), core_shift_pct (after both phases) and the copy code.
+To compare, the budget's core shift adds the rounding of phase 1, uniform over one step
+(0.29% in x at 1 sigma), and its copy code adds the residual of phase 1, uniform over the
+input DAC's step, and its own rounding. Measured figures are from `make mismatch`
+(runs/mismatch_tt.csv, 30 samples at tt) and `make mismatch-corners`
+(runs/copy_range_ss_cold.csv, 30 samples at ss_cold with SCALE 15), both 2026-12-25;
+with 30 samples a standard deviation scatters by about 13%.
+
+| 1 sigma | budget, tt | trim bench, tt | budget, ss_cold SCALE 15 | trim bench, ss_cold SCALE 15 |
+|---|---|---|---|---|
+| e_o (% of Ib) | 0.194 | 0.147 | 0.221 | 0.179 |
+| core shift (% in x) | 0.31 | 0.31 | 0.31 | 0.32 |
+| copy code (codes) | 2.90 | 2.33 | 3.78 | 3.20 |
+| searched input code (codes) | 3.68 | 3.32 | 4.82 | 4.23 |
+
+The core shift agrees, because the rounding of phase 1 dominates it. The budget
+overstates e_o by 23 to 32% and the copy code by 18 to 25%, more than the scatter of 30
+samples, and the one-phase budget overstated its e_out by 14% in the same way. The
+margins above are therefore on the safe side. The copy codes of the 30 samples lie
+between 11 and 20 at tt (mean 15.6) and between 9 and 20 at ss_cold with SCALE 15 (mean
+15.2), far from both end codes.
+The offsets after the search lie between -0.70 and +0.30% of Ib at tt and between -0.67
+and +0.24% at ss_cold with SCALE 15.
+
+## Against the budgets
+
+We hold the runs against the rows of the Abesin architecture, section "Budgets".
+
+- Output-side offset, the copies' part: met. The copy DAC needs 232.6 nA of its 310 at
+  ss_cold with the stored code and 244.6 nA with SCALE 15, the most of any case. On
+  paper the range would allow the scalers and folds half their area, which takes the
+  need at SCALE 15 to about 290 nA.
+- Output-side offset, e_o: missed at ss_cold and, with the comparator and the loads,
+  at tt. Its 3 sigma against 0.6% of Ib is 0.66% at ss_cold from the run and 0.70% with
+  the comparator and the loads, 0.58% and 0.62% at tt, 0.51% and 0.55% at ff_hot. All of
+  it comes from XP5P and XP6P (design note 77).
+- THD with mismatch: the run gives only the e_o term of the core shift, 0.35% in x at 3
+  sigma at ss_cold and 0.31% at tt against the 0.3% set aside, so the 1.1% sum becomes
+  1.15% at ss_cold. The trim bench's core shifts stay within 0.60% in x over the 30
+  samples at tt and 0.56% at ss_cold with SCALE 15, and the sine bench's 30 samples at
+  tt and at ff_hot stay below -30 dBc (worst -32.1 and -31.4 dBc, runs/mismatch_tt.csv
+  and runs/mismatch_ff_hot.csv).
+- Input offset after trim: the run shows that the copy DAC stays off its end codes at 3
+  sigma in every case, so the residual stays at its half LSB, 9.7 nA at tt from the
+  measured step. The offset itself is the trim bench's, within +-0.70% of Ib in the
+  30-sample runs against the project's own +-1.3%.
+- Untrimmed offset (reported): 5.0 to 6.9% of Ib at 1 sigma at the output over the three
+  corners, 7.0% at ss_cold with SCALE 15. The input DAC covers 3 sigma and the
+  nominal with 9.1 to 14.6 of its 31.5 codes.
