@@ -36,7 +36,7 @@ carry no pin current, so their shares of e_o are added by hand. `make budget` wr
 runs/budget_tt.txt, runs/budget_ss_cold.txt and runs/budget_ff_hot.txt, and
 runs/budget_ss_cold_scale15.txt at ss_cold with SCALE 15, where the copies' offset is
 largest. The corners run one after another on one core, 20 to 28 minutes each
-(1570 s at tt, 1701 s at ss_cold, 1346 s at ff_hot and 1196 s at ss_cold with
+(1571 s at tt, 1701 s at ss_cold, 1346 s at ff_hot and 1196 s at ss_cold with
 SCALE 15 on 2026-12-25), so the target stays outside CI.
 
 ## Phase 1: the output side's own offset
