@@ -144,10 +144,13 @@ crossings: rtl netlist layout
 	      --at scale_force=$$code --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	  done; } | tee runs/crossings.txt
 
-# offset budget by device
+# offset budget by device and search phase, one corner at a time
+# Each corner is about 900 operating points, some 26 minutes on one core. The copy DAC's
+# range is also checked at ss_cold with SCALE 15, where the copies' offset is largest.
 budget: netlist
 	mkdir -p runs
 	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/budget.py --corner $$corner --out runs/budget_$$corner.txt || exit 1; done
+	$(PYTHON) benches/budget.py --corner ss_cold --scale 15 --out runs/budget_ss_cold_scale15.txt
 
 # decision noise of the search at typical, an estimate
 # The output noise at zero input over 10 kHz to 10 MHz (noise bench) is put on every

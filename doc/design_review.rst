@@ -142,8 +142,8 @@ Review of the first whole macro and the changed architecture
      - An offset budget by device group (doc/offset-budget.md); long DC-only devices for
        the copies' DC and the input bias; three attempts on the input's scalers, diodes
        and folds (design notes 31 to 34)
-     - runs/budget_tt.txt (schematic): e_out 2.69% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
-       (not met); trim.core_null_code and trim.eout_pct in every sample; the thd row,
+     - runs/budget_tt.txt of that day (schematic): e_out 2.69% of Ib at 1 sigma, against 0.33% in the budget of the Abesin architecture
+       (not met; since rewritten for the two-phase search, which answers it: e_o 0.19% of Ib at 1 sigma, the copies' offset 55 nA for the copy DAC's 310, make budget 2026-12-25); trim.core_null_code and trim.eout_pct in every sample; the thd row,
        -27.8 dBc worst (pending); runs/mismatch_tt.csv, 30 samples at tt from -37.3 to -27.9 dBc, 8 of them above -30 dBc (e_out 2.36% at 1 sigma)
    * - R11
      - Nominal harmonics at -36 dBc leave no room for mismatch
