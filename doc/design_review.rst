@@ -314,3 +314,59 @@ decision-noise (runs/decision_noise_tt.txt), unless the row names another run.
        tt and ff_hot against 631.7 before; the 1 us ramp 152, 146 and 134 mV; settling
        after the late IB 10.6, 8.3 and 6.5 us
 
+Review of the quadrature pair and the model on the two-phase search
+-------------------------------------------------------------------
+
+The pair's figures come from make quad-records (runs/quad_corners.csv,
+runs/quad_samples_tt.csv and runs/quad_samples_ff_hot.csv, 2026-12-25), the model's from
+make model-records (runs/model_bench_*.txt, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - Q1
+     - Each channel's gain follows its own core's output pair against its branch
+       sources, and the shared lines remove only the reference's share, so the two
+       amplitudes differ with mismatch
+     - serious
+     - Not fixed: a gain trim in each channel or larger tail and branch-source units
+       (design notes 59 and 77); signoff/pending, quad_match
+     - amplitude match -7.3 to +16.7% at tt and -14.7 to +16.9% at ff_hot over 8 samples,
+       against 2%; without mismatch under 0.001%
+   * - Q2
+     - Both searches un-park on the same falling edge, and each channel's parked cascode
+       line shares its charge with the shared PC line, which could disturb the other
+       channel's next decision
+     - lesser
+     - None needed at a 1 MHz CLK; a faster CLK or searches on different edges would
+       need it looked at again (design note 78)
+     - quad bench's pc_peak_mv, pc_100ns_mv and pc_decision_mv: PC peaks 138 to 167 mV
+       high, 2.3 to 3.1 mV after 100 ns, within 1 uV at the first copy decision, at every
+       corner and in every sample
+   * - Q3
+     - Both searches switch their DACs and decide on the same clock edges on shared PB,
+       PC and NT lines, so one channel's codes could be pulled off their best by the
+       other's
+     - lesser
+     - Not shown wrong: without mismatch both channels end on the single macro's codes
+       at every corner; no bench yet checks each channel's codes against its own
+       exhaustive best (signoff/pending, quad_benches)
+     - runs/quad_corners.csv: TRIM 32, COPY_TRIM 14 on both channels at tt; THD with
+       mismatch -31.96 dBc worst (ff_hot, channel I, sample 1), every sample under -30
+   * - M1
+     - The model met its THD row by chance: 2.94 dB at tt, because it had no
+       capacitance at D5 and D6, no growing core lag and no cubic term of the core's
+       law, and its copies had no offset
+     - serious
+     - Five terms, each an equation with its parameter from a block run, and the copies'
+       offset from the trim block parked against in use (design notes 79 to 81)
+     - model.thd_delta_db 0.05 dB at tt (2.01 at ss_cold at code 10, 0.87 at ff_hot, not
+       judged there); copy_offset_na 4.9, 4.7 and 5.0 nA; the search on the model ends
+       on the transistors' codes at tt (32, 14)
+
