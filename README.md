@@ -35,15 +35,15 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
 Ib = 2 uA and a 200 kHz triangle of +-Ib/2 (Abesin specification, section 5), with the
 drawn core extracted (capacitance) and every other leaf from its xschem schematic. The
 figures come from `signoff run signoff/abesin.toml` of 2026-12-25 in `.ci/run` on a clean
-clone (commit ebb402f), worst over tt, ss_cold and ff_hot. Rows with samples are
+clone (commit c22b9a2), worst over tt, ss_cold and ff_hot. Rows with samples are
 fixed-seed mismatch runs. That run's whole table is in runs/signoff_table.md, and its
-last line is `SIGNOFF OPEN`.
+last line is `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where | Margin | Met |
 |---|---|---|---|---|---|
 | THD of harmonics 2 to 7, whole macro at typical | <= -30 dBc | -38.5 dBc | tt | 8.5 dB | yes |
 | THD at every corner, stored scale code | <= -30 dBc | -34.8 dBc | ff_hot | 4.8 dB | yes |
-| THD with mismatch, 4 samples a corner | <= -30 dBc | -31.7 dBc | ff_hot sample 4 | 1.7 dB | yes |
+| THD with mismatch, 4 samples a corner | <= -30 dBc | -31.6 dBc | ss_cold sample 1 | 1.6 dB | yes |
 | THD, stretch | <= -36 dBc | -34.8 dBc | ff_hot | -1.2 dB | stretch missed |
 | Peak output over Ib | 0.24 to 0.36 | 0.257 | ff_hot | 0.017 | yes |
 | Output SNR, 10 kHz to 1 MHz | >= 36 dB | 40.5 dB | ff_hot | 4.5 dB | yes |
@@ -60,7 +60,7 @@ last line is `SIGNOFF OPEN`.
 | Settling after a 10 us supply ramp | <= 20 us | 2.2 us | ss_cold | 17.8 us | yes |
 | Body bias during that ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | | yes |
-| Model THD against the transistors, at typical | <= 3 dB | 2.94 dB (model -41.4, transistors -38.5 dBc) | tt | 0.06 dB | yes |
+| Model THD against the transistors, at typical | <= 3 dB | 0.04 dB (model -38.52, transistors -38.48 dBc) | tt | 2.96 dB | yes |
 | Search logic's OpenROAD flow, sky130hd slow and fast, 5% derate, routed | setup, hold >= 0 ns, 0 violations | 97.7 ns, 0.28 ns, 0 | 1 MHz clock | | yes |
 
 The project's own rows, from the design review, in the same run:
@@ -71,13 +71,14 @@ The project's own rows, from the design review, in the same run:
 | Core shift after both phases | +-1.1% of x | -0.52% | tt sample 1 | 0.58% | yes |
 | Largest step of the input DAC | <= 1.6 codes | 1.23 codes | tt sample 6 | 0.37 codes | yes |
 | Copy code on its exhaustive best, no mismatch | 0 codes | 0 | every corner | | yes |
+| Start-up clamps' current from a well in operation | <= 1 nA | 0.44 nA | ff_hot | 0.56 nA | yes |
 | Copy code off both end codes | 1 to 30 | 10 to 19 | ss_cold sample 1 | 9 codes | yes |
 | A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -4.45% | tt | 0.95% | yes |
 | Search after Iin held at -1.5 uA | <= 1 code | 1 | ff_hot | 0 codes | yes |
-| Settling after a 1 us supply ramp | <= 20 us | 9.6 us | ss_cold | 10.4 us | yes |
-| Body bias during a 1 us ramp | <= 300 mV | 236 mV | ff_hot | 64 mV | yes |
-| Settling with IB 5 us after the supply | <= 20 us | 10.5 us | ss_cold | 9.5 us | yes |
-| Body bias with IB 5 us after the supply | <= 300 mV | 632 mV | ss_cold | -332 mV | no (pending) |
+| Settling after a 1 us supply ramp | <= 20 us | 9.7 us | ss_cold | 10.3 us | yes |
+| Body bias during a 1 us ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
+| Settling with IB 5 us after the supply | <= 20 us | 10.6 us | ss_cold | 9.4 us | yes |
+| Body bias with IB 5 us after the supply | <= 300 mV | 184 mV | ff_hot | 116 mV | yes |
 | Core lag behind the copies at 200 kHz | +-10 ns | 5.5 ns | ff_hot | 4.5 ns | yes |
 | Drawn core alone: body bias on its own branch sources | <= 300 mV | 212 mV | ss_cold | 88 mV | yes |
 | Drawn core: DRC, LVS against the xschem netlist | 0 errors, match | 0, match | | | yes |
@@ -85,7 +86,14 @@ The project's own rows, from the design review, in the same run:
 Outside CI, 30 fixed-seed samples each (2026-12-25): THD at tt -42.0 to -32.1 dBc
 (make mismatch, runs/mismatch_tt.csv), THD at ff_hot -37.2 to -31.4 dBc (make
 mismatch-corners, runs/mismatch_ff_hot.csv), and at ss_cold with SCALE 15 copy codes 9 to
-20 and offsets after the search of -0.67 to 0.24% (runs/copy_range_ss_cold.csv).
+20 and offsets after the search of -0.67 to 0.24% (runs/copy_range_ss_cold.csv). At
+ff_hot with SCALE 5, the nominal least-THD code, 30 samples reach -29.7 dBc
+(runs/mismatch_ff_hot_scale5.csv), so the stored code there stays 6 (design notes, note
+82). The quadrature pair (make quad-records) meets THD in every sample but misses its own
+2% amplitude match (runs/quad_samples_*.csv). The search's decision noise, an estimate
+from .noise (make decision-noise, runs/decision_noise_tt.txt), widens the core shift by
+0.26% of x at 1 sigma and the residual after phase 2 to 34 nA at 3 sigma, which the
+input-offset budget does not hold (signoff/pending).
 
 Everything not met or not built yet is listed, with its reason, in `signoff/pending`.
 

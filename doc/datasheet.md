@@ -72,46 +72,53 @@ The table is written by doc/corner_table.py from the values of the sign-off run 
 in its first line (build/signoff/abesin/spec/values.csv of that run).
 
 <!-- corner table: begin -->
-<!-- written by doc/corner_table.py from signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-24, commit aa4c19f -->
+<!-- written by doc/corner_table.py from signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-25, commit c22b9a2 -->
 | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| THD, H2 to H7, at the stored scale code | <= -30 dBc | -36.7 dBc | -37.3 dBc | -33.8 dBc | extracted core |
-| THD with mismatch, 4 samples | <= -30 dBc | -36.1 to -27.9 dBc | -37.8 to -28.2 dBc | -33.4 to -27.8 dBc | extracted core |
-| Peak output over Ib | 0.24 to 0.36 | 0.286 | 0.308 | 0.266 | extracted core |
-| Output SNR, 10 kHz to 1 MHz (.noise) | >= 36 dB | 40.9 dB | 41.0 dB | 40.7 dB | extracted core |
-| Spot noise at 100 kHz (.noise) | stretch <= 2.5 pA/rtHz | 4.41 pA/rtHz | 4.69 pA/rtHz | 4.13 pA/rtHz | extracted core |
-| Input offset before the search, 8 samples | reported | -6.53 to 7.44 % | -7.13 to 8.41 % | -6.62 to 7.76 % | extracted core |
-| Input offset after the search, 8 samples | +-2% of Ib | -0.86 to 0.83 % | -0.86 to 0.60 % | -0.55 to 1.01 % | extracted core |
-| Search clocks, 8 samples | <= 12 | 7 clocks | 7 clocks | 7 clocks | extracted core |
-| Codes from the exhaustive best, 8 samples | <= 1 | 0 codes | 0 codes | 0 codes | extracted core |
-| Bandwidth at zero input | >= 2 MHz | 5.84 MHz | 7.23 MHz | 4.83 MHz | extracted core |
-| Supply current, comparator idle | <= 40 uA at tt | 35.8 uA | - | - | extracted core |
-| Body-source forward bias | <= 300 mV | 246 mV | 238 mV | 252 mV | extracted core |
-| Deep n-well stray current | <= 1% of Ib | 0.018 % | 0.016 % | 0.073 % | extracted core |
+| THD, H2 to H7, at the stored scale code | <= -30 dBc | -38.5 dBc | -44.9 dBc | -34.8 dBc | extracted core |
+| THD with mismatch, 4 samples | <= -30 dBc | -41.1 to -32.1 dBc | -44.9 to -31.6 dBc | -36.3 to -31.7 dBc | extracted core |
+| Peak output over Ib | 0.24 to 0.36 | 0.280 | 0.309 | 0.257 | extracted core |
+| Output SNR, 10 kHz to 1 MHz (.noise) | >= 36 dB | 40.6 dB | 40.8 dB | 40.5 dB | extracted core |
+| Spot noise at 100 kHz (.noise) | stretch <= 2.5 pA/rtHz | 4.47 pA/rtHz | 4.82 pA/rtHz | 4.15 pA/rtHz | extracted core |
+| Input offset before the search, 8 samples | reported | -11.31 to 8.35 % | -12.30 to 9.48 % | -10.81 to 4.97 % | extracted core |
+| Input offset after the search, 8 samples | +-2% of Ib | -0.49 to 0.30 % | -0.49 to 0.21 % | -0.61 to 0.40 % | extracted core |
+| Search clocks, 8 samples | <= 12 | 12 clocks | 12 clocks | 12 clocks | extracted core |
+| Codes from the exhaustive best, 8 samples | <= 1 | 0 to 1 codes | 0 codes | 0 codes | extracted core |
+| Core shift left by both phases, 8 samples | +-1.1% of x | -0.52 to 0.43 % | -0.43 to 0.28 % | -0.46 to 0.39 % | extracted core |
+| Copy code, 8 samples | 1 to 30 | 12 to 18 codes | 10 to 19 codes | 13 to 18 codes | extracted core |
+| Bandwidth at zero input | >= 2 MHz | 3.69 MHz | 3.86 MHz | 3.48 MHz | extracted core |
+| Supply current, comparator idle | <= 40 uA at tt | 35.5 uA | - | - | extracted core |
+| Body-source forward bias | <= 300 mV | 247 mV | 239 mV | 252 mV | extracted core |
+| Deep n-well stray current | <= 1% of Ib | 0.019 % | 0.016 % | 0.073 % | extracted core |
 | Output-pair headroom | >= 4 UT | 10.5 | 13.7 | 7.8 | extracted core |
-| Comparator offset, mean +- 3 sigma of 12 | +-0.5% of Ib | -0.23 to 0.20 % | -0.19 to 0.16 % | -0.30 to 0.26 % | extracted core |
-| Least phase margin of the local loops | >= 45 deg | 66.1 deg | 69.8 deg | 62.5 deg | extracted core |
-| Settling after a 10 us supply ramp | <= 20 us | 0.00 us | 0.89 us | 0.00 us | extracted core |
-| Model THD against the transistors | <= 3 dB at tt | 1.36 dB | - | - | model and extracted core |
-| Model THD | <= -30 dBc at tt | -35.4 dBc | - | - | model |
+| Comparator offset, mean +- 3 sigma of 12 | +-0.5% of Ib | -0.20 to 0.11 % | -0.18 to 0.11 % | -0.20 to 0.11 % | extracted core |
+| Least phase margin of the local loops | >= 45 deg | 65.3 deg | 69.1 deg | 61.5 deg | extracted core |
+| Settling after a 10 us supply ramp | <= 20 us | 0.34 us | 2.19 us | 0.00 us | extracted core |
+| Body-source forward bias, 1 us supply ramp | <= 300 mV | 146 mV | 152 mV | 134 mV | extracted core |
+| Body-source forward bias, IB 5 us after the supply | <= 300 mV | 146 mV | 152 mV | 184 mV | extracted core |
+| Start-up clamps' current from a well | <= 1 nA | 0.002 nA | 0.000 nA | 0.443 nA | extracted core |
+| Model THD against the transistors | <= 3 dB at tt | 0.04 dB | - | - | model and extracted core |
+| Model THD | <= -30 dBc at tt | -38.5 dBc | - | - | model |
 <!-- corner table: end -->
 
-The logic and its flow are judged once:
+The logic and its flow are judged once, in the same sign-off run:
 
 | Figure | Limit | Value | From |
 |---|---|---|---|
 | Logic bench failures (behavioural comparator and model) | 0 | 0 | Icarus |
 | Unknown outputs after reset | 0 | 0 | Icarus |
-| Worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 97.4 ns | OpenROAD stock flow, sky130hd, routed |
-| Worst hold slack, same | >= 0 ns | 0.25 ns | same |
+| Worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 97.7 ns | OpenROAD stock flow, sky130hd, routed |
+| Worst hold slack, same | >= 0 ns | 0.28 ns | same |
 | Routing violations | 0 | 0 | same |
 
-The search logic is 66 cells on a 50 x 50 um die.
+The search logic is 123 cells on a 50 x 50 um die.
 
 ### Supply current
 
-The macro draws 35.8 uA at tt with the comparator idle (VDD and VDNW together, the bias,
-input and load currents excluded). The comparator draws current only while CMP_EN is high.
+The macro draws 35.5 uA at tt with the comparator idle (VDD and VDNW together, the bias,
+input and load currents excluded), of which abesin_bias 9.8, abesin_core 13.3, abesin_trim
+11.3 and abesin_outstage 1.1 uA (design notes, note 74). The comparator draws current only
+while CMP_EN is high, and the start-up clamps draw none.
 
 ### Start-up
 
@@ -152,10 +159,15 @@ than the figure used here, and no bench has checked the estimate in a transient 
 
 ![Output spectrum at tt](abesin_spectrum_tt.png)
 
-The harmonics at tt, with the search done and SCALE = 8, are H2 -38.3, H3 -44.1,
-H4 -49.9, H5 -51.0, H6 -55.5 and H7 -56.3 dBc. H2 comes from the input node, whose pole
-moves with the input current, and from the PMOS folds that carry I5 against the NMOS
-sinks that carry I6 (doc/design-notes.md, notes 32 to 34).
+The harmonics at tt, with both phases of the search done (TRIM 32, COPY_TRIM 14) and
+SCALE = 8, are H2 -41.5, H3 -42.6, H4 -58.8, H5 -49.5, H6 -67.1 and H7 -54.9 dBc (sign-off
+run of c22b9a2, the sine bench at tt). H2 comes from the input node, whose pole moves with
+the input current, so that the delays from IIN to I5 and to I6 differ. RG6 on the I6
+scalers' gate line cancels most of its dynamic part (design notes, notes 66 to 71). H3 is
+almost all dynamic, from the trim's capacitance at D5 and D6 and the core's lag, which
+rises from 12.5 ns at rest to 17.4 ns at x = +-0.5 (note 79). The harmonics miss the
+project's own budget of H2 <= -48 dBc and every harmonic <= -42 dBc at tt and ff_hot
+(signoff/pending).
 
 ![Output noise at tt](abesin_noise_tt.png)
 
@@ -222,11 +234,12 @@ the transistors':
 | Corner | THD model | THD transistors | Difference | Model's k at the stored code | Core exponent n | Copies' offset |
 |---|---|---|---|---|---|---|
 | tt | -38.5 dBc | -38.5 dBc | 0.05 dB | 0.943 | 1.948 | 4.9 nA |
-| ss_cold | -40.5 dBc | -42.5 dBc | 2.01 dB | 0.946 | 1.952 | 4.7 nA |
+| ss_cold (code 10) | -40.5 dBc | -42.5 dBc | 2.01 dB | 0.946 | 1.952 | 4.7 nA |
 | ff_hot | -33.9 dBc | -34.8 dBc | 0.87 dB | 0.940 | 1.940 | 5.0 nA |
 
 The row holds the difference to 3 dB at tt alone (runs/model_bench_*.txt, make
-model-records, 2026-12-25). At ss_cold the model's H3 is -43.7 dBc against -48.1 on
+model-records, 2026-12-25), at ss_cold at code 10, the stored code when the records were
+made. At ss_cold the model's H3 is -43.7 dBc against -48.1 on
 transistors, and at ff_hot its search ends one code off on each DAC (31 and 16 against 32
 and 14), because the core's own null lies on a tie there (design notes, note 71). The
 model carries no noise and no mismatch. Records too long for CI run on it: the transfer
@@ -250,14 +263,16 @@ We record the pair with `make quad-records` (2026-12-25). Without mismatch
 | Corner | THD I / Q | Peak I / Q | Amplitude match | Phase error | TRIM, COPY_TRIM (I and Q) | Supply current |
 |---|---|---|---|---|---|---|
 | tt | -38.48 / -38.46 dBc | 0.280 / 0.280 | -0.0001% | 0.0005 deg | 32, 14 | 66.3 uA |
-| ss_cold | -42.59 / -42.52 dBc | 0.307 / 0.307 | 0.0000% | 0.0005 deg | 32, 14 | 66.8 uA |
+| ss_cold (code 10) | -42.59 / -42.52 dBc | 0.307 / 0.307 | 0.0000% | 0.0005 deg | 32, 14 | 66.8 uA |
 | ff_hot | -34.79 / -34.78 dBc | 0.257 / 0.257 | -0.0004% | 0.0006 deg | 32, 14 | 66.2 uA |
 
 Without mismatch the two channels are one netlist, so the match and the phase error only
 show that the bench and its measurement are right. The corners are therefore ranked by the
 THD of the worse channel, and ff_hot is the worst. Each channel lies within 0.1 dB of the
-single macro's sine bench at the same corner (-38.47, -42.50 and -34.80 dBc in the sign-off
-run recorded in runs/signoff_table.md). At tt both searches end on the single macro's codes,
+single macro's sine bench at the same corner and code (-38.48 and -34.80 dBc at tt and
+ff_hot in the sign-off run of c22b9a2, -42.50 dBc at ss_cold at code 10 in
+runs/scale_sweep_ss_cold.txt). The records at ss_cold were made at code 10, the stored code
+then, and were not run again at code 11. At tt both searches end on the single macro's codes,
 and the pair draws 66.3 uA against 71.1 uA for two macros (the single macro's 32, 14 and
 35.5 uA from `signoff sim signoff/abesin.toml sine --corner tt --samples 0`, 2026-12-25).
 
@@ -295,28 +310,38 @@ the xschem netlist. The other leaves are not drawn.
 
 ## Caveats
 
-- THD with mismatch misses the -30 dBc limit: -27.8 dBc worst, at ff_hot sample 2, with 6
-  of the 12 samples above -30 dBc. The output-side offset (2.7% of Ib at 1 sigma) is
-  nulled by shifting the core, which makes the sine asymmetric. Three recorded attempts
-  did not close it (doc/design-notes.md, notes 32 to 34).
-- The stretch rows are missed: THD -33.8 dBc at ff_hot (stretch -36 dBc) and spot noise
-  4.7 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz). The spot noise is out of reach at this
+- THD with mismatch meets -30 dBc with little margin: -31.6 dBc worst over 4 samples a
+  corner in the sign-off run (ss_cold sample 1), -31.4 dBc over 30 samples at ff_hot
+  (runs/mismatch_ff_hot.csv). The nominal harmonics miss the project's own budget, so a
+  core shift of the same sign as the nominal H2 uses most of the room (signoff/pending,
+  budget_harmonics).
+- The search's decision noise is an estimate (section "Decision noise of the search").
+  On silicon it can add up to about 1.2% of Ib to the offset after the search at 3 sigma,
+  which the project's own 1.3% budget does not hold (signoff/pending).
+- The output side's own offset e_o is 0.66% of Ib at 3 sigma at ss_cold in the offset
+  budget, over its 0.6% (doc/offset-budget.md). It comes from the copies' DC sources in
+  the drawn core.
+- The stretch rows are missed: THD -34.8 dBc at ff_hot (stretch -36 dBc) and spot noise
+  4.8 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz). The spot noise is out of reach at this
   bias current, because the core's and the trim's thermal noise alone come to 2.9 pA/rtHz
-  at ss_cold (notes 44 to 48).
+  at ss_cold (notes 44 to 48). The noise bench leaves out RT and RG6, which the kit's
+  models give no noise (signoff/pending).
 - The stray current into the deep n-well is an estimate: the MOS models lack the vertical
   NPN, so it is scaled from the kit's npn_05v5 at each measured body bias.
 - The flow's Liberty corners (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) are the
   kit's and lie outside the macro's range on the safe side.
-- The quadrature pair matches its amplitudes to 5.3% at 1 sigma with mismatch (8 samples
-  at tt), because each channel's gain follows its own core's output pair. It has been
-  run at the three corners without mismatch and at tt with it, and not through start-up,
-  the loop, dc, ac or noise benches.
+- The quadrature pair matches its amplitudes to 8.3% at 1 sigma at tt and 10.3% at ff_hot
+  with mismatch (8 samples each), against the pair's own 2%, because each channel's gain
+  follows its own core's output pair. It has not been run through the start-up, loop,
+  dc, ac or noise benches.
 - The search nulls the output with IIN held by the user's source, so the current that the
   source's own resistance draws from the input node (5.8 nA, 0.29% of Ib, for the
-  benches' 100 MOhm at 0.58 V) shifts the trimmed offset. Over 30 mismatch samples at tt
-  the offset after the search reaches 1.324%, two samples beyond the project's 1.3% row
-  (design notes, notes 50 to 54).
+  benches' 100 MOhm at 0.58 V) shifts the trimmed offset (design notes, notes 50 to 54).
+  Over 30 mismatch samples at tt the offset after the search lies within -0.70 to 0.30%
+  (runs/mismatch_tt.csv).
 - Everything not met or not built is listed, with its reason, in signoff/pending.
 
-The plots are drawn by `make plots` (doc/abesin_plots.py) from the sine and noise benches
-at tt (signoff sim, 2026-12-24), the recorded sweeps and the model's transfer record.
+The spectrum and noise plots are drawn by doc/abesin_plots.py from the sine and noise
+benches at tt of the sign-off run of c22b9a2, the THD-against-code plot from the recorded
+sweeps and the transfer curve from the model's record. `make plots` draws the same from
+its own bench runs at tt.
