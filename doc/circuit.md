@@ -35,8 +35,9 @@ are subtracted at the output nodes N1 and N2, which leaves Ib y.
   dominant pole.
 - The branch sources are cascoded lvt PMOS units of 4/4 um at Ib (overdrive 0.25 V),
   cascodes 8/0.5. The copies' DC, Ib - Idc = 1 uA a side, comes from one long lvt PMOS
-  of 4/20 each on a line of its own: DC-only devices can be long, and at 0.6% of
-  current mismatch they add 3 nA to e_out (offset-budget.md). The tail is two NMOS
+  of 4/20 each on a line of its own: DC-only devices can be long. They are the whole of
+  the output side's own offset e_o, 3.9 nA at 1 sigma at tt and 4.4 nA at ss_cold, just
+  over its 0.6% budget at 3 sigma there (offset-budget.md). The tail is two NMOS
   units of 2/4 because a single W = 4 um device ran 8% high. Its gates sit on a line of
   their own (NT), which follows IB through 2 MOhm and 1 pF in abesin_bias. At power-up
   the tail then waits for the output pair, and S cannot fall below the wells.
