@@ -273,7 +273,10 @@ Review of the start-up clamps and the decision noise
 
 The figures of this section come from single bench runs at each corner (signoff sim
 signoff/abesin.toml BENCH --corner CORNER --samples 0, 2026-12-25) and from make
-decision-noise (runs/decision_noise_tt.txt), unless the row names another run.
+decision-noise (runs/decision_noise_tt.txt), unless the row names another run. The
+sign-off run of commit c22b9a2 (.ci/run on a clean clone with an empty HOME, 2026-12-25,
+make check 1623 s, SIGNOFF PASS, recorded in runs/signoff_table.md) gives the same start-up
+and clamp figures.
 
 .. list-table::
    :header-rows: 1
