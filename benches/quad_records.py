@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-from samples import figures
+from samples import figures, sample_runs
 
 BENCH = "quad"
 THD = ("thd_i_dbc", "thd_q_dbc")
@@ -87,8 +87,7 @@ def sample_rows(folder):
     root = os.path.join(folder, "spec", BENCH)
     if not os.path.isdir(root):
         raise RecordError(f"no runs of {BENCH} in {folder}")
-    runs = sorted((d for d in os.listdir(root) if "_sample_" in d),
-                  key=lambda d: (d.split("_sample_")[0], int(d.split("_sample_")[1])))
+    runs = sample_runs(root)
     if not runs:
         raise RecordError(f"no mismatch samples of {BENCH} in {root}")
     return [(run, figures(os.path.join(root, run))) for run in runs]

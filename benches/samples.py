@@ -21,6 +21,12 @@ def figures(folder):
     return found
 
 
+def sample_runs(root):
+    """The mismatch sample folders of one bench, in corner and sample order."""
+    return sorted((d for d in os.listdir(root) if "_sample_" in d),
+                  key=lambda d: (d.split("_sample_")[0], int(d.split("_sample_")[1])))
+
+
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
@@ -29,8 +35,7 @@ def main():
         root = os.path.join(spec, bench)
         if not os.path.isdir(root):
             sys.exit(f"samples: no runs of {bench} in {spec}")
-        runs = sorted((d for d in os.listdir(root) if "_sample_" in d),
-                      key=lambda d: (d.split("_sample_")[0], int(d.split("_sample_")[1])))
+        runs = sample_runs(root)
         if not runs:
             sys.exit(f"samples: no mismatch samples of {bench} in {root}")
         names = []

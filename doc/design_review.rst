@@ -273,7 +273,9 @@ Review of the start-up clamps and the decision noise
 
 The figures of this section come from single bench runs at each corner (signoff sim
 signoff/abesin.toml BENCH --corner CORNER --samples 0, 2026-12-25) and from make
-decision-noise (runs/decision_noise_tt.txt), unless the row names another run. The
+decision-noise (runs/decision_noise_tt.txt), unless the row names another run. All are
+on transistors, with the drawn core extracted (capacitance) and every other leaf from its
+xschem schematic. The
 sign-off run of commit c22b9a2 (.ci/run on a clean clone with an empty HOME, 2026-12-25,
 make check 1623 s, SIGNOFF PASS, recorded in runs/signoff_table.md) gives the same start-up
 and clamp figures.
@@ -321,8 +323,9 @@ Review of the quadrature pair and the model on the two-phase search
 -------------------------------------------------------------------
 
 The pair's figures come from make quad-records (runs/quad_corners.csv,
-runs/quad_samples_tt.csv and runs/quad_samples_ff_hot.csv, 2026-12-25), the model's from
-make model-records (runs/model_bench_*.txt, 2026-12-25).
+runs/quad_samples_tt.csv and runs/quad_samples_ff_hot.csv, 2026-12-25), on transistors
+with both drawn cores extracted. The model's come from make model-records
+(runs/model_bench_*.txt, 2026-12-25), the model against the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -128,6 +128,7 @@ T {native, on from CG above about 0.1 V, so the wells are held before VDD reache
 T {two in series: off in operation with the gate 0.3 V under VS0, the stack leaks under 1 nA a well at ff 85 C (dc bench, clamp_na)} 60 -85 0 0 0.25 0.25 {}
 T {tail copy on NT, W/L 1 against the tail's 0.5, beats MK once the tail carries a fraction of its current} 860 -110 0 0 0.25 0.25 {}
 T {keeper, L = 20 so that MPD wins} 860 640 0 0 0.25 0.25 {}
+T {inverter at the least size: it switches only while CG falls, and turns MK off behind it} 860 240 0 0 0.25 0.25 {}
 T {CG follows VDD from the first millivolts} 1460 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CK model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 1400 -30 1400 -50 {}

@@ -129,14 +129,14 @@ sources. They release once the tail's own line NT is up, and they draw no static
 The table gives the body-source forward bias for a 1 us ramp and for IB arriving 5 us
 after a 1 us ramp, and the clamps' current from a well in operation over the input range.
 With the DAC end codes and the full input together (|x| near 0.9, which no trimmed part
-sees) the clamps draw up to 323 nA from a well at ff_hot (dc bench, clamp_endcode_na,
+sees) the clamps draw up to 323 nA from a well at ff_hot (dc bench, extracted core, clamp_endcode_na,
 `signoff sim signoff/abesin.toml dc --corner ff_hot --samples 0`, 2026-12-25).
 
 ### Decision noise of the search (estimate)
 
 The benches are noiseless transients, but on silicon each decision of the search sees the
 output noise. We estimate it from .noise: the output noise at zero input from 10 kHz to
-10 MHz is 9.91 nA rms at tt (noise bench, decision_noise_na). Put on every decision of a
+10 MHz is 9.91 nA rms at tt (noise bench on the extracted core, decision_noise_na). Put on every decision of a
 fixed-seed two-phase search with the trim bench's output steps at tt (38.7 nA an input code
 with the copies parked, 19.5 nA a copy code), it gives these spreads (make decision-noise,
 runs/decision_noise_tt.txt, 2026-12-25):
