@@ -115,7 +115,7 @@ The search logic is 123 cells on a 50 x 50 um die.
 
 ### Supply current
 
-The macro draws 35.5 uA at tt with the comparator idle (VDD and VDNW together, the bias,
+The macro draws 35.5 uA at tt with the comparator idle (sign-off run of c22b9a2) (VDD and VDNW together, the bias,
 input and load currents excluded), of which abesin_bias 9.8, abesin_core 13.3, abesin_trim
 11.3 and abesin_outstage 1.1 uA (design notes, note 74). The comparator draws current only
 while CMP_EN is high, and the start-up clamps draw none.

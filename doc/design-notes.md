@@ -787,3 +787,7 @@ phase 2's is the copy code nearest zero in the final state.
     their area would bring e_o within 0.6% with the comparator and the loads at ss_cold;
     the standard-threshold pfet_01v8, whose A_VT is about half the lvt device's, would
     do more where the headroom at N1 allows.
+85. **xschem exited 10 on the first netlist of abesin_clamp.** The symbol gave NT as
+    dir=in while the schematic's pin was an iopin, and xschem then writes the netlist but
+    exits 10, which stopped make netlist with no message. Fix: NT is dir=inout in the
+    symbol, as every other leaf's pins are.
