@@ -5,7 +5,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad quad-records scale-sweep mismatch mismatch-corners budget decision-noise crossings model-records logic flow plots clean
+.PHONY: all rtl netlist layout layout-png check test sine trim cmp dc ac noise loop startup model quad quad-records scale-sweep mismatch mismatch-corners mismatch-ss-cold drive-samples budget decision-noise crossings model-records logic flow plots clean
 
 all: rtl netlist layout
 
@@ -91,8 +91,8 @@ mismatch: rtl netlist layout
 	{ echo "# make mismatch: signoff sim $(CONFIG) sine trim --corner tt --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
 	  $(PYTHON) benches/samples.py build/mismatch sine trim; } > runs/mismatch_tt.csv
 
-# the sine bench at ff_hot and the trim bench at ss_cold with SCALE 15, 30 samples each
-mismatch-corners: rtl netlist layout
+# the sine bench at ff_hot and ss_cold and the trim bench at ss_cold with SCALE 15, 30 samples each
+mismatch-corners: mismatch-ss-cold rtl netlist layout
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) sine --corner ff_hot --samples $(MISMATCH_SAMPLES) --out build/mismatch_ff_hot | tee build/mismatch_ff_hot.log
 	{ echo "# make mismatch-corners: signoff sim $(CONFIG) sine --corner ff_hot --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
@@ -100,6 +100,19 @@ mismatch-corners: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold --samples $(MISMATCH_SAMPLES) --at scale_force=15 --out build/copy_range | tee build/copy_range.log
 	{ echo "# make mismatch-corners: signoff sim $(CONFIG) trim --corner ss_cold --samples $(MISMATCH_SAMPLES) --at scale_force=15, $$(date -u +%F), written by benches/samples.py"; \
 	  $(PYTHON) benches/samples.py build/copy_range trim; } > runs/copy_range_ss_cold.csv
+
+# the drive bench's samples at every corner, the drive_h2 row's 8 and 22 more
+drive-samples: rtl netlist layout
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) drive --corner tt,ss_cold,ff_hot --samples $(MISMATCH_SAMPLES) --out build/drive_samples | tee build/drive_samples.log
+	{ echo "# make drive-samples: signoff sim $(CONFIG) drive --corner tt,ss_cold,ff_hot --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
+	  $(PYTHON) benches/samples.py build/drive_samples drive; } > runs/drive_samples.csv
+
+mismatch-ss-cold: rtl netlist layout
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) sine --corner ss_cold --samples $(MISMATCH_SAMPLES) --out build/mismatch_ss_cold | tee build/mismatch_ss_cold.log
+	{ echo "# make mismatch-ss-cold: signoff sim $(CONFIG) sine --corner ss_cold --samples $(MISMATCH_SAMPLES), $$(date -u +%F), written by benches/samples.py"; \
+	  $(PYTHON) benches/samples.py build/mismatch_ss_cold sine; } > runs/mismatch_ss_cold.csv
 
 # records of the quadrature pair, outside CI, failures kept
 # The corners are ranked by the worse channel's THD, because without mismatch the two

@@ -2,7 +2,6 @@
 import cmath
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,32 +17,12 @@ def fail(message):
     sys.exit(f"ac: {message}")
 
 
-def probed_top():
-    """The top as abesin_probed, with D5 and D6 split at abesin_core's pins by the
-    ammeters VM5 and VM6, which read the currents from abesin_trim into the core."""
-    text = open(os.path.join(ROOT, "spice/abesin.spice")).read()
-    match = re.search(r"^\.subckt\s+abesin\s.*?^\.ends\b", text, re.M | re.S | re.I)
-    if not match:
-        fail("spice/abesin.spice holds no subcircuit abesin")
-    lines = re.sub(r"\n\+", " ", match.group(0)).split("\n")
-    cores = [k for k, line in enumerate(lines) if line.split() and line.split()[-1].lower() == "abesin_core"]
-    if len(cores) != 1:
-        fail(f"the top holds {len(cores)} instances of abesin_core")
-    words = lines[cores[0]].split()
-    nets = [w.lower() for w in words[1:-1]]
-    for net in ("d5", "d6"):
-        if nets.count(net) != 1:
-            fail(f"abesin_core's instance in the top has {nets.count(net)} pins on {net.upper()}")
-    words = [w + "_CORE" if w.lower() in ("d5", "d6") else w for w in words]
-    lines[cores[0]] = " ".join(words)
-    lines[0] = re.sub(r"^(\.subckt\s+)abesin\b", r"\g<1>abesin_probed", lines[0], flags=re.I)
-    lines[-1:-1] = ["VM5 D5 D5_CORE 0", "VM6 D6 D6_CORE 0"]
-    return "\n".join(lines).replace(".ends abesin", ".ends abesin_probed") + "\n"
-
-
 def deck(header, netlist):
     text = command.deck("ac", header, netlist)
-    text = text.replace("\n.control\n", "\n" + probed_top() + "\n.control\n", 1)
+    # D5 and D6 split at abesin_core's pins, so that VM5 and VM6 read the currents from
+    # abesin_trim into the core
+    probed = command.probed_top("abesin_probed", {("abesin_core", "d5"): "VM5", ("abesin_core", "d6"): "VM6"})
+    text = text.replace("\n.control\n", "\n" + probed + "\n.control\n", 1)
     # An extracted core names and splits the output pair otherwise, so its devices are
     # found in the netlist by their nets.
     try:

@@ -59,6 +59,33 @@ def scale_force_line():
     return f".param scale_force = {value}\n"
 
 
+def probed_top(name, probes):
+    """spice/abesin.spice's top as the subcircuit NAME, with ammeters on some pins of its
+    leaves. probes maps (leaf cell, net) to an ammeter's name: that leaf's pin on the net
+    moves to NET_CELL, and the ammeter runs from NET_CELL to NET, so that it reads the
+    current from the net into the leaf."""
+    text = open(os.path.join(ROOT, "spice/abesin.spice")).read()
+    match = re.search(r"^\.subckt\s+abesin\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("spice/abesin.spice holds no subcircuit abesin")
+    lines = re.sub(r"\n\+", " ", match.group(0)).split("\n")
+    meters = []
+    for (cell, net), meter in probes.items():
+        found = [k for k, line in enumerate(lines) if line.split() and line.split()[-1].lower() == cell]
+        if len(found) != 1:
+            raise BenchError(f"the top holds {len(found)} instances of {cell}")
+        words = lines[found[0]].split()
+        pins = [w.lower() for w in words[1:-1]]
+        if pins.count(net) != 1:
+            raise BenchError(f"{cell}'s instance in the top has {pins.count(net)} pins on {net.upper()}")
+        probe = f"{net.upper()}_{cell.upper()}"
+        lines[found[0]] = " ".join(probe if w.lower() == net else w for w in words)
+        meters.append(f"{meter} {net.upper()} {probe} 0")
+    lines[0] = re.sub(r"^(\.subckt\s+)abesin\b", rf"\g<1>{name}", lines[0], flags=re.I)
+    lines[-1:-1] = meters
+    return "\n".join(lines) + "\n"
+
+
 def deck(name, header, netlist):
     """benches/NAME.sp on signoff's header and netlist: includes made absolute, the load's
     own include dropped (the netlist brings every cell), a --at scale_force kept."""

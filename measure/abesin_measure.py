@@ -263,6 +263,74 @@ def _thd(t, y, f0, start, periods, x, ib, max_step):
     return out, 2 * spec[periods] / m
 
 
+# DRIVE PATHS
+
+DRIVE_SAMPLES = 4096          # points of the triangle's period
+
+
+def drive(iin, i5, i6, c1, c2, ib, amplitude=None):
+    """Static harmonics that the measured drives give an ideal translinear loop.
+
+    iin is a swept input current (increasing, through zero), i5 and i6 the
+    drives into the core's D5 and D6, c1 and c2 the copies' currents into N1
+    and N2. The loop's own sources are taken as ib a side and every current
+    is nulled at Iin = 0, as the search leaves them. A triangle of +-amplitude
+    (default ib/2) then gives I5 = ib + di5, I6 = ib + di6, the loop
+    (I1 - I2)/2 = ib (r^2 - 1)/(r^2 + 1) with r = I5/I6, and the output that
+    minus (dc1 - dc2)/2. Returns h2_dbc, thd_dbc (harmonics 2..7), the
+    drives' slopes at zero, their gain mismatch in % of the mean and the
+    second-order part of each drive at +-amplitude, in nA.
+    """
+    amplitude = ib / 2 if amplitude is None else amplitude
+    _positive(ib, "ib")
+    _positive(amplitude, "amplitude")
+    iin = np.asarray(iin, dtype=float)
+    cols = [np.asarray(c, dtype=float) for c in (i5, i6, c1, c2)]
+    if any(c.shape != iin.shape for c in cols):
+        raise MeasureError("the drive columns differ in length from the "
+                           "input sweep")
+    if iin.size < 5:
+        raise MeasureError("fewer than five points in the input sweep")
+    _increasing(iin, "input sweep")
+    tol = 1e-6 * amplitude
+    if iin[0] > -amplitude + tol or iin[-1] < amplitude - tol:
+        raise MeasureError("the sweep %.4g to %.4g A does not cover "
+                           "+-%.4g A" % (iin[0], iin[-1], amplitude))
+    if not all(np.all(np.isfinite(c)) for c in cols):
+        raise MeasureError("a drive column holds a value that is not "
+                           "finite")
+    d5, d6, dc1, dc2 = (c - np.interp(0.0, iin, c) for c in cols)
+
+    phase = np.arange(DRIVE_SAMPLES) / DRIVE_SAMPLES
+    x = amplitude * (1 - 2 * np.abs(((phase + 0.75) % 1.0) * 2 - 1))
+    top5 = ib + np.interp(x, iin, d5)
+    top6 = ib + np.interp(x, iin, d6)
+    if top5.min() <= 0 or top6.min() <= 0:
+        raise MeasureError("a drive falls to zero or below over the input "
+                           "range: the loop has no operating point")
+    r2 = (top5 / top6) ** 2
+    y = ib * (r2 - 1) / (r2 + 1) - (np.interp(x, iin, dc1)
+                                    - np.interp(x, iin, dc2)) / 2
+    t = np.append(phase, 1.0)
+    figures = thd(t, np.append(y, y[0]), 1.0, 0.0, 1)
+
+    def slope(d):
+        step = amplitude / 10
+        return (np.interp(step, iin, d) - np.interp(-step, iin, d)) / (2 * step)
+
+    def bow(d):
+        return (np.interp(amplitude, iin, d) + np.interp(-amplitude, iin, d)) / 2
+
+    g5, g6 = slope(d5), slope(d6)
+    if g5 <= 0 or g6 >= 0:
+        raise MeasureError("the drives do not move apart with the input "
+                           "(slopes %.4g and %.4g)" % (g5, g6))
+    return {"h2_dbc": figures["h2_dbc"], "thd_dbc": figures["thd_dbc"],
+            "i5_slope": g5, "i6_slope": g6,
+            "gain_mismatch_pct": 100 * (g5 + g6) / ((g5 - g6) / 2),
+            "i5_bow_na": bow(d5) * 1e9, "i6_bow_na": bow(d6) * 1e9}
+
+
 # QUADRATURE PAIR
 
 

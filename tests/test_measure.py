@@ -432,6 +432,90 @@ def test_delay_errors():
         am.delay(f, 1j * np.ones(f.size), 200e3)
 
 
+# DRIVE PATHS
+
+DIB = 2e-6
+DSWEEP = np.linspace(-1.05e-6, 1.05e-6, 421)
+
+
+def closed_form_harmonics(y_of_x, n=8192):
+    """Harmonics 1..7 of y over one period of a triangle of +-Ib/2, straight from a
+    closed form, on a grid finer than the one drive() resamples to."""
+    phase = np.arange(n) / n
+    x = 0.5 * (1 - 2 * np.abs(((phase + 0.75) % 1.0) * 2 - 1))
+    spec = np.abs(np.fft.rfft(y_of_x(x)))
+    return spec[1:8]
+
+
+def test_drive_ideal_loop_gives_the_sine_function():
+    x = DSWEEP / DIB
+    fig = am.drive(DSWEEP, DIB * (1 + x), DIB * (1 - x), DIB * x, -DIB * x, DIB)
+    harm = closed_form_harmonics(lambda u: (u - u ** 3) / (1 + u ** 2))
+    want = 10 * math.log10(sum(h ** 2 for h in harm[1:]) / harm[0] ** 2)
+    assert fig["thd_dbc"] == pytest.approx(want, abs=0.05)
+    assert fig["h2_dbc"] < -150
+    assert fig["i5_slope"] == pytest.approx(1, rel=1e-6)
+    assert fig["i6_slope"] == pytest.approx(-1, rel=1e-6)
+    assert abs(fig["gain_mismatch_pct"]) < 1e-6
+    assert abs(fig["i5_bow_na"]) < 1e-6 and abs(fig["i6_bow_na"]) < 1e-6
+
+
+@pytest.mark.parametrize("bend", [0.05, -0.05, 0.1])
+def test_drive_known_bend(bend):
+    # I5 + I6 stays 2 Ib, so the loop sees x + bend x^2 exactly
+    x = DSWEEP / DIB
+    shift = DIB * (x + bend * x ** 2)
+    fig = am.drive(DSWEEP, DIB + shift, DIB - shift, DIB * x, -DIB * x, DIB)
+
+    def output(u):
+        ue = u + bend * u ** 2
+        return 2 * ue / (1 + ue ** 2) - u
+
+    harm = closed_form_harmonics(output)
+    assert fig["h2_dbc"] == pytest.approx(20 * math.log10(harm[1] / harm[0]), abs=0.05)
+    assert fig["i5_bow_na"] == pytest.approx(bend * 0.25 * DIB * 1e9, rel=1e-3)
+    assert fig["i6_bow_na"] == pytest.approx(-bend * 0.25 * DIB * 1e9, rel=1e-3)
+
+
+def test_drive_gain_mismatch_both_orders():
+    x = DSWEEP / DIB
+    high = am.drive(DSWEEP, DIB * (1 + 1.03 * x), DIB * (1 - 0.97 * x), DIB * x, -DIB * x, DIB)
+    low = am.drive(DSWEEP, DIB * (1 + 0.97 * x), DIB * (1 - 1.03 * x), DIB * x, -DIB * x, DIB)
+    assert high["gain_mismatch_pct"] == pytest.approx(6, rel=1e-6)
+    assert low["gain_mismatch_pct"] == pytest.approx(-6, rel=1e-6)
+    assert high["h2_dbc"] == pytest.approx(low["h2_dbc"], abs=0.01)
+    assert -50 < high["h2_dbc"] < -30
+    # twice the mismatch, twice the H2
+    double = am.drive(DSWEEP, DIB * (1 + 1.06 * x), DIB * (1 - 0.94 * x), DIB * x, -DIB * x, DIB)
+    assert double["h2_dbc"] - high["h2_dbc"] == pytest.approx(6.02, abs=0.3)
+
+
+def test_drive_offsets_are_nulled():
+    x = DSWEEP / DIB
+    plain = am.drive(DSWEEP, DIB * (1 + x), DIB * (1 - 1.02 * x), DIB * x, -DIB * x, DIB)
+    offset = am.drive(DSWEEP, DIB * (1 + x) + 80e-9, DIB * (1 - 1.02 * x) - 30e-9, DIB * x + 5e-9, -DIB * x, DIB)
+    assert offset["h2_dbc"] == pytest.approx(plain["h2_dbc"], abs=1e-6)
+
+
+def test_drive_errors():
+    x = DSWEEP / DIB
+    good = (DIB * (1 + x), DIB * (1 - x), DIB * x, -DIB * x)
+    with pytest.raises(am.MeasureError, match="does not cover"):
+        am.drive(DSWEEP * 0.9, *good, DIB)
+    with pytest.raises(am.MeasureError, match="increasing"):
+        am.drive(DSWEEP[::-1], *good, DIB)
+    with pytest.raises(am.MeasureError, match="length"):
+        am.drive(DSWEEP, good[0][:-1], *good[1:], DIB)
+    with pytest.raises(am.MeasureError, match="not finite"):
+        bad = good[0].copy()
+        bad[7] = np.nan
+        am.drive(DSWEEP, bad, *good[1:], DIB)
+    with pytest.raises(am.MeasureError, match="no operating point"):
+        am.drive(DSWEEP, DIB * (1 + 3 * x), DIB * (1 - 3 * x), *good[2:], DIB)
+    with pytest.raises(am.MeasureError, match="move apart"):
+        am.drive(DSWEEP, DIB * (1 + x), DIB * (1 + x), *good[2:], DIB)
+
+
 # QUADRATURE PAIR
 
 QF0 = 200e3

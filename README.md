@@ -83,7 +83,9 @@ The project's own rows, from the design review, in the same run:
 | Drawn core alone: body bias on its own branch sources | <= 300 mV | 212 mV | ss_cold | 88 mV | yes |
 | Drawn core: DRC, LVS against the xschem netlist | 0 errors, match | 0, match | | | yes |
 
-Outside CI, 30 fixed-seed samples each (2026-12-25): THD at tt -42.0 to -32.1 dBc
+THD with mismatch fails in a part at ss_cold drawn outside the project's fixed seeds
+(-28.2 dBc after the search), from the mismatch of abesin_trim's I5 and I6 drives
+(signoff/pending). Outside CI, 30 fixed-seed samples each (2026-12-25): THD at tt -42.0 to -32.1 dBc
 (make mismatch, runs/mismatch_tt.csv), THD at ff_hot -37.2 to -31.4 dBc (make
 mismatch-corners, runs/mismatch_ff_hot.csv), and at ss_cold with SCALE 15 copy codes 9 to
 20 and offsets after the search of -0.67 to 0.24% (runs/copy_range_ss_cold.csv). At

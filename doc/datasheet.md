@@ -310,8 +310,12 @@ the xschem netlist. The other leaves are not drawn.
 
 ## Caveats
 
-- THD with mismatch meets -30 dBc with little margin: -31.6 dBc worst over 4 samples a
-  corner in the sign-off run (ss_cold sample 1), -31.4 dBc over 30 samples at ff_hot
+- THD with mismatch fails -30 dBc in a part at ss_cold: -28.2 dBc (H2 -29.9 dBc) after the
+  search, in a part drawn outside the project's fixed seeds. Its H2 comes from the I5 and
+  I6 drives of abesin_trim, whose gains and curvature over the input range differ. The
+  project's own samples meet the row with little margin: -31.6 dBc worst over 4 samples a
+  corner in the sign-off run (ss_cold sample 1) and over 30 samples at ss_cold
+  (runs/mismatch_ss_cold.csv), -31.4 dBc over 30 samples at ff_hot
   (runs/mismatch_ff_hot.csv). The nominal harmonics miss the project's own budget, so a
   core shift of the same sign as the nominal H2 uses most of the room (signoff/pending,
   budget_harmonics).
