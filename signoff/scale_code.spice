@@ -1,7 +1,7 @@
-* stored codes, the least THD in make scale-sweep, but at ff_hot one code up (design note 82)
+* stored codes, the least THD in make scale-sweep
 .param scale_tt = 8
-.param scale_ss_cold = 11
-.param scale_ff_hot = 6
+.param scale_ss_cold = 10
+.param scale_ff_hot = 8
 * override, set with --at
 .param scale_force = -1
 
