@@ -30,8 +30,9 @@ AVT = {
     "sky130_fd_pr__pfet_01v8_hvt": (5.5e-3, lambda w, l: 1.0),
 }
 # budget groups by instance path, first match wins
-# Branches A and D feed a fold that serves the core and the copies alike, B and E the core
-# alone, C and F the copies alone.
+# Branch A and its fold serve the core and the copies alike, and so does the fold-back diode
+# N6D behind PFA6; D's fold serves both too. E, the fold legs into D5 and D6 and N6 serve the
+# core alone, F, the legs into N1 and N2 and N6C the copies alone.
 GROUPS = [
     (r"xcore\.xm[1-6]$", "core pairs M1-M6"),
     (r"xcore\.xmr$", "VG replica"),
@@ -40,10 +41,10 @@ GROUPS = [
     (r"xcore\.xp[56]c?$", "branch sources I5 I6 (DC)"),
     (r"xcore\.xp[56]p$|xbias\.xpl$|xbias\.xnlb?$", "copies' DC"),
     (r"xcore\.xns[12]$", "tail"),
-    (r"xtrim\.x(nin|nrf)c?$", "input and reference diodes"),
-    (r"xtrim\.xbr[ad]\.|xtrim\.xpf[ad]c?$", "scalers A, D and their folds (core and copies)"),
-    (r"xtrim\.xbr[be]\.|xtrim\.xpf(a5|d6)c?$", "scalers B, E and their fold legs (core)"),
-    (r"xtrim\.xbr[cf]\.|xtrim\.xpf(a1|d2)c?$", "scalers C, F and their fold legs (copies)"),
+    (r"xtrim\.x(nin2?|nrf)c?$", "input and reference diodes"),
+    (r"xtrim\.xbr(a2?|d)\.|xtrim\.xpf([ad]|a6)c?$|xtrim\.xn6dc?$", "scalers A, D, their folds and the fold-back diode (core and copies)"),
+    (r"xtrim\.xbre\.|xtrim\.xpf(a5|d6)c?$|xtrim\.xn6$", "scaler E, the fold legs and N6 (core)"),
+    (r"xtrim\.xbrf\.|xtrim\.xpf(a1|d2)c?$|xtrim\.xn6c$", "scaler F, the fold legs and N6C (copies)"),
     (r"xtrim\.x(nc[ab]|pnc|c[a-f])$", "scaler cascodes and their line"),
     (r"xtrim\.x(cu|cs|cp[12]$|cq[12]$|dump|pdr)", "copy DAC, its steering and return"),
     (r"xtrim\.x(ps[12]|pk[npu]|nk[ndp])$", "park switches"),

@@ -268,7 +268,21 @@ def trim(header, netlist, folder, vdd, levels, code):
     for node, other in (("VD5", "VD6"), ("VD6", "VD5")):
         lines += [f"alter @{other} acmag = 0", f"alter @{node} acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}",
                   f"let c = -imag(i({node}))/(2*pi*{F_FIT:g})", 'echo "CAPACITANCE $&c"']
-    lines += ["alter @VD6 acmag = 0", "alter @IIN acmag = 1"]
+    lines += ["alter @VD6 acmag = 0"]
+
+    # the same at rest at TRIM 0 and with each bit alone, since each bit moves its DAC unit
+    # (its drain and switch) from one side to the other
+    def admittance():
+        return ["alter @IIN acmag = 0", "alter @VD5 acmag = 1", "alter @VD6 acmag = 1", "ac lin 1 1e3 1e3",
+                "let g5 = -real(i(VD5))", "let g6 = -real(i(VD6))", 'echo "ADMITTANCE_G $&g5 $&g6"',
+                "alter @VD6 acmag = 0", f"ac lin 1 {F_FIT:g} {F_FIT:g}", f"let c5 = -imag(i(VD5))/(2*pi*{F_FIT:g})",
+                'echo "ADMITTANCE_C5 $&c5"', "alter @VD5 acmag = 0", "alter @VD6 acmag = 1",
+                f"ac lin 1 {F_FIT:g} {F_FIT:g}", f"let c6 = -imag(i(VD6))/(2*pi*{F_FIT:g})",
+                "alter @VD6 acmag = 0", 'echo "ADMITTANCE_C6 $&c6"']
+    lines += admittance()
+    for b in range(6):
+        lines += [f"alter @VT{b}[dc] = {vdd:g}"] + admittance() + [f"alter @VT{b}[dc] = 0"]
+    lines += ["alter @IIN acmag = 1"]
 
     # scale gain at codes 0, 1, 2, 4, 8
     for scale in (0, 1, 2, 4, 8):
@@ -301,6 +315,11 @@ def trim(header, netlist, folder, vdd, levels, code):
     gains = [g[0] for g in results(log, "GAIN", 1)]
     trim_caps = [c[0] for c in results(log, "CAPACITANCE", 1)]
     conductance = np.array(results(log, "CONDUCTANCE", 3))
+    admittance = np.column_stack([results(log, "ADMITTANCE_G", 2), results(log, "ADMITTANCE_C5", 1),
+                                  results(log, "ADMITTANCE_C6", 1)])
+    if len(admittance) != 7:
+        fail(f"{len(admittance)} admittance results, need 7")
+    bit_admittance = admittance[1:] - admittance[0]
     if len(dac) != 9 or len(gains) != 5 or len(trim_caps) != 2 or len(conductance) != len(CONDUCTANCE_POINTS):
         fail(f"{len(dac)} DAC, {len(gains)} gain, {len(trim_caps)} capacitance and {len(conductance)} conductance"
              f" results, need 9, 5, 2 and {len(CONDUCTANCE_POINTS)}")
@@ -328,6 +347,7 @@ def trim(header, netlist, folder, vdd, levels, code):
         "scale_gain": [gains[0]] + [g - gains[0] for g in gains[1:]],
         "copy_unit": copy_unit, "copy_offset": copy_offset,
         "trim_g": trim_g, "trim_cap": trim_caps,
+        "trim_g_bit": bit_admittance[:, :2].T, "trim_cap_bit": bit_admittance[:, 2:].T,
     }
 
 
@@ -347,7 +367,9 @@ def write_params(path, corner, code, out, core_fit, trim_fit):
              f"dac_search {row(trim_fit['dac_search'])}",
              f"copy_unit {trim_fit['copy_unit']:.8g}", f"copy_offset {trim_fit['copy_offset']:.8g}",
              f"trim_g_d5 {row(trim_fit['trim_g'][0])}", f"trim_g_d6 {row(trim_fit['trim_g'][1])}",
-             f"trim_cap {row(trim_fit['trim_cap'])}"]
+             f"trim_cap {row(trim_fit['trim_cap'])}",
+             f"trim_g_bit_d5 {row(trim_fit['trim_g_bit'][0])}", f"trim_g_bit_d6 {row(trim_fit['trim_g_bit'][1])}",
+             f"trim_cap_bit_d5 {row(trim_fit['trim_cap_bit'][0])}", f"trim_cap_bit_d6 {row(trim_fit['trim_cap_bit'][1])}"]
     text += [f"{key} {core_fit[key]:.8g}" for key in
              ("core_c", "core_n", "core_n3", "core_tail", "core_tail2", "core_i5", "core_i6", "core_lag", "core_lag2",
               "copy_dc_n1", "copy_dc_n2")]

@@ -12,6 +12,7 @@ END = "<!-- corner table: end -->"
 ROWS = [
     ("thd_corners", "THD, H2 to H7, at the stored scale code", "<= -30 dBc", 1, "extracted core"),
     ("thd", "THD with mismatch, 4 samples", "<= -30 dBc", 1, "extracted core"),
+    ("drive_h2", "Static H2 of the drive paths, 8 samples", "<= -40 dBc", 1, "extracted core"),
     ("peak", "Peak output over Ib", "0.24 to 0.36", 3, "extracted core"),
     ("snr", "Output SNR, 10 kHz to 1 MHz (.noise)", ">= 36 dB", 1, "extracted core"),
     ("noise_spot", "Spot noise at 100 kHz (.noise)", "stretch <= 2.5 pA/rtHz", 2, "extracted core"),

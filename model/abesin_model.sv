@@ -67,10 +67,13 @@ module abesin_model (
     real copy_dc_n2 = 1e-6;
 
     // D5 and D6: the core's input at V0 + vd ln(I/I0), against the trim's output
-    // capacitance and its conductance, a quadratic in the input's static current
+    // capacitance and its conductance, a quadratic in the input's static current, at TRIM 0;
+    // each set TRIM bit moves its DAC unit's capacitance and conductance between D5 and D6
     real core_vd [0:1] = '{0.19, 0.19};
     real trim_g [0:1][0:2];
     real trim_cap [0:1] = '{0.0, 0.0};
+    real trim_g_bit [0:1][0:5];
+    real trim_cap_bit [0:1][0:5];
 
     // copies' own offset at the output while in use, and the copy DAC's unit
     real copy_offset = 0.0;
@@ -108,9 +111,14 @@ module abesin_model (
         for (int j = 0; j < 4; j++)
             for (int k = 0; k < 4; k++)
                 branch[j][k] = k != 1 ? 0.0 : (j == D5 || j == N1) ? 1.0 : -1.0;
-        for (int j = 0; j < 2; j++)
+        for (int j = 0; j < 2; j++) begin
             for (int k = 0; k < 3; k++)
                 trim_g[j][k] = 0.0;
+            for (int b = 0; b < 6; b++) begin
+                trim_g_bit[j][b] = 0.0;
+                trim_cap_bit[j][b] = 0.0;
+            end
+        end
         for (int b = 0; b < 6; b++) begin
             dac_bit[D5][b] = 10e-9 * (1 << b);
             dac_bit[D6][b] = -10e-9 * (1 << b);
@@ -186,15 +194,21 @@ module abesin_model (
     function automatic real core_input(input int side, input real feed, input real i, input logic settle);
         real rest = side == D5 ? core_i5 : core_i6;
         real g = trim_g[side][0] + i_static * (trim_g[side][1] + i_static * trim_g[side][2]);
+        real c = trim_cap[side];
         real target;
-        if (feed <= 0.0 || (g == 0.0 && trim_cap[side] == 0.0)) return feed;
+        for (int b = 0; b < 6; b++)
+            if (trim[b] === 1'b1) begin
+                g += trim_g_bit[side][b];
+                c += trim_cap_bit[side][b];
+            end
+        if (feed <= 0.0 || (g == 0.0 && c == 0.0)) return feed;
         if (settle || i <= 0.0) begin
             i = feed;
             repeat (4) i = feed - g * core_vd[side] * $ln((i > 0.0 ? i : rest) / rest);
             return i;
         end
         target = feed - g * core_vd[side] * $ln(i / rest);
-        return follow(i, target, trim_cap[side] * core_vd[side] / i);
+        return follow(i, target, c * core_vd[side] / i);
     endfunction
 
     // every state at rest for the present inputs; the source's R takes its share of Iin
@@ -326,6 +340,10 @@ module abesin_model (
             else if (name == "trim_g_d5") for (int k = 0; k < 3; k++) trim_g[D5][k] = number(fd, path, name);
             else if (name == "trim_g_d6") for (int k = 0; k < 3; k++) trim_g[D6][k] = number(fd, path, name);
             else if (name == "trim_cap") for (int j = 0; j < 2; j++) trim_cap[j] = number(fd, path, name);
+            else if (name == "trim_g_bit_d5") for (int b = 0; b < 6; b++) trim_g_bit[D5][b] = number(fd, path, name);
+            else if (name == "trim_g_bit_d6") for (int b = 0; b < 6; b++) trim_g_bit[D6][b] = number(fd, path, name);
+            else if (name == "trim_cap_bit_d5") for (int b = 0; b < 6; b++) trim_cap_bit[D5][b] = number(fd, path, name);
+            else if (name == "trim_cap_bit_d6") for (int b = 0; b < 6; b++) trim_cap_bit[D6][b] = number(fd, path, name);
             else if (name == "copy_offset") copy_offset = number(fd, path, name);
             else if (name == "copy_unit") copy_unit = number(fd, path, name);
             else if (name == "out_lag") out_lag = number(fd, path, name);

@@ -49,6 +49,6 @@ def test_inputs_parse_to_the_drawn_curves():
 
     sweep = plots.read_sweep(os.path.join(ROOT, "runs", "scale_sweep_tt.txt"))
     assert sweep["corner"] == "tt" and sweep["codes"] == list(range(16))
-    assert sweep["thd"][8] == pytest.approx(-38.475)
+    assert sweep["thd"][8] == pytest.approx(-42.077)
     assert plots.read_scale_codes(
         os.path.join(ROOT, "signoff", "scale_code.spice"))["tt"] == 8
