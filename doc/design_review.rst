@@ -277,7 +277,7 @@ decision-noise (runs/decision_noise_tt.txt), unless the row names another run. A
 on transistors, with the drawn core extracted (capacitance) and every other leaf from its
 xschem schematic. The
 sign-off run of commit c22b9a2 (.ci/run on a clean clone with an empty HOME, 2026-12-25,
-make check 1623 s, SIGNOFF PASS, recorded in runs/signoff_table.md) gives the same start-up
+make check 1623 s, SIGNOFF PASS) gives the same start-up
 and clamp figures.
 
 .. list-table::
@@ -325,7 +325,8 @@ Review of the quadrature pair and the model on the two-phase search
 The pair's figures come from make quad-records (runs/quad_corners.csv,
 runs/quad_samples_tt.csv and runs/quad_samples_ff_hot.csv, 2026-12-25), on transistors
 with both drawn cores extracted. The model's come from make model-records
-(runs/model_bench_*.txt, 2026-12-25), the model against the extracted core.
+(runs/model_bench_*.txt, 2026-12-25), the model against the extracted core, and D1's
+from the sign-off run of commit 233b695.
 
 .. list-table::
    :header-rows: 1
@@ -371,8 +372,14 @@ with both drawn cores extracted. The model's come from make model-records
        law, and its copies had no offset
      - serious
      - Five terms, each an equation with its parameter from a block run, and the copies'
-       offset from the trim block parked against in use (design notes 79 to 81)
-     - model.thd_delta_db 0.05 dB at tt (2.01 at ss_cold at code 10, 0.87 at ff_hot, not
-       judged there); copy_offset_na 4.9, 4.7 and 5.0 nA; the search on the model ends
-       on the transistors' codes at tt (32, 14)
-
+       offset from the trim block parked against in use (design notes 79 to 81); the
+       trim's capacitance at D5 and D6 read with each TRIM bit (note 92)
+     - model.thd_delta_db 0.54 dB at tt (4.20 at ss_cold, 0.24 at ff_hot, not judged
+       there); copy_offset_na 1.0, 0.6 and -2.0 nA; the search on the model ends on the
+       transistors' codes at every corner (31, 16)
+   * - D1
+     - I5 and I6 came from separate scalers, whose gain mismatch (sigma 3.4%) the search
+       cannot null: a part at -28.2 dBc
+     - serious
+     - Both drives from scaler A, doubled, through a fold-back (notes 89, 90)
+     - drive_h2 -45.1 dBc worst

@@ -34,68 +34,69 @@ rail (1.62 to 1.98 V) at -20 to 85 C.
 
 Ib = 2 uA and a 200 kHz triangle of +-Ib/2 (Abesin specification, section 5), with the
 drawn core extracted (capacitance) and every other leaf from its xschem schematic. The
-figures come from `signoff run signoff/abesin.toml` of 2026-12-25 in `.ci/run` on a clean
-clone (commit c22b9a2), worst over tt, ss_cold and ff_hot. Rows with samples are
-fixed-seed mismatch runs. That run's whole table is in runs/signoff_table.md, and its
-last line is `SIGNOFF PASS`.
+figures come from `signoff run signoff/abesin.toml` and `signoff run
+signoff/abesin_core.toml` (the drawn core's own two rows) of 2026-12-25 in `.ci/run` on a
+clean clone (commit 233b695), worst over tt, ss_cold and ff_hot. Rows with samples are
+fixed-seed mismatch runs. The first run's whole table is in runs/signoff_table.md, and
+the last line of each run is `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where | Margin | Met |
 |---|---|---|---|---|---|
-| THD of harmonics 2 to 7, whole macro at typical | <= -30 dBc | -38.5 dBc | tt | 8.5 dB | yes |
-| THD at every corner, stored scale code | <= -30 dBc | -34.8 dBc | ff_hot | 4.8 dB | yes |
-| THD with mismatch, 4 samples a corner | <= -30 dBc | -31.6 dBc | ss_cold sample 1 | 1.6 dB | yes |
-| THD, stretch | <= -36 dBc | -34.8 dBc | ff_hot | -1.2 dB | stretch missed |
-| Peak output over Ib | 0.24 to 0.36 | 0.257 | ff_hot | 0.017 | yes |
-| Output SNR, 10 kHz to 1 MHz | >= 36 dB | 40.5 dB | ff_hot | 4.5 dB | yes |
-| Spot noise at 100 kHz, stretch | <= 2.5 pA/rtHz | 4.8 pA/rtHz | ss_cold | -2.3 pA/rtHz | stretch missed |
-| Input offset after the search, 8 samples a corner | +-2% of Ib | -0.61% | ff_hot sample 5 | 1.39% | yes |
+| THD of harmonics 2 to 7, whole macro at typical | <= -30 dBc | -42.1 dBc | tt | 12.1 dB | yes |
+| THD at every corner, stored scale code | <= -30 dBc | -37.9 dBc | ff_hot | 7.9 dB | yes |
+| THD with mismatch, 4 samples a corner | <= -30 dBc | -33.0 dBc | tt sample 2 | 3.0 dB | yes |
+| THD, stretch | <= -36 dBc | -37.9 dBc | ff_hot | 1.9 dB | yes |
+| Peak output over Ib | 0.24 to 0.36 | 0.268 | ff_hot | 0.028 | yes |
+| Output SNR, 10 kHz to 1 MHz | >= 36 dB | 40.7 dB | ff_hot | 4.7 dB | yes |
+| Spot noise at 100 kHz, stretch | <= 2.5 pA/rtHz | 4.6 pA/rtHz | ss_cold | -2.1 pA/rtHz | stretch missed |
+| Input offset after the search, 8 samples a corner | +-2% of Ib | -0.46% | ss_cold sample 5 | 1.54% | yes |
 | Search clocks, distance from the exhaustive best | <= 12, <= 1 code | 12, 1 | every sample | 0 clocks, 0 codes | yes |
-| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 3.5 MHz | ff_hot | 1.5 MHz | yes |
-| Supply current, comparator idle | <= 40 uA | 35.5 uA | tt | 4.5 uA | yes |
+| Bandwidth at zero input, lower of pins and core | >= 2 MHz | 3.2 MHz | ff_hot | 1.2 MHz | yes |
+| Supply current, comparator idle | <= 40 uA | 36.9 uA | tt | 3.1 uA | yes |
 | Body-source forward bias over the input range | <= 300 mV | 252 mV | ff_hot | 48 mV | yes |
 | Deep n-well stray current | <= 1% of Ib | 0.07% | ff_hot | 0.93% | yes |
 | Output-pair headroom | >= 4 UT | 7.8 UT | ff_hot | 3.8 UT | yes |
-| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5% of Ib | -0.20% | ff_hot | 0.30% | yes |
+| Comparator offset, mean +- 3 sigma of 12 samples | +-0.5% of Ib | 0.31% | ff_hot | 0.19% | yes |
 | Least phase margin of the local loops | >= 45 deg | 61.5 deg | ff_hot | 16.5 deg | yes |
-| Settling after a 10 us supply ramp | <= 20 us | 2.2 us | ss_cold | 17.8 us | yes |
-| Body bias during that ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
+| Settling after a 10 us supply ramp | <= 20 us | 2.4 us | ss_cold | 17.6 us | yes |
+| Body bias during that ramp | <= 300 mV | 153 mV | ss_cold | 147 mV | yes |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | | yes |
-| Model THD against the transistors, at typical | <= 3 dB | 0.04 dB (model -38.52, transistors -38.48 dBc) | tt | 2.96 dB | yes |
+| Model THD against the transistors, at typical | <= 3 dB | 0.54 dB (model -41.54, transistors -42.08 dBc) | tt | 2.46 dB | yes |
 | Search logic's OpenROAD flow, sky130hd slow and fast, 5% derate, routed | setup, hold >= 0 ns, 0 violations | 97.7 ns, 0.28 ns, 0 | 1 MHz clock | | yes |
 
 The project's own rows, from the design review, in the same run:
 
 | Row | Limit | Worst | Where | Margin | Met |
 |---|---|---|---|---|---|
-| Offset after the search, the copy DAC's half LSB and the other shares | +-1.3% of Ib | -0.61% | ff_hot sample 5 | 0.69% | yes |
-| Core shift after both phases | +-1.1% of x | -0.52% | tt sample 1 | 0.58% | yes |
-| Largest step of the input DAC | <= 1.6 codes | 1.23 codes | tt sample 6 | 0.37 codes | yes |
+| Offset after the search, the copy DAC's half LSB and the other shares | +-1.3% of Ib | -0.46% | ss_cold sample 5 | 0.84% | yes |
+| Core shift after both phases | +-1.1% of x | -0.59% | tt sample 4 | 0.51% | yes |
+| Largest step of the input DAC | <= 1.6 codes | 1.38 codes | ss_cold sample 4 | 0.22 codes | yes |
 | Copy code on its exhaustive best, no mismatch | 0 codes | 0 | every corner | | yes |
-| Start-up clamps' current from a well in operation | <= 1 nA | 0.44 nA | ff_hot | 0.56 nA | yes |
-| Copy code off both end codes | 1 to 30 | 10 to 19 | ss_cold sample 1 | 9 codes | yes |
-| A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -4.45% | tt | 0.95% | yes |
-| Search after Iin held at -1.5 uA | <= 1 code | 1 | ff_hot | 0 codes | yes |
+| Start-up clamps' current from a well in operation | <= 1 nA | 0.70 nA | ff_hot | 0.30 nA | yes |
+| Copy code off both end codes | 1 to 30 | 9 to 23 | ss_cold sample 7 | 7 codes | yes |
+| Static H2 of the drive paths on an ideal loop, 8 samples a corner | <= -40 dBc | -45.1 dBc | ss_cold sample 3 | 5.1 dB | yes |
+| A known 160 nA at the comparator's side of OUTP | -5.4 to -2.6% | -4.53% | tt | 0.87% | yes |
+| Search after Iin held at -1.5 uA | <= 1 code | 0 | every corner | 1 code | yes |
 | Settling after a 1 us supply ramp | <= 20 us | 9.7 us | ss_cold | 10.3 us | yes |
-| Body bias during a 1 us ramp | <= 300 mV | 152 mV | ss_cold | 148 mV | yes |
+| Body bias during a 1 us ramp | <= 300 mV | 153 mV | ss_cold | 147 mV | yes |
 | Settling with IB 5 us after the supply | <= 20 us | 10.6 us | ss_cold | 9.4 us | yes |
-| Body bias with IB 5 us after the supply | <= 300 mV | 184 mV | ff_hot | 116 mV | yes |
-| Core lag behind the copies at 200 kHz | +-10 ns | 5.5 ns | ff_hot | 4.5 ns | yes |
+| Body bias with IB 5 us after the supply | <= 300 mV | 187 mV | ff_hot | 113 mV | yes |
+| Core lag behind the copies at 200 kHz | +-10 ns | 5.6 ns | ff_hot | 4.4 ns | yes |
 | Drawn core alone: body bias on its own branch sources | <= 300 mV | 212 mV | ss_cold | 88 mV | yes |
 | Drawn core: DRC, LVS against the xschem netlist | 0 errors, match | 0, match | | | yes |
 
-THD with mismatch fails in a part at ss_cold drawn outside the project's fixed seeds
-(-28.2 dBc after the search), from the mismatch of abesin_trim's I5 and I6 drives
-(signoff/pending). Outside CI, 30 fixed-seed samples each (2026-12-25): THD at tt -42.0 to -32.1 dBc
-(make mismatch, runs/mismatch_tt.csv), THD at ff_hot -37.2 to -31.4 dBc (make
-mismatch-corners, runs/mismatch_ff_hot.csv), and at ss_cold with SCALE 15 copy codes 9 to
-20 and offsets after the search of -0.67 to 0.24% (runs/copy_range_ss_cold.csv). At
-ff_hot with SCALE 5, the nominal least-THD code, 30 samples reach -29.7 dBc
-(runs/mismatch_ff_hot_scale5.csv), so the stored code there stays 6 (design notes, note
-82). The quadrature pair (make quad-records) meets THD in every sample but misses its own
+Outside CI, 30 fixed-seed samples a corner (2026-12-25): THD at ss_cold -45.6 to -31.9 dBc
+(make mismatch-ss-cold, runs/mismatch_ss_cold.csv) and at ff_hot -37.7 to -31.8 dBc (make
+mismatch-corners, runs/mismatch_ff_hot.csv), and the drive paths' static H2 at or below
+-41.6 dBc in all 90 (make drive-samples, runs/drive_samples.csv). The records of THD at tt
+(make mismatch, runs/mismatch_tt.csv) and of the copy code's range at ss_cold with SCALE
+15 (runs/copy_range_ss_cold.csv) were made before both drives of the core came from one
+scaler (design note 89) and have not been run again. The quadrature pair (make
+quad-records, on the same earlier circuit) meets THD in every sample but misses its own
 2% amplitude match (runs/quad_samples_*.csv). The search's decision noise, an estimate
-from .noise (make decision-noise, runs/decision_noise_tt.txt), widens the core shift by
-0.26% of x at 1 sigma and the residual after phase 2 to 34 nA at 3 sigma, which the
-input-offset budget does not hold (signoff/pending).
+from .noise (make decision-noise, runs/decision_noise_tt.txt, on the earlier circuit),
+widens the core shift by 0.26% of x at 1 sigma and the residual after phase 2 to 34 nA
+at 3 sigma, which the input-offset budget does not hold (signoff/pending).
 
 Everything not met or not built yet is listed, with its reason, in `signoff/pending`.
 
@@ -117,8 +118,10 @@ OpenROAD flow on the search logic, sky130hd), `make netlist` (the xschem leaves'
 in build/xschem), `make layout` (the core's GDS from its Magic script), `make layout-png`
 (doc/abesin_core_layout.png), `make plots` (the datasheet's PNGs, from runs/ and a
 bench run at tt; it installs matplotlib), and the recorded runs outside CI:
-`make scale-sweep`, `make mismatch`, `make mismatch-corners` (the sine bench at ff_hot and
-the trim bench at ss_cold with SCALE 15, 30 samples each), `make budget`, `make crossings`,
+`make scale-sweep`, `make mismatch`, `make mismatch-ss-cold` (the sine bench at ss_cold,
+30 samples), `make mismatch-corners` (that, then the sine bench at ff_hot and the trim
+bench at ss_cold with SCALE 15, 30 samples each), `make drive-samples` (the drive bench,
+30 samples a corner), `make budget`, `make crossings`,
 `make model-records` (the model's transfer curve, long spectrum and production trim
 procedure at each corner, and that procedure once on transistors at tt), `make
 quad-records` (the quadrature pair at three corners, and with mismatch at tt and at its

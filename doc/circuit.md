@@ -77,24 +77,28 @@ their mismatch is an input offset that the copies carry at full weight.
 ## Input, scalers and DAC (abesin_trim)
 
 IIN flows into a cascoded diode biased at Ib_in; a matched reference diode carries Ib_in
-alone. Each drives three scaled branches of k = (32 + SCALE)/40, 0.80 to 1.175 in
-2.5% steps:
+alone. The input diode drives one scaled branch, A, and the reference diode three, D, E
+and F, each of k = (32 + SCALE)/40, 0.80 to 1.175 in 2.5% steps:
 
 | branch | diode | goes to |
 |---|---|---|
-| A | input | a PMOS fold, which sources into D5 and into the copy N1 |
-| B | input | sinks from D6 |
-| C | input | sinks from the copy N2 |
+| A | input | a PMOS fold, which sources into D5, into the copy N1 and into the fold-back diode N6D |
 | D | reference | a PMOS fold, which sources into D6 and into the copy N2 |
 | E | reference | sinks from D5 |
 | F | reference | sinks from the copy N1 |
 
-So I5 = DC + k Iin, I6 = DC - k Iin, and the copies get the same +-k Iin; the k Ib_in
-parts cancel at every code because both diodes drive identical branches. Every branch
-and both diodes sit under cascodes on one line, so that each sees the same VDS at every
-current: at L = 2 um a 0.6 V difference of VDS moved a branch by 7% (design note 5,
-schematic). The folds are
-high-swing cascoded diodes of lvt 2/4, for the same reason.
+N6D's mirrors N6 and N6C sink from D6 and from the copy N2. A is two scaler cells in
+parallel and the input diode two 8/2 devices, because k rests on them alone and its
+spread over parts sets the third harmonic at a stored scale code (design note 90). So
+I5 = DC + k Iin, I6 = DC - k Iin, and the copies get the same +-k Iin; the k Ib_in parts
+cancel at every code because both diodes drive identical branches. Both drives come from the one branch A, so
+the scalers' mismatch moves k alone and never the balance of I5 against I6, which the
+search cannot see and which turns into H2. What differs between the two paths is PFA5
+against PFA6 and N6 against N6D (design notes 86 to 89). Every branch, both diodes and
+N6D sit under cascodes on one line, so that each sees the same VDS at every current: at
+L = 2 um a 0.6 V difference of VDS moved a branch by 7% (design note 5, schematic). The
+folds are high-swing cascoded diodes of lvt 4/4, for the same reason. At 2/4 they left
+their saturation at the top of the input range at ss_cold.
 
 The copies pass through 100 kOhm and a 105 fF MIM before N1 and N2, which with the
 copy DAC's 60 fF on N1C and N2C make the same 16 ns as before that DAC. The core lags the
@@ -103,13 +107,12 @@ macro's sign-off run gave H3 of -35.9 dBc at tt on the schematic, which the seco
 review put down to that lag (Abesin design review, "Review of the first whole macro and
 the changed plan", R13). The ac bench prints what is left (core_copy_delay_ns).
 
-The gates of the two I6 scalers (XBRB into D6, XBRC into the copies' N2C) hang on IIN
-through RG6, 190 kOhm of res_high_po. With their own gate capacitance it delays I6 and
-I6' by about 42 ns at zero input, past the 21 ns that the PMOS fold adds to I5. The
+The fold-back node FB, with the gates of N6D, N6 and N6C, delays I6 and I6' together by
+20 to 23 ns past I5 and I5' at zero input (ac bench, sign-off run of 233b695). The
 common-mode step that the core then sees as the input's slope turns cancels most of the
-H2 of the input node's moving pole (design notes 67 and 68). The ac bench prints the
-delays from IIN to I5 and to I6 at Iin = 0 and +-Ib/2 (input_delay_spread_ns,
-i5_i6_delay_ns).
+H2 of the input node's moving pole (design notes 67 and 89).
+The ac bench prints the delays from IIN to I5 and to I6 at Iin = 0 and +-Ib/2
+(input_delay_spread_ns, i5_i6_delay_ns).
 
 The 6-bit DAC steers code x 20 nA between D5 and D6 only, never the copies, so one code
 moves x by 1% and the output zero by about 2% of Ib. Each bit is its own array of units

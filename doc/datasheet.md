@@ -72,33 +72,34 @@ The table is written by doc/corner_table.py from the values of the sign-off run 
 in its first line (build/signoff/abesin/spec/values.csv of that run).
 
 <!-- corner table: begin -->
-<!-- written by doc/corner_table.py from signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-25, commit c22b9a2 -->
+<!-- written by doc/corner_table.py from signoff run signoff/abesin.toml in .ci/run on a clean clone, 2026-12-25, commit 233b695 -->
 | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| THD, H2 to H7, at the stored scale code | <= -30 dBc | -38.5 dBc | -44.9 dBc | -34.8 dBc | extracted core |
-| THD with mismatch, 4 samples | <= -30 dBc | -41.1 to -32.1 dBc | -44.9 to -31.6 dBc | -36.3 to -31.7 dBc | extracted core |
-| Peak output over Ib | 0.24 to 0.36 | 0.280 | 0.309 | 0.257 | extracted core |
-| Output SNR, 10 kHz to 1 MHz (.noise) | >= 36 dB | 40.6 dB | 40.8 dB | 40.5 dB | extracted core |
-| Spot noise at 100 kHz (.noise) | stretch <= 2.5 pA/rtHz | 4.47 pA/rtHz | 4.82 pA/rtHz | 4.15 pA/rtHz | extracted core |
-| Input offset before the search, 8 samples | reported | -11.31 to 8.35 % | -12.30 to 9.48 % | -10.81 to 4.97 % | extracted core |
-| Input offset after the search, 8 samples | +-2% of Ib | -0.49 to 0.30 % | -0.49 to 0.21 % | -0.61 to 0.40 % | extracted core |
+| THD, H2 to H7, at the stored scale code | <= -30 dBc | -42.1 dBc | -45.2 dBc | -37.9 dBc | extracted core |
+| THD with mismatch, 4 samples | <= -30 dBc | -39.6 to -33.0 dBc | -39.6 to -33.6 dBc | -37.7 to -33.9 dBc | extracted core |
+| Static H2 of the drive paths, 8 samples | <= -40 dBc | -66.2 to -46.2 dBc | -82.0 to -45.1 dBc | -91.1 to -47.2 dBc | extracted core |
+| Peak output over Ib | 0.24 to 0.36 | 0.289 | 0.312 | 0.268 | extracted core |
+| Output SNR, 10 kHz to 1 MHz (.noise) | >= 36 dB | 40.8 dB | 41.0 dB | 40.7 dB | extracted core |
+| Spot noise at 100 kHz (.noise) | stretch <= 2.5 pA/rtHz | 4.36 pA/rtHz | 4.63 pA/rtHz | 4.11 pA/rtHz | extracted core |
+| Input offset before the search, 8 samples | reported | -12.85 to 12.76 % | -13.56 to 15.14 % | -11.82 to 10.80 % | extracted core |
+| Input offset after the search, 8 samples | +-2% of Ib | -0.46 to 0.43 % | -0.46 to 0.46 % | -0.37 to 0.31 % | extracted core |
 | Search clocks, 8 samples | <= 12 | 12 clocks | 12 clocks | 12 clocks | extracted core |
-| Codes from the exhaustive best, 8 samples | <= 1 | 0 to 1 codes | 0 codes | 0 codes | extracted core |
-| Core shift left by both phases, 8 samples | +-1.1% of x | -0.52 to 0.43 % | -0.43 to 0.28 % | -0.46 to 0.39 % | extracted core |
-| Copy code, 8 samples | 1 to 30 | 12 to 18 codes | 10 to 19 codes | 13 to 18 codes | extracted core |
-| Bandwidth at zero input | >= 2 MHz | 3.69 MHz | 3.86 MHz | 3.48 MHz | extracted core |
-| Supply current, comparator idle | <= 40 uA at tt | 35.5 uA | - | - | extracted core |
+| Codes from the exhaustive best, 8 samples | <= 1 | 0 to 1 codes | 0 to 1 codes | 0 codes | extracted core |
+| Core shift left by both phases, 8 samples | +-1.1% of x | -0.59 to 0.54 % | -0.40 to 0.33 % | -0.29 to 0.22 % | extracted core |
+| Copy code, 8 samples | 1 to 30 | 10 to 21 codes | 9 to 23 codes | 12 to 20 codes | extracted core |
+| Bandwidth at zero input | >= 2 MHz | 3.78 MHz | 4.53 MHz | 3.20 MHz | extracted core |
+| Supply current, comparator idle | <= 40 uA at tt | 36.9 uA | - | - | extracted core |
 | Body-source forward bias | <= 300 mV | 247 mV | 239 mV | 252 mV | extracted core |
-| Deep n-well stray current | <= 1% of Ib | 0.019 % | 0.016 % | 0.073 % | extracted core |
-| Output-pair headroom | >= 4 UT | 10.5 | 13.7 | 7.8 | extracted core |
-| Comparator offset, mean +- 3 sigma of 12 | +-0.5% of Ib | -0.20 to 0.11 % | -0.18 to 0.11 % | -0.20 to 0.11 % | extracted core |
-| Least phase margin of the local loops | >= 45 deg | 65.3 deg | 69.1 deg | 61.5 deg | extracted core |
-| Settling after a 10 us supply ramp | <= 20 us | 0.34 us | 2.19 us | 0.00 us | extracted core |
-| Body-source forward bias, 1 us supply ramp | <= 300 mV | 146 mV | 152 mV | 134 mV | extracted core |
-| Body-source forward bias, IB 5 us after the supply | <= 300 mV | 146 mV | 152 mV | 184 mV | extracted core |
-| Start-up clamps' current from a well | <= 1 nA | 0.002 nA | 0.000 nA | 0.443 nA | extracted core |
-| Model THD against the transistors | <= 3 dB at tt | 0.04 dB | - | - | model and extracted core |
-| Model THD | <= -30 dBc at tt | -38.5 dBc | - | - | model |
+| Deep n-well stray current | <= 1% of Ib | 0.019 % | 0.016 % | 0.074 % | extracted core |
+| Output-pair headroom | >= 4 UT | 10.4 | 13.7 | 7.8 | extracted core |
+| Comparator offset, mean +- 3 sigma of 12 | +-0.5% of Ib | -0.16 to 0.19 % | -0.10 to 0.13 % | -0.23 to 0.31 % | extracted core |
+| Least phase margin of the local loops | >= 45 deg | 65.1 deg | 68.6 deg | 61.5 deg | extracted core |
+| Settling after a 10 us supply ramp | <= 20 us | 0.39 us | 2.36 us | 0.00 us | extracted core |
+| Body-source forward bias, 1 us supply ramp | <= 300 mV | 146 mV | 153 mV | 134 mV | extracted core |
+| Body-source forward bias, IB 5 us after the supply | <= 300 mV | 146 mV | 153 mV | 187 mV | extracted core |
+| Start-up clamps' current from a well | <= 1 nA | 0.002 nA | 0.000 nA | 0.702 nA | extracted core |
+| Model THD against the transistors | <= 3 dB at tt | 0.54 dB | - | - | model and extracted core |
+| Model THD | <= -30 dBc at tt | -41.5 dBc | - | - | model |
 <!-- corner table: end -->
 
 The logic and its flow are judged once, in the same sign-off run:
@@ -115,10 +116,11 @@ The search logic is 123 cells on a 50 x 50 um die.
 
 ### Supply current
 
-The macro draws 35.5 uA at tt with the comparator idle (sign-off run of c22b9a2) (VDD and VDNW together, the bias,
-input and load currents excluded), of which abesin_bias 9.8, abesin_core 13.3, abesin_trim
-11.3 and abesin_outstage 1.1 uA (design notes, note 74). The comparator draws current only
-while CMP_EN is high, and the start-up clamps draw none.
+The macro draws 36.9 uA at tt with the comparator idle (sign-off run of 233b695), VDD and
+VDNW together, the bias, input and load currents excluded. Before the fold-back it drew
+35.5 uA, of which abesin_bias 9.8, abesin_core 13.3, abesin_trim 11.3 and abesin_outstage
+1.1 uA (design notes, note 74); the fold-back of note 89 raised it by 1.4 uA.
+The comparator draws current only while CMP_EN is high, and the start-up clamps draw none.
 
 ### Start-up
 
@@ -159,15 +161,15 @@ than the figure used here, and no bench has checked the estimate in a transient 
 
 ![Output spectrum at tt](abesin_spectrum_tt.png)
 
-The harmonics at tt, with both phases of the search done (TRIM 32, COPY_TRIM 14) and
-SCALE = 8, are H2 -41.5, H3 -42.6, H4 -58.8, H5 -49.5, H6 -67.1 and H7 -54.9 dBc (sign-off
-run of c22b9a2, the sine bench at tt). H2 comes from the input node, whose pole moves with
-the input current, so that the delays from IIN to I5 and to I6 differ. RG6 on the I6
-scalers' gate line cancels most of its dynamic part (design notes, notes 66 to 71). H3 is
-almost all dynamic, from the trim's capacitance at D5 and D6 and the core's lag, which
-rises from 12.5 ns at rest to 17.4 ns at x = +-0.5 (note 79). The harmonics miss the
-project's own budget of H2 <= -48 dBc and every harmonic <= -42 dBc at tt and ff_hot
-(signoff/pending).
+The harmonics at tt, with both phases of the search done (TRIM 31, COPY_TRIM 16) and
+SCALE = 8, are H2 -48.2, H3 -44.8, H4 -57.0, H5 -51.2, H6 -57.8 and H7 -56.0 dBc (sign-off
+run of 233b695, the sine bench at tt). H2 comes from the input node, whose pole moves with
+the input current, so that the delays from IIN to I5 and to I6 differ. The fold-back node,
+which delays I6 by 20 to 23 ns behind I5, cancels most of its dynamic part (design notes,
+notes 66 to 71 and 89). H3 is almost all dynamic, from the trim's capacitance at D5 and D6
+and the core's lag, which rises from 12.5 ns at rest to 17.4 ns at x = +-0.5 (note 79).
+The harmonics meet the project's own budget of H2 <= -48 dBc and every harmonic <= -42 dBc
+at tt and ss_cold and miss it at ff_hot, H2 -44.9 and H3 -40.0 dBc (signoff/pending).
 
 ![Output noise at tt](abesin_noise_tt.png)
 
@@ -195,24 +197,20 @@ runs/scale_sweep_*.txt, 2026-12-25; tt, then ss_cold and ff_hot).
 
 | Corner | Stored code | Transistors, least H3 | Model, least H3 | THD at the stored code, transistors / model |
 |---|---|---|---|---|
-| tt | 8 | 8 | 8 | -38.5 / -38.5 dBc |
-| ss_cold | 11 | 11 | 12 | -44.9 dBc / not run |
-| ff_hot | 6 | 7 | 6 | -34.8 / -33.9 dBc |
+| tt | 8 | 8 | 8 | -42.1 / -41.5 dBc |
+| ss_cold | 10 | 10 | 11 | -45.2 / -41.0 dBc |
+| ff_hot | 8 | 8 | 8 | -37.9 / -37.7 dBc |
 
-On transistors at tt the H3 rule keeps the stored code. Every scale code gave TRIM 32 and
-COPY_TRIM 14, so holding the first search's codes changes nothing, and the final search
+On transistors at tt the H3 rule keeps the stored code. Every scale code gave TRIM 31 and
+COPY_TRIM 16, so holding the first search's codes changes nothing, and the final search
 returns the same codes (runs/trim_procedure_transistors_tt.txt, make model-records,
-2026-12-25). On the model the rule keeps the stored code at tt and ff_hot and moves two
-codes up at ss_cold, to -45.3 dBc on the model. The final search returns the first
+2026-12-25). On the model the rule keeps the stored code at tt and ff_hot and moves one
+code up at ss_cold, to -42.6 dBc on the model. The final search returns the first
 search's codes at every corner (runs/model_trim_procedure_*.txt, make model-records,
-2026-12-25). The transistor THD at each stored code is from the model
-bench's transistor run (runs/model_bench_*.txt, same command and date) at tt and ff_hot
-and from the sweep at ss_cold, where the model's records were made at the earlier code 10.
-At ss_cold the H3 rule on transistors keeps the stored code. At ff_hot the least THD lies
-at code 5, where phase 1 rounds to the other side of the core's own null and H2 drops to
--44.6 dBc, and the H3 rule keeps code 7, within 0.1 dB of codes 5 and 6. Over 30 mismatch
-samples code 5 reached -29.7 dBc and code 6 stayed under -31.4 dBc, so code 6 is stored
-(design notes, notes 71 and 82). The codes are chosen on transistors.
+2026-12-25). The transistor THD at each stored code is from the model bench's transistor
+run (runs/model_bench_*.txt, same command and date). At every corner the least THD and
+the least H3 of the transistor sweep fall on the same code, the stored one. The codes
+are chosen on transistors.
 
 ![THD against the scale code](abesin_thd_scale.png)
 
@@ -233,18 +231,19 @@ the transistors':
 
 | Corner | THD model | THD transistors | Difference | Model's k at the stored code | Core exponent n | Copies' offset |
 |---|---|---|---|---|---|---|
-| tt | -38.5 dBc | -38.5 dBc | 0.05 dB | 0.943 | 1.948 | 4.9 nA |
-| ss_cold (code 10) | -40.5 dBc | -42.5 dBc | 2.01 dB | 0.946 | 1.952 | 4.7 nA |
-| ff_hot | -33.9 dBc | -34.8 dBc | 0.87 dB | 0.940 | 1.940 | 5.0 nA |
+| tt | -41.5 dBc | -42.1 dBc | 0.54 dB | 0.942 | 1.948 | 1.0 nA |
+| ss_cold | -41.0 dBc | -45.2 dBc | 4.20 dB | 0.949 | 1.952 | 0.6 nA |
+| ff_hot | -37.7 dBc | -37.9 dBc | 0.24 dB | 0.969 | 1.940 | -2.0 nA |
 
 The row holds the difference to 3 dB at tt alone (runs/model_bench_*.txt, make
-model-records, 2026-12-25), at ss_cold at code 10, the stored code when the records were
-made. At ss_cold the model's H3 is -43.7 dBc against -48.1 on
-transistors, and at ff_hot its search ends one code off on each DAC (31 and 16 against 32
-and 14), because the core's own null lies on a tie there (design notes, note 71). The
-model carries no noise and no mismatch. Records too long for CI run on it: the transfer
-curve (runs/model_transfer_tt.txt) and the 64-period spectrum at tt
-(runs/model_spectrum_tt.txt).
+model-records, 2026-12-25). The trim's capacitance and conductance at D5 and D6 are read
+at TRIM 0 and with each TRIM bit alone, because each bit moves its DAC unit between the
+two sides (design notes, note 92). At ss_cold the transistors' H3 at the stored code is
+-60.5 dBc, at the bottom of a notch one code wide, and the model's -48.7 dBc; the
+model's notch lies one code higher, at code 11 (-54.3 dBc). Both searches end on
+TRIM 31 and COPY_TRIM 16 at every corner. The model carries no noise and no mismatch.
+Records too long for CI run on it: the transfer curve (runs/model_transfer_tt.txt) and
+the 64-period spectrum at tt (runs/model_spectrum_tt.txt).
 
 ## Quadrature pair
 
@@ -257,8 +256,9 @@ search. SCALE and CLK are common. The bench (benches/quad.sp, `make quad`) runs 
 searches at Iin = 0 from one start, then drives Q with the triangle of I a quarter period
 later. The phase error is the phase of Q behind I less 90 deg.
 
-We record the pair with `make quad-records` (2026-12-25). Without mismatch
-(runs/quad_corners.csv):
+We recorded the pair with `make quad-records` (2026-12-25) on the circuit before the
+fold-back (design notes, note 89), which both channels' trims now carry; the records have
+not been run again. Without mismatch (runs/quad_corners.csv):
 
 | Corner | THD I / Q | Peak I / Q | Amplitude match | Phase error | TRIM, COPY_TRIM (I and Q) | Supply current |
 |---|---|---|---|---|---|---|
@@ -270,9 +270,9 @@ Without mismatch the two channels are one netlist, so the match and the phase er
 show that the bench and its measurement are right. The corners are therefore ranked by the
 THD of the worse channel, and ff_hot is the worst. Each channel lies within 0.1 dB of the
 single macro's sine bench at the same corner and code (-38.48 and -34.80 dBc at tt and
-ff_hot in the sign-off run of c22b9a2, -42.50 dBc at ss_cold at code 10 in
-runs/scale_sweep_ss_cold.txt). The records at ss_cold were made at code 10, the stored code
-then, and were not run again at code 11. At tt both searches end on the single macro's codes,
+ff_hot in the sign-off run of c22b9a2, -42.50 dBc at ss_cold at code 10 in that
+circuit's scale sweep, which make scale-sweep has since written over). At tt both
+searches end on the single macro's codes,
 and the pair draws 66.3 uA against 71.1 uA for two macros (the single macro's 32, 14 and
 35.5 uA from `signoff sim signoff/abesin.toml sine --corner tt --samples 0`, 2026-12-25).
 
@@ -310,26 +310,24 @@ the xschem netlist. The other leaves are not drawn.
 
 ## Caveats
 
-- THD with mismatch fails -30 dBc in a part at ss_cold: -28.2 dBc (H2 -29.9 dBc) after the
-  search, in a part drawn outside the project's fixed seeds. Its H2 comes from the I5 and
-  I6 drives of abesin_trim, whose gains and curvature over the input range differ. The
-  project's own samples meet the row with little margin: -31.6 dBc worst over 4 samples a
-  corner in the sign-off run (ss_cold sample 1) and over 30 samples at ss_cold
-  (runs/mismatch_ss_cold.csv), -31.4 dBc over 30 samples at ff_hot
-  (runs/mismatch_ff_hot.csv). The nominal harmonics miss the project's own budget, so a
-  core shift of the same sign as the nominal H2 uses most of the room (signoff/pending,
-  budget_harmonics).
+- THD with mismatch meets -30 dBc with little margin: -33.0 dBc worst over 4 samples a
+  corner in the sign-off run (tt sample 2), -31.9 dBc over 30 samples at ss_cold
+  (runs/mismatch_ss_cold.csv) and -31.8 dBc over 30 at ff_hot (runs/mismatch_ff_hot.csv).
+  The worst parts are set by H3, from the spread of k over parts against the one stored
+  scale code; the drive paths' H2 stays at or below -41.6 dBc in 90 samples
+  (runs/drive_samples.csv). The nominal harmonics miss the project's own budget at ff_hot
+  (signoff/pending, budget_harmonics).
 - The search's decision noise is an estimate (section "Decision noise of the search").
   On silicon it can add up to about 1.2% of Ib to the offset after the search at 3 sigma,
   which the project's own 1.3% budget does not hold (signoff/pending).
 - The output side's own offset e_o is 0.66% of Ib at 3 sigma at ss_cold in the offset
   budget, over its 0.6% (doc/offset-budget.md). It comes from the copies' DC sources in
   the drawn core.
-- The stretch rows are missed: THD -34.8 dBc at ff_hot (stretch -36 dBc) and spot noise
-  4.8 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz). The spot noise is out of reach at this
-  bias current, because the core's and the trim's thermal noise alone come to 2.9 pA/rtHz
-  at ss_cold (notes 44 to 48). The noise bench leaves out RT and RG6, which the kit's
-  models give no noise (signoff/pending).
+- The stretch THD row is met (-37.9 dBc at ff_hot against -36 dBc), the stretch noise row
+  is missed: 4.6 pA/rtHz at ss_cold (stretch 2.5 pA/rtHz). The spot noise is out of reach
+  at this bias current, because the core's and the trim's thermal noise alone come to 2.9 pA/rtHz
+  at ss_cold (notes 44 to 48). The noise bench leaves out RT, the tail line's res_xhigh_po,
+  which ngspice treats as noiseless (signoff/pending).
 - The stray current into the deep n-well is an estimate: the MOS models lack the vertical
   NPN, so it is scaled from the kit's npn_05v5 at each measured body bias.
 - The flow's Liberty corners (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) are the
@@ -342,10 +340,10 @@ the xschem netlist. The other leaves are not drawn.
   source's own resistance draws from the input node (5.8 nA, 0.29% of Ib, for the
   benches' 100 MOhm at 0.58 V) shifts the trimmed offset (design notes, notes 50 to 54).
   Over 30 mismatch samples at tt the offset after the search lies within -0.70 to 0.30%
-  (runs/mismatch_tt.csv).
+  (runs/mismatch_tt.csv, on the circuit before the fold-back of design note 89).
 - Everything not met or not built is listed, with its reason, in signoff/pending.
 
-The spectrum and noise plots are drawn by doc/abesin_plots.py from the sine and noise
-benches at tt of the sign-off run of c22b9a2, the THD-against-code plot from the recorded
-sweeps and the transfer curve from the model's record. `make plots` draws the same from
-its own bench runs at tt.
+The plots are drawn by `make plots` (doc/abesin_plots.py, 2026-12-25, on the circuit of
+commit 233b695): the spectrum and the noise from its own sine and noise bench runs at tt,
+the THD-against-code plot from the recorded sweeps and the transfer curve from the
+model's record. Each plot names its run in its foot.

@@ -791,3 +791,79 @@ phase 2's is the copy code nearest zero in the final state.
     dir=in while the schematic's pin was an iopin, and xschem then writes the netlist but
     exits 10, which stopped make netlist with no message. Fix: NT is dir=inout in the
     symbol, as every other leaf's pins are.
+
+## The drive paths with mismatch
+
+The search nulls the core at zero input only. A mismatch between the path from IIN to D5
+and the path to D6, in gain or in curvature over the input range, stays as H2. The drive
+bench (benches/drive.py) ramps IIN over +-Ib/2 with ammeters where the drives enter the
+core and the copies enter N1 and N2, and gives the H2 that an ideal loop would make of
+those currents. Its pin drivers are the sine bench's, in the same order, so that its
+sample N is the sine bench's part N (ss_cold sample 1 gives the same -31.58 dBc in both).
+The figures below are from `signoff sim signoff/abesin.toml drive --samples 16` and `sine
+ac --samples 0` on working copies, three corners each.
+
+86. **The two drive paths differed by 3.1 to 3.4% in gain at 1 sigma.** I5 passed branch A
+    and the PMOS fold, I6 branch B alone, so the scalers' own mismatch (A against B,
+    moderate inversion, gm/I about 22) fell straight between the paths. Without the
+    scaled branches' mismatch the gain sigma at tt fell from 3.38 to 0.98%; without the
+    folds' it fell to 3.05%, and the folds' curvature went with them (the I5 bow at
+    +-Ib/2 from 5.2 to 2.8 nA at 1 sigma). The row drive_h2 (at most -40 dBc, from the
+    THD budget with mismatch) missed in 13 of 90 samples, worst -34.5 dBc at ff_hot
+    (runs/drive_samples.csv of d8789c2). The 30 THD samples at ss_cold reached -31.6 dBc
+    (runs/mismatch_ss_cold.csv), so the fault needs several terms to line up; a part at
+    -28.2 dBc had been drawn in a deck outside the project's seeds.
+87. **Attempt 1, not kept: the scalers and diodes in stronger inversion.** W/L a quarter at
+    the same gate area (input diodes 4/4, fixed part 3.2/4, bits 0.8/4 to 0.42/16.8): the
+    gain sigma fell to 2.2 to 2.4% and the worst drive H2 to -36.8 dBc, but the input pole
+    fell from 2.67 to 1.83 MHz at tt and the bandwidth to 2.29 MHz. RG6 at 0.35/120 gave
+    back 2.68 MHz at worst, with THD of -37.7, -45.6 and -34.2 dBc. At a fixed input pole
+    the scalers' mismatch is set by the bench's 0.2 pF and the current, not by their
+    geometry.
+88. **Attempt 2, not kept: attempt 1 with the folds at twice the area (2.8/5.6).** Drive
+    H2 -38.9, -39.8 and -38.0 dBc at worst (tt, ss_cold, ff_hot), but the fold's own
+    delay upset RG6's balance: with RG6 at 0.35/110 to 0.35/230 THD at ff_hot lay between
+    -32.1 and -34.7 dBc, and the bandwidth fell below 2 MHz at the longest.
+89. **Attempt 3, kept: both drives from branch A.** Branches B and C and RG6 are gone. PFA6
+    repeats the fold's current into a cascoded diode N6D (2/8), whose mirrors N6 and N6C
+    sink from D6 and the copies' N2C. A's mismatch now moves only k, and the paths differ
+    by PFA5 against PFA6 and N6 against N6D. The node FB delays I6 and I6' together, as
+    RG6 did; with the copies' I6' left on RG6 the core lagged them by 18.8 ns at ff_hot.
+    With the folds at 2/4 the gain sigma was 0.7 to 1.0%, but at ss_cold the folds sit in
+    triode at the top of the range (VDS 40 to 56 mV under VDSAT at +Ib/2), and the I5 bow
+    of -25 nA left -37.3 dBc in one sample. The folds at 4/4 keep their mismatch and gain
+    0.1 V of headroom: drive H2 -45.9, -42.0 and -47.0 dBc at worst, gain sigma 0.8 to
+    0.95%, THD -42.4, -41.1 and -37.7 dBc, bandwidth 3.34 MHz at worst, idd 36.94 uA at tt
+    (one more leg of k Ib_in). The input node lost four scalers' gates: its pole is 4.5,
+    6.1 and 3.3 MHz.
+90. **k spread twice as wide once both drives came from A.** In the sign-off run of cc06211
+    every row held, and over 30 samples at ss_cold (make mismatch-ss-cold) H2 fell, worst
+    -35.2 against -31.9 dBc and median -44.4 against -39.9 dBc. H3 rose instead: sample
+    25 reached -29.0 dBc with H3 at -30.4 dBc. The drive bench's mean slope, k, spread
+    2.9% at 1 sigma at ss_cold against 1.5% before, because k had been the mean of two
+    independent scalers and now rests on A and the input diode alone; at tt THD falls from
+    -42.4 dBc at code 8 to about -37 dBc two codes off (scale sweep of cc06211 at tt). Fix:
+    A as two scaler cells in parallel and the input diode as two 8/2 devices. k then
+    spreads 1.8 to 2.3% and the gain mismatch of the paths 1.1 to 1.4%, and the drive H2
+    stays at or below -41.6 dBc in all 90 samples (make drive-samples,
+    runs/drive_samples.csv, at the codes of note 91). The input pole is 3.37, 4.55 and
+    2.48 MHz and the bandwidth 3.17 MHz at worst (ac bench, working copy of 18f4981).
+91. **The stored codes moved with the circuit.** The scale sweeps on the circuit of note 90
+    (make scale-sweep, runs/scale_sweep_*.txt) put the least THD and the least H3 at
+    codes 8, 10 and 8 (tt, ss_cold, ff_hot: -42.1, -45.2 and -37.9 dBc), against the
+    stored 8, 11 and 6 of note 82, which are replaced. On those codes 30 samples at ss_cold
+    give THD -45.6 to -31.9 dBc, median -38.1 (make mismatch-ss-cold), and 30 at ff_hot
+    -37.7 to -31.8 dBc (make mismatch-corners); H2 is at most -34.9 and -37.0 dBc, and
+    the worst parts are set by H3, the k spread against the one stored code.
+92. **The model missed its 3 dB row after note 90.** Model bench at tt: THD -38.8 dBc
+    against -42.1 dBc on transistors, 3.30 dB, H2 -41.3 against -48.2 dBc. Each drive of
+    the model matched abesin_trim's own under the triangle with D5 and D6 held (H2 within
+    0.1 dB), and trim and core with N1 and N2 held gave the transistors' -48.3 dBc, so the
+    fault lay where they meet. Cause: the bench read the trim's capacitance and conductance
+    at D5 and D6 at TRIM 0, where every DAC unit's drain and switch hangs on D5 (66.8 and
+    22.7 fF); at the searched TRIM 31 D5 has 24.6 fF and D6 62.0 fF. The wrong split moved
+    the phase of I5 against I6, and their common-mode part times the drive is H2 in the
+    core. Fix: the bench reads both sides' admittance at rest with each TRIM bit alone, and
+    the model adds a set bit's change to its side. Model bench at tt: -41.54 against
+    -42.08 dBc, 0.54 dB, H2 -49.9 against -48.2 dBc (`signoff sim signoff/abesin.toml
+    model --corner tt`, 2026-12-25).

@@ -37,8 +37,11 @@ runs/budget_tt.txt, runs/budget_ss_cold.txt and runs/budget_ff_hot.txt, and
 runs/budget_ss_cold_scale15.txt at ss_cold with SCALE 15, where the copies' offset is
 largest. The corners run one after another on one core, 20 to 28 minutes each
 (1571 s at tt, 1701 s at ss_cold, 1346 s at ff_hot and 1196 s at ss_cold with
-SCALE 15 on 2026-12-25), so the target stays outside CI. The run at ss_cold used code 10, the stored code when it
-was made. The stored code is now 11 (design notes, note 82), and the run was not repeated.
+SCALE 15 on 2026-12-25), so the target stays outside CI. The run at ss_cold used code 10,
+the stored code (design notes, note 91). Every run here was made before both drives of the core came from scaler A through a
+fold-back (design notes, notes 89 and 90), which replaced the scalers B and C; the
+runs have not been repeated on that circuit. e_o comes from the drawn core and is not
+touched by it, while the copies' offset and the untrimmed offset are.
 
 ## Phase 1: the output side's own offset
 
@@ -149,8 +152,9 @@ We hold the runs against the rows of the Abesin architecture, section "Budgets".
   sigma at ss_cold and 0.31% at tt against the 0.3% set aside, so the 1.1% sum becomes
   1.15% at ss_cold. The trim bench's core shifts stay within 0.60% in x over the 30
   samples at tt and 0.56% at ss_cold with SCALE 15, and the sine bench's 30 samples at
-  tt and at ff_hot stay below -30 dBc (worst -32.1 and -31.4 dBc, runs/mismatch_tt.csv
-  and runs/mismatch_ff_hot.csv).
+  tt stayed below -30 dBc (worst -32.1 dBc, runs/mismatch_tt.csv). On the present
+  circuit 30 samples at ss_cold and at ff_hot stay below it (worst -31.9 and -31.8 dBc,
+  runs/mismatch_ss_cold.csv and runs/mismatch_ff_hot.csv).
 - Input offset after trim: the run shows that the copy DAC stays off its end codes at 3
   sigma in every case, so the residual stays at its half LSB, 9.7 nA at tt from the
   measured step. The offset itself is the trim bench's, within +-0.70% of Ib in the
