@@ -76,8 +76,9 @@ if scale_code < 0
 end
 
 * load noise
-* The kit's res_high_po is noiseless (isnoisy = 0), so the post command adds each load's
-* 4kT/R_L, which reaches Iout with a factor 1/4. R_L is V/I of each load at this point.
+* .noise counts the loads' res_high_po, and the post command adds each load's 4kT/R_L once
+* more, which reaches Iout with a factor 1/4, so the loads are counted twice. R_L is V/I of
+* each load at this point.
 let rlp = (v(vddl) - v(outp_l))/i(VMP)
 let rln = (v(vddl) - v(outn_l))/i(VMN)
 let rlp_kohm = rlp/1e3

@@ -205,7 +205,7 @@ def noise_data(folder, config):
     signal_rms, rqp, rqn = read_numbers(os.path.join(run_dir, "noise_par.txt"), 3)
     temp = deck_temperature(os.path.join(run_dir, "run.sp"))
 
-    # The kit's res_high_po is noiseless in ngspice, so each load's 4kT/R_L is added as
+    # .noise counts the loads' res_high_po, and each load's 4kT/R_L is added once more as
     # the bench adds it, through 4 R_L because it reaches Iout with a factor 1/4.
     white = [measure.four_kt_over_r(r, temp) for r in (rqp, rqn)]
     fmin, fmax = float(options["fmin"]), float(options["fmax"])
@@ -400,9 +400,9 @@ def draw_noise(data, run, out):
     total = np.sqrt(density ** 2 + data["white"])
     ax.loglog(freq, total, color="#1f4e9a", lw=2.2, label="total")
     ax.loglog(freq, density, color="#e0a030", lw=1, ls="--",
-              label="devices alone (ngspice .noise)")
+              label="ngspice .noise, devices and loads")
     ax.loglog(freq, np.full_like(freq, math.sqrt(data["white"])),
-              color="#b05a00", lw=1, ls=":", label="load resistors, 4kT/R added")
+              color="#b05a00", lw=1, ls=":", label="load resistors' 4kT/R, added once more")
     spot = data["figures"]["in_100k_pa"]
     ax.plot([data["spot"]], [spot * 1e-12], "o", color="#1f4e9a", ms=4)
     ax.annotate("%.2f pA/\u221aHz at %g kHz" % (spot, data["spot"] / 1e3),
@@ -420,8 +420,8 @@ def draw_noise(data, run, out):
                     data["fmin"] / 1e3, data["fmax"] / 1e6))
     ax.legend(loc="lower left", fontsize=7)
     foot(fig, "%s, %s" % (run, data["date"]),
-         "res_high_po is noiseless in ngspice, so 4kT/R of each load "
-         "(%s kOhm, %g C) is added, a quarter of it at Iout"
+         ".noise counts the loads' res_high_po; 4kT/R of each load "
+         "(%s kOhm, %g C) is added once more, a quarter of it at Iout"
          % (" and ".join(sorted({"%.0f" % r for r in data["load_kohm"]})),
             data["temp"]))
     save(fig, out)

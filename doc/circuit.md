@@ -78,7 +78,8 @@ their mismatch is an input offset that the copies carry at full weight.
 
 IIN flows into a cascoded diode biased at Ib_in; a matched reference diode carries Ib_in
 alone. The input diode drives one scaled branch, A, and the reference diode three, D, E
-and F, each of k = (32 + SCALE)/40, 0.80 to 1.175 in 2.5% steps:
+and F, each sized for k = (32 + SCALE)/40. The realised k is lower and its steps are
+smaller: the model bench gives k = 0.942 at code 8 at tt (runs/model_bench_tt.txt).
 
 | branch | diode | goes to |
 |---|---|---|

@@ -22,9 +22,9 @@ k, and one code a corner is stored by the user. The macro runs from one 1.8 V ra
 | VDD, VSS | supply | 1.62 to 1.98 V rail, ground (substrate) |
 | VDNW | supply | deep n-well, tied to VDD by the user |
 | IB | current in | bias Ib = 2 uA into a diode-connected NMOS |
-| IIN | current in | phase current, +-Ib/2, into a low-impedance diode input |
+| IIN | current in | phase current, +-Ib/2, into a low-impedance diode input, from a source of at least 100 MOhm in parallel with at most 0.2 pF |
 | OUTP, OUTN | current in | sink Idc + Iout and Idc - Iout, Idc = 1 uA; Iout = (I(OUTP) - I(OUTN))/2 |
-| SCALE[3:0] | digital in | input scale code, k = (32 + SCALE)/40 nominal |
+| SCALE[3:0] | digital in | input scale code; the scalers are sized for k = (32 + SCALE)/40, and the realised k is lower, with smaller steps (k = 0.942 at code 8 at tt, model bench, runs/model_bench_tt.txt) |
 | TRIM[5:0] | digital in | input DAC code, from the search logic |
 | COPY_TRIM[4:0] | digital in | copy DAC code, (code - 15.5) x 20 nA between the copies' sides |
 | COPY_PARK | digital in | high: copies and copy DAC parked, the input DAC's half unit in its search position |
@@ -48,11 +48,14 @@ falling.
 | Temperature | -20 | 27 | 85 | C |
 | Bias current IB | | 2 | | uA |
 | Input current IIN | -1 | | 1 | uA |
+| IIN source resistance, in parallel with its capacitance | 100 | | | MOhm |
+| IIN source capacitance | | | 0.2 | pF |
 | Input triangle frequency | | 200 | | kHz |
 | CLK during the search | | 1 | | MHz |
 | Load per output (next stage, res_high_po to VDD) | | 500 | | kOhm |
 
-The benches feed IB and IIN through 100 MOhm in parallel with 0.2 pF, and load each
+The benches feed IB and IIN through 100 MOhm in parallel with 0.2 pF, the IIN source of the
+table, on which every figure of this datasheet was measured. They load each
 output with 500 kOhm of res_high_po to VDD, which also sets the comparator's input
 signal. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -63,9 +66,11 @@ Every transistor figure is from the whole macro in ngspice, with the drawn core
 extracted (capacitance) and every other leaf from its xschem schematic with junction
 areas. The search logic runs in Icarus through d_cosim in every bench that searches.
 Ranges are over the fixed-seed mismatch samples of a corner. Noise figures are .noise
-estimates at a fixed operating point, with 4kT/R added for each load, because ngspice
-has no periodic noise analysis and the kit's res_high_po is noiseless. The tail line's
-2 MOhm of res_xhigh_po is noiseless in ngspice too and is not added. Its noise is common
+estimates at a fixed operating point, because ngspice has no periodic noise analysis.
+.noise counts the thermal noise of the loads' res_high_po, and the noise bench adds each
+load's 4kT/R once more, so the loads are counted twice, a small error on the pessimistic
+side. The tail line's 2 MOhm of res_xhigh_po carries almost no noise in ngspice's .noise
+and is not added. Its noise is common
 mode at zero input, the worst case, and adds about 0.4 pA/rtHz at +-Ib/2 (design notes,
 note 49).
 The table is written by doc/corner_table.py from the values of the sign-off run named
