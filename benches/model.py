@@ -259,19 +259,15 @@ def trim(header, netlist, folder, vdd, levels, code):
     lines += ["alter @VC4[dc] = 0"] + operating_point("DAC") + [f"alter @VC4[dc] = {vdd:g}"]
 
     # output admittance at D5 and D6: the conductance over the input range, both driven at once,
-    # since at 1 kHz neither node's current sees the other; the capacitance at rest, one at a time
+    # since at 1 kHz neither node's current sees the other
     lines += ["alter @IIN acmag = 0", "alter @VD5 acmag = 1", "alter @VD6 acmag = 1"]
     for current in CONDUCTANCE_POINTS:
         lines += [f"alter @IIN[dc] = {current:g}", "ac lin 1 1e3 1e3", "let g5 = -real(i(VD5))", "let g6 = -real(i(VD6))",
                   f'echo "CONDUCTANCE {current:g} $&g5 $&g6"']
     lines += ["alter @IIN[dc] = 0", "alter @VD6 acmag = 0"]
-    for node, other in (("VD5", "VD6"), ("VD6", "VD5")):
-        lines += [f"alter @{other} acmag = 0", f"alter @{node} acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}",
-                  f"let c = -imag(i({node}))/(2*pi*{F_FIT:g})", 'echo "CAPACITANCE $&c"']
-    lines += ["alter @VD6 acmag = 0"]
 
-    # the same at rest at TRIM 0 and with each bit alone, since each bit moves its DAC unit
-    # (its drain and switch) from one side to the other
+    # at rest, the conductance and the capacitance (one node at a time) at TRIM 0 and with each
+    # bit alone, since each bit moves its DAC unit (its drain and switch) from one side to the other
     def admittance():
         return ["alter @IIN acmag = 0", "alter @VD5 acmag = 1", "alter @VD6 acmag = 1", "ac lin 1 1e3 1e3",
                 "let g5 = -real(i(VD5))", "let g6 = -real(i(VD6))", 'echo "ADMITTANCE_G $&g5 $&g6"',
@@ -313,16 +309,16 @@ def trim(header, netlist, folder, vdd, levels, code):
 
     dac = results(log, "DAC", 4)
     gains = [g[0] for g in results(log, "GAIN", 1)]
-    trim_caps = [c[0] for c in results(log, "CAPACITANCE", 1)]
     conductance = np.array(results(log, "CONDUCTANCE", 3))
-    admittance = np.column_stack([results(log, "ADMITTANCE_G", 2), results(log, "ADMITTANCE_C5", 1),
-                                  results(log, "ADMITTANCE_C6", 1)])
-    if len(admittance) != 7:
-        fail(f"{len(admittance)} admittance results, need 7")
+    parts = [results(log, key, count) for key, count in (("ADMITTANCE_G", 2), ("ADMITTANCE_C5", 1), ("ADMITTANCE_C6", 1))]
+    if any(len(part) != 7 for part in parts):
+        fail(f"{[len(part) for part in parts]} admittance results, need 7 of each")
+    admittance = np.column_stack(parts)
+    trim_caps = list(admittance[0, 2:])
     bit_admittance = admittance[1:] - admittance[0]
-    if len(dac) != 9 or len(gains) != 5 or len(trim_caps) != 2 or len(conductance) != len(CONDUCTANCE_POINTS):
-        fail(f"{len(dac)} DAC, {len(gains)} gain, {len(trim_caps)} capacitance and {len(conductance)} conductance"
-             f" results, need 9, 5, 2 and {len(CONDUCTANCE_POINTS)}")
+    if len(dac) != 9 or len(gains) != 5 or len(conductance) != len(CONDUCTANCE_POINTS):
+        fail(f"{len(dac)} DAC, {len(gains)} gain and {len(conductance)} conductance"
+             f" results, need 9, 5 and {len(CONDUCTANCE_POINTS)}")
     # g = g0 + g1 Iin + g2 Iin^2 a side
     trim_g = [np.polyfit(conductance[:, 0], conductance[:, side], 2)[::-1] for side in (1, 2)]
     # Un-parking adds -(copy DAC + offset) at N1 and as much at N2. The copy DAC gives

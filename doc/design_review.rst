@@ -326,7 +326,7 @@ The pair's figures come from make quad-records (runs/quad_corners.csv,
 runs/quad_samples_tt.csv and runs/quad_samples_ff_hot.csv, 2026-12-25), on transistors
 with both drawn cores extracted. The model's come from make model-records
 (runs/model_bench_*.txt, 2026-12-25), the model against the extracted core, and D1's
-from the sign-off run of commit 233b695.
+from the sign-off run of commit 233b695, on transistors with the drawn core extracted.
 
 .. list-table::
    :header-rows: 1
